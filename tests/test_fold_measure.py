@@ -1,0 +1,168 @@
+# ---------------------------------------------------------------------------
+# test_fold_measure.py     converter figures on signals with known answers
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+import fold_measure as fm  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ---------------------------------------------------------------------------
+# Static figures
+# ---------------------------------------------------------------------------
+
+def ramp_lsb(samples=288):
+    return np.linspace(-33.6, 33.6, samples)
+
+
+def test_ideal_ramp_has_every_code_and_no_error():
+    x = ramp_lsb()
+    codes = fm.ideal_codes(x)
+    assert fm.missing_codes(codes) == 0
+    assert fm.worst_error(codes, fm.ideal_codes(x)) == 0
+    assert codes[0] == 0 and codes[-1] == 63
+
+
+def test_code_boundaries_follow_the_signal_plan():
+    assert list(fm.ideal_codes([-31.0, -30.999, 0.0, 0.999, 1.0, 30.999, 31.0])) == [1, 1, 32, 32, 33, 62, 63]
+    assert list(fm.ideal_codes([-40.0, -31.001, 40.0])) == [0, 0, 63]
+
+
+def test_code_widths_of_an_ideal_ramp_are_one_lsb():
+    x = ramp_lsb()
+    codes = fm.ideal_codes(x)
+    step = x[1] - x[0]
+    for code in (1, 62):
+        assert abs(fm.code_width(codes, x, code) - 1.0) <= step + 1e-9
+
+
+def test_known_gain_error_gives_two_lsb():
+    x = np.linspace(-30, 29.99, 2000)
+    codes = fm.ideal_codes(1.05 * x)
+    assert fm.worst_error(codes, fm.ideal_codes(x)) == 2
+
+
+def test_known_missing_code_is_counted():
+    codes = fm.ideal_codes(ramp_lsb())
+    codes[codes == 17] = 18
+    assert fm.missing_codes(codes) == 1
+    codes[codes == 40] = 41
+    assert fm.missing_codes(codes) == 2
+
+
+def test_worst_error_is_the_largest_in_either_order_and_sign():
+    ideal = np.array([10, 10, 10])
+    assert fm.worst_error(np.array([10, 13, 8]), ideal) == 3
+    assert fm.worst_error(np.array([8, 13, 10]), ideal) == 3
+    assert fm.worst_error(np.array([7, 11, 10]), ideal) == 3
+    assert fm.worst_error(np.array([11, 7, 10]), ideal) == 3
+
+
+def test_input_follows_the_sign_and_span_of_the_pins():
+    assert fm.input_lsb(1.125, 0.875, 1.25, 0.75) == pytest.approx(16.0)
+    assert fm.input_lsb(0.875, 1.125, 1.25, 0.75) == pytest.approx(-16.0)
+    assert fm.input_lsb(1.125, 0.875, 1.125, 0.875) == pytest.approx(32.0)
+    with pytest.raises(fm.MeasureError):
+        fm.input_lsb(1.0, 1.0, 0.75, 1.25)
+
+
+def test_first_trip_of_a_staircase():
+    inputs = np.arange(-10, 10.25, 0.25) * 1e-3
+    decisions = inputs > 1.6e-3
+    assert fm.first_trip(inputs, decisions) == pytest.approx(1.625e-3)
+    with pytest.raises(fm.MeasureError):
+        fm.first_trip(inputs, np.ones_like(decisions))
+    with pytest.raises(fm.MeasureError):
+        fm.first_trip(inputs, np.zeros_like(decisions))
+    with pytest.raises(fm.MeasureError):
+        fm.first_trip(inputs[::-1], decisions)
+
+
+# ---------------------------------------------------------------------------
+# Dynamic figures
+# ---------------------------------------------------------------------------
+
+def sine_codes(amplitude_lsb, bin_number=61, samples=128, harmonic=0.0):
+    phase = 2 * np.pi * bin_number * np.arange(samples) / samples + 0.3
+    x = amplitude_lsb * (np.sin(phase) + harmonic * np.sin(3 * phase))
+    return fm.ideal_codes(x)
+
+
+def test_ideal_six_bit_sine_gives_its_quantisation_limit():
+    full = 32 * 10 ** (-0.5 / 20)
+    assert 36.0 < fm.sndr_db(sine_codes(full), 61) < 39.0
+
+
+def test_half_amplitude_loses_six_db():
+    full = 32 * 10 ** (-0.5 / 20)
+    assert fm.sndr_db(sine_codes(full), 61) - fm.sndr_db(sine_codes(full / 2), 61) > 4.5
+
+
+def test_distortion_is_counted():
+    full = 28.0
+    assert fm.sndr_db(sine_codes(full, harmonic=0.1), 61) < 22.0
+
+
+def test_wrong_signal_bin_fails_or_reads_low():
+    codes = sine_codes(30.0)
+    assert fm.sndr_db(codes, 59) < -30.0
+    with pytest.raises(fm.MeasureError):
+        fm.sndr_db(codes, 64)
+
+
+def test_rising_edges_of_a_known_clock():
+    time = np.linspace(0, 100e-9, 20001)
+    clock = 0.9 + 0.9 * np.sin(2 * np.pi * 100e6 * time)
+    edges = fm.rising_edges(time, clock, 0.9)
+    assert edges == pytest.approx(np.arange(1, 10) * 10e-9, abs=1e-12)
+
+
+def test_average_power_of_known_sources():
+    time = np.linspace(0, 1e-6, 101)
+    supply = (np.full_like(time, 1.8), np.full_like(time, 4e-3))
+    reference_high = (np.full_like(time, 1.25), np.full_like(time, 2e-3))
+    reference_low = (np.full_like(time, 0.75), np.full_like(time, -2e-3))
+    power = fm.average_power_mw(time, [supply, reference_high, reference_low], 0, 1e-6)
+    assert power == pytest.approx(7.2 + 2.5 - 1.5)
+
+
+# ---------------------------------------------------------------------------
+# Inputs that must fail
+# ---------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(fm.MeasureError):
+        fm.read_wrdata(str(tmp_path / "absent.dat"), ("q",))
+
+
+def test_good_file_reads_by_vector_name():
+    columns = fm.read_wrdata(os.path.join(CASES, "wrdata_good.dat"), ("v(q)", "i(vsup)"))
+    assert columns["v(q)"][-1] == pytest.approx(1.8)
+    assert columns["i(vsup)"][0] == pytest.approx(-1e-3)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.dat", "wrdata_short_row.dat", "wrdata_time_back.dat"])
+def test_garbled_file_fails(name):
+    with pytest.raises(fm.MeasureError):
+        fm.read_wrdata(os.path.join(CASES, name), ("v(q)",))
+
+
+def test_missing_vector_fails():
+    with pytest.raises(fm.MeasureError):
+        fm.read_wrdata(os.path.join(CASES, "wrdata_good.dat"), ("v(absent)",))
+
+
+def test_report_without_the_figure_fails(tmp_path):
+    report = tmp_path / "power.txt"
+    report.write_text("leakage_mw = 0.1\n")
+    with pytest.raises(fm.MeasureError):
+        fm.read_figure(str(report), "logic_power_mw")
+    report.write_text("logic_power_mw = 0.42\n")
+    assert fm.read_figure(str(report), "logic_power_mw") == pytest.approx(0.42)
