@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 CELLS    := ladder preamp fold_core comparator coarse_comparator bias clock_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LOGIC    := build/logic/fold_logic_cosim.vvp build/logic/offset_harness.vvp
+LOGIC    := build/logic/fold_logic_cosim.vvp build/logic/offset_harness.so
 POWER    := build/logic/power.txt
 
 .PHONY: all setup views netlists logic test pytest signoff clean
@@ -32,7 +32,7 @@ logic: $(LOGIC)
 # Set-up
 # ---------------------------------------------------------------------------
 
-TOOLS := xschem ngspice iverilog yosys sta signoff
+TOOLS := xschem ngspice iverilog verilator yosys sta signoff
 
 setup: build/.setup
 
@@ -61,9 +61,16 @@ build/logic/fold_logic_cosim.vvp: rtl/fold_logic_cosim.sv rtl/fold_logic.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-build/logic/offset_harness.vvp: benches/offset_harness.sv rtl/fold_logic.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# The offset bench restarts its transient for each bisection step, which an
+# Icarus instance can't do, so its harness is built with Verilator through
+# ngspice's vlnggen; vlnggen names the library after the first .v source.
+build/logic/offset_harness.so: benches/offset_harness.sv rtl/fold_logic.sv
+	@mkdir -p $(@D)/offset_harness
+	cp benches/offset_harness.sv $(@D)/offset_harness/offset_harness.v
+	cp rtl/fold_logic.sv $(@D)/offset_harness/fold_logic.sv
+	cd $(@D)/offset_harness && ngspice -- vlnggen -Wno-fatal offset_harness.v fold_logic.sv > vlnggen.log 2>&1
+	@test -f $(@D)/offset_harness/offset_harness.so || { echo "vlnggen made no library, see $(@D)/offset_harness/vlnggen.log"; exit 1; }
+	cp $(@D)/offset_harness/offset_harness.so $@
 
 $(POWER): rtl/fold_logic.sv flow/logic_power.sh flow/logic_power.tcl
 	sh flow/logic_power.sh build/logic

@@ -3,8 +3,15 @@
 * ---------------------------------------------------------------------------
 * offset.sp                raw offset, trim step and residual after search
 * ---------------------------------------------------------------------------
+* One fine comparator with its trim DAC, the bias, the clock buffer and
+* fold_logic, co-simulated through d_cosim. The logic is built with Verilator
+* for this bench: an Icarus instance runs once per deck, and the bisections
+* restart the transient. First, with rst_n held low, bisections of a DC input
+* find the trip point at the reset trim code (16), and at codes 0 and 31
+* forced by the bench harness. Then one transient releases rst_n, runs the
+* trim search, and climbs a fine staircase for the residual offset.
 
-.param vin=0 fold_cm=1.35 force=0 fb4=0 fb3=0 fb2=0 fb1=0 fb0=0
+.param vin=0 fold_cm=1.35 release=0 force=0 fb4=0 fb3=0 fb2=0 fb1=0 fb0=0
 
 * supplies and clock
 vsup  vdd_s 0 {vdd}
@@ -12,8 +19,6 @@ rsup  vdd_s vdd 1
 vgnd  vss   0 0
 vclk_src clk_s 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk  clk_s clk 50
-vrst  rst_n 0 pwl(0 0 20n 0 20.1n {vdd})
-vhold rst_hold 0 0
 
 * comparator 0 with its bias and clock buffer
 xbias  nbias vdd vss bias
@@ -36,12 +41,38 @@ rvcm     vcm_s  vcm 20k
 vstair_p inp_s  inp_dc pwl(0 0 600n 0 600.1n -5m 1400n 5m)
 vstair_n inn_dc inn_s  pwl(0 0 600n 0 600.1n -5m 1400n 5m)
 
-* logic, co-simulated; the reset line is switched per phase by the .control
+* forced trim code, a level 0 or vdd each
+vforce force 0 {force*vdd}
+vfb4   fb4 0 {fb4*vdd}
+vfb3   fb3 0 {fb3*vdd}
+vfb2   fb2 0 {fb2*vdd}
+vfb1   fb1 0 {fb1*vdd}
+vfb0   fb0 0 {fb0*vdd}
+
+* reset: held low through the bisections, released at 20 ns for the search
+vrst   rst_n 0 pwl(0 0 20n 0 20.1n {release*vdd})
+
+* logic, co-simulated: fold_logic with comparator 0's decision
+alogic_in [rst_n ck force fb4 fb3 fb2 fb1 fb0 q]
++ [d_rst_n d_ck d_force d_fb4 d_fb3 d_fb2 d_fb1 d_fb0 d_q] logic_in
+alogic [d_rst_n d_ck d_force d_fb4 d_fb3 d_fb2 d_fb1 d_fb0 d_q]
++ [d_cal_done d_cal d_t4 d_t3 d_t2 d_t1 d_t0] harness
+alogic_out [d_cal_done d_cal d_t4 d_t3 d_t2 d_t1 d_t0]
++ [cal_done cal t4 t3 t2 t1 t0] logic_out
+
+.model logic_in  adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
+.model harness d_cosim simulation="$ROOT/build/logic/offset_harness.so"
+
+.save v(q) v(inp) v(inn) v(cal_done) v(clk)
+
+.control
 set wr_singlescale
 set wr_vecnames
 
-* trip point at the reset trim, at code 0 and at code 31, each by bisection
-* of the DC input with q read before the falling edges of cycles 2 to 4
+* trip points at the reset code 16, and at codes 0 and 31, each by 13
+* bisections of the DC input over +-80 mV, q read before the falling edges of
+* cycles 2 to 4
 set point = 0
 while $point < 3
   if $point = 1
@@ -66,8 +97,8 @@ while $point < 3
     meas tran q1 find v(q) at=29n
     meas tran q2 find v(q) at=39n
     meas tran q3 find v(q) at=49n
-    let votes = (q1 > 0.9) + (q2 > 0.9) + (q3 > 0.9)
-    if votes >= 2
+    let votes = (q1 gt 0.9) + (q2 gt 0.9) + (q3 gt 0.9)
+    if votes ge 2
       set high = $middle
     else
       set low = $middle
@@ -77,12 +108,12 @@ while $point < 3
     set step = "$&next"
   end
   let trip = ($low + $high) / 2
-  echo "trip_$point = $&trip" >> offset_trips.txt
+  echo "trip_$point = $&trip"
   let next = $point + 1
   set point = "$&next"
 end
 
-* residual: the search, then the staircase
+* residual: reset released, the search, then the staircase
 alterparam force = 0
 alterparam fb4 = 0
 alterparam fb3 = 0

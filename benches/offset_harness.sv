@@ -1,11 +1,13 @@
 // ---------------------------------------------------------------------------
-// offset_harness.sv        fold_logic with a bench trim override
+// offset_harness.sv        fold_logic on one comparator for the offset bench
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
-// The offset bench needs comparator 0 at fixed trim codes to measure the
-// step. The override lives here, outside the product logic.
+// The offset bench runs one fine comparator, so fine[0] is its decision and
+// the other comparators read 0. To measure the trim step, the bench can force
+// comparator 0's trim code; the override lives here, outside the product
+// logic. d_cosim maps the first node of each bracket list to the vector's MSB.
 module offset_harness (
     input  logic [8:0] din,
     output logic [6:0] dout

@@ -19,7 +19,7 @@ READ_DELAY = 4e-9           # q settled, well before the falling edge
 def offsets(directory):
     trips = {}
     for point in ("0", "1", "2"):
-        trips[point] = fm.read_figure(os.path.join(directory, "offset_trips.txt"), f"trip_{point}")
+        trips[point] = fm.read_figure(os.path.join(directory, "run.log"), f"trip_{point}")
     return trips
 
 

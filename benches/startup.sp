@@ -81,8 +81,6 @@ else
 end
 
 echo "settle_ns = $&settle_ns"
-let unit_current_ua = current_unit * 1e6
-echo "unit_current_ua = $&unit_current_ua"
 .endc
 
 .end

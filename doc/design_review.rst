@@ -1,0 +1,151 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst        review findings of the converter plan
+.. ---------------------------------------------------------------------------
+
+=============================
+feldspar_fold design review
+=============================
+
+1. Findings
+===========
+
+The plan was read and its budgets recomputed before design work, by hand
+calculation and not by simulation. Each finding below is a failing case
+worked through the plan, with its fix and the test or run that covers it.
+Severity is *serious* where a binding row could pass while the converter
+fails, and *minor* otherwise.
+
+The first review of the plan gave the findings in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The preamplifier input networks draw a static common-mode current
+       from each tap and bow an even ladder by 0.21 LSB, four times the
+       allowance, at the ladder resistance that R_in and the input pole
+       allow.
+     - serious
+     - Ladder of about 250 Ohm and 1.0 mW, units graded for the input
+       networks' current, R_in about 10 kOhm.
+     - ramp bench ``worst_error_lsb`` at every corner
+   * - 2
+     - Reference and input source resistance shrink the full scale, so an
+       input near +28.8 LSB reads two codes high against nominal
+       thresholds.
+     - serious
+     - Every code error is taken against the ideal quantiser of the pin
+       voltages. References are driven through 1 Ohm.
+     - ramp bench, and the known-gain-error measurement test
+   * - 3
+     - Fold parity from comparator 15 alone lets a single bubble move the
+       code by 2 or 3 LSB.
+     - serious
+     - Three-input circular majority before the ones count, parity from
+       the corrected comparator 15.
+     - ripple bench; the logic bench is not built yet
+   * - 4
+     - A converter cycle costs 6 to 7 s, so the ramp runs into the default
+       30-minute bench limit.
+     - serious
+     - Decks set tmax to 0.2 ns and save only measured nodes. Each
+       converter bench sets its minutes from its ss_cold run time.
+     - CI run time, recorded in the README
+   * - 5
+     - Offset runs with slow input ramps and faults on converter rows push
+       CI past its limit.
+     - serious
+     - Raw offset by bisection with alterparam, residual by a staircase
+       after the search. The planted fault aims at the offset bench.
+     - CI run time
+   * - 6
+     - A trim search started before the bias settles leaves a residual of
+       several mV.
+     - serious
+     - rst_n must stay low until 1 us after vdd reaches 1.62 V. The bias
+       settles within 500 ns, and the logic waits 16 cycles. Converter
+       benches print the bias current against a range.
+     - startup bench, ``bias_*`` rows
+   * - 7
+     - A trim step taken from the constant-gm bias does not track the
+       StrongARM's gm, giving 1.3 mV at ss_cold and 4.3 mV at ff_hot.
+     - serious
+     - Trim DAC biased from a replica of the input pair and clocked tail.
+     - ``trim_step`` and ``trim_range`` rows at every corner
+   * - 8
+     - The outermost transitions come from the saturated end folds, so a
+       wide fold makes codes 1 and 62 up to 1.7 LSB wide.
+     - minor
+     - Folder sized for a tanh width near 3 LSB, signed clamp.
+     - ramp bench code widths
+   * - 9
+     - The bit-sync margin is +7 to -9 LSB, not +-8 LSB.
+     - minor
+     - Coarse-to-fine skew budgeted against 7 LSB (0.73 ns).
+     - the logic bench, not built yet
+   * - 10
+     - The SNDR budget left out pair offsets and took 0 dBFS.
+     - minor
+     - Budget restated at -0.5 dBFS, nominal and with mismatch.
+     - the model, not built yet
+   * - 11
+     - An NMOS-only calibration switch cannot pass the 1.3 V fold common
+       mode at 1.62 V.
+     - minor
+     - Transmission-gate switches.
+     - offset bench at ss_cold
+   * - 12
+     - The CI budget exceeded its aim.
+     - minor
+     - CI aims at 30 minutes with a ceiling of 90.
+     - CI run time
+
+A second reading of the plan gave the findings in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Logic capturing the comparators on the next rising edge races the
+       latches, which start to change about 0.2 ns after that edge. A
+       routed clock tree 0.3 to 0.5 ns late then mixes two samples.
+     - serious
+     - fold_logic registers the fine and coarse decisions on the falling
+       edge, while every latch holds. The flow must constrain these inputs
+       with the comparator's simulated minimum and maximum delays.
+     - converter benches; the flow is not built yet
+   * - 14
+     - Ripple at exactly 12.5 MHz puts every edge at one point of the clock
+       period, which may miss the comparator decision.
+     - serious
+     - The ripple period is 80.625 ns, so its edges slip 0.625 ns every
+       eight cycles and cover the whole period in each 128-cycle record.
+     - ripple bench
+   * - 15
+     - The co-simulated logic draws no supply current, so the power row
+       leaves out the 1.0 mW budgeted for it.
+     - serious
+     - The sine bench adds the logic's power from OpenSTA on the
+       synthesised netlist at 100 MHz and fails without that report.
+       Power of the routed logic follows with the flow.
+     - sine bench ``power_mw``
+   * - 16
+     - The model's SNDR and DNL rows leave out comparator and pair
+       offsets, so the model can pass where the converter misses 33 dB.
+     - serious
+     - The model must take fixed-seed raw comparator offsets and pair
+       offsets from the mismatch runs at its corner, and trim the
+       comparators through fold_logic before its record.
+     - the model, not built yet

@@ -1,0 +1,279 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+comparator.sch     fine comparator, trim DAC and calibration switches
+------------------------------------------------------------} -300 -560 0 0 0.4 0.4 {}
+C {ipin.sym} -300 -400 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -380 0 0 {name=p2 lab=inn}
+C {ipin.sym} -300 -360 0 0 {name=p3 lab=vcm}
+C {ipin.sym} -300 -340 0 0 {name=p4 lab=clk}
+C {ipin.sym} -300 -320 0 0 {name=p5 lab=cal}
+C {ipin.sym} -300 -300 0 0 {name=p6 lab=t4}
+C {ipin.sym} -300 -280 0 0 {name=p7 lab=t3}
+C {ipin.sym} -300 -260 0 0 {name=p8 lab=t2}
+C {ipin.sym} -300 -240 0 0 {name=p9 lab=t1}
+C {ipin.sym} -300 -220 0 0 {name=p10 lab=t0}
+C {opin.sym} -300 -200 0 0 {name=p11 lab=q}
+C {ipin.sym} -300 -180 0 0 {name=p12 lab=nbias}
+C {iopin.sym} -300 -160 0 0 {name=p13 lab=vdd}
+C {iopin.sym} -300 -140 0 0 {name=p14 lab=vss}
+T {StrongARM latch} 160 -510 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M1 L=0.2 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=dp}
+C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=gp}
+C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=tail}
+C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=vss}
+T {pair 4/0.2, raw offset near 10 mV} 260 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -400 0 0 {name=M2 L=0.2 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 -430 0 1 {name=l5 lab=dn}
+C {lab_pin.sym} 600 -400 0 0 {name=l6 lab=gn}
+C {lab_pin.sym} 640 -370 0 1 {name=l7 lab=tail}
+C {lab_pin.sym} 640 -400 0 1 {name=l8 lab=vss}
+T {pair 4/0.2, raw offset near 10 mV} 680 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -400 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -430 0 1 {name=l9 lab=tail}
+C {lab_pin.sym} 1020 -400 0 0 {name=l10 lab=clk}
+C {lab_pin.sym} 1060 -370 0 1 {name=l11 lab=ts}
+C {lab_pin.sym} 1060 -400 0 1 {name=l12 lab=vss}
+T {clock switch, small drop at 80 uA} 1100 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M4 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -430 0 1 {name=l13 lab=ts}
+C {lab_pin.sym} 1440 -400 0 0 {name=l14 lab=nbias}
+C {lab_pin.sym} 1480 -370 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1480 -400 0 1 {name=l16 lab=vss}
+T {tail 80 uA, eight bias units} 1520 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -170 0 1 {name=l17 lab=outn}
+C {lab_pin.sym} 180 -140 0 0 {name=l18 lab=outp}
+C {lab_pin.sym} 220 -110 0 1 {name=l19 lab=dp}
+C {lab_pin.sym} 220 -140 0 1 {name=l20 lab=vss}
+T {latch nfet, fast regeneration} 260 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -140 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 -170 0 1 {name=l21 lab=outp}
+C {lab_pin.sym} 600 -140 0 0 {name=l22 lab=outn}
+C {lab_pin.sym} 640 -110 0 1 {name=l23 lab=dn}
+C {lab_pin.sym} 640 -140 0 1 {name=l24 lab=vss}
+T {latch nfet, fast regeneration} 680 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -140 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 -110 0 1 {name=l25 lab=outn}
+C {lab_pin.sym} 1020 -140 0 0 {name=l26 lab=outp}
+C {lab_pin.sym} 1060 -170 0 1 {name=l27 lab=vdd}
+C {lab_pin.sym} 1060 -140 0 1 {name=l28 lab=vdd}
+T {latch pfet, restores the high side} 1100 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 -140 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 -110 0 1 {name=l29 lab=outp}
+C {lab_pin.sym} 1440 -140 0 0 {name=l30 lab=outn}
+C {lab_pin.sym} 1480 -170 0 1 {name=l31 lab=vdd}
+C {lab_pin.sym} 1480 -140 0 1 {name=l32 lab=vdd}
+T {latch pfet, restores the high side} 1520 -100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 120 0 0 {name=M9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 150 0 1 {name=l33 lab=outn}
+C {lab_pin.sym} 180 120 0 0 {name=l34 lab=clk}
+C {lab_pin.sym} 220 90 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 220 120 0 1 {name=l36 lab=vdd}
+T {output reset within the low phase} 260 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 120 0 0 {name=M10 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 150 0 1 {name=l37 lab=outp}
+C {lab_pin.sym} 600 120 0 0 {name=l38 lab=clk}
+C {lab_pin.sym} 640 90 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 640 120 0 1 {name=l40 lab=vdd}
+T {output reset within the low phase} 680 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 120 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 150 0 1 {name=l41 lab=dp}
+C {lab_pin.sym} 1020 120 0 0 {name=l42 lab=clk}
+C {lab_pin.sym} 1060 90 0 1 {name=l43 lab=vdd}
+C {lab_pin.sym} 1060 120 0 1 {name=l44 lab=vdd}
+T {precharge, carries trim current} 1100 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 120 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 150 0 1 {name=l45 lab=dn}
+C {lab_pin.sym} 1440 120 0 0 {name=l46 lab=clk}
+C {lab_pin.sym} 1480 90 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1480 120 0 1 {name=l48 lab=vdd}
+T {precharge, carries trim current} 1520 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 380 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 410 0 1 {name=l49 lab=dp}
+C {lab_pin.sym} 180 380 0 0 {name=l50 lab=clk}
+C {lab_pin.sym} 220 350 0 1 {name=l51 lab=dn}
+C {lab_pin.sym} 220 380 0 1 {name=l52 lab=vdd}
+T {equalizes dp and dn in reset} 260 420 0 0 0.2 0.2 {}
+T {NAND SR latch} 160 690 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 830 0 1 {name=l53 lab=q}
+C {lab_pin.sym} 180 800 0 0 {name=l54 lab=outn}
+C {lab_pin.sym} 220 770 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 220 800 0 1 {name=l56 lab=vdd}
+T {minimum pull-up} 260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 830 0 1 {name=l57 lab=q}
+C {lab_pin.sym} 600 800 0 0 {name=l58 lab=qb}
+C {lab_pin.sym} 640 770 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 640 800 0 1 {name=l60 lab=vdd}
+T {minimum pull-up} 680 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l61 lab=q}
+C {lab_pin.sym} 1020 800 0 0 {name=l62 lab=outn}
+C {lab_pin.sym} 1060 830 0 1 {name=l63 lab=sq}
+C {lab_pin.sym} 1060 800 0 1 {name=l64 lab=vss}
+T {series pull-down, twice minimum} 1100 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 770 0 1 {name=l65 lab=sq}
+C {lab_pin.sym} 1440 800 0 0 {name=l66 lab=qb}
+C {lab_pin.sym} 1480 830 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1480 800 0 1 {name=l68 lab=vss}
+T {series pull-down, twice minimum} 1520 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1060 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1090 0 1 {name=l69 lab=qb}
+C {lab_pin.sym} 180 1060 0 0 {name=l70 lab=outp}
+C {lab_pin.sym} 220 1030 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 220 1060 0 1 {name=l72 lab=vdd}
+T {minimum pull-up} 260 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1060 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1090 0 1 {name=l73 lab=qb}
+C {lab_pin.sym} 600 1060 0 0 {name=l74 lab=q}
+C {lab_pin.sym} 640 1030 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 640 1060 0 1 {name=l76 lab=vdd}
+T {minimum pull-up} 680 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1060 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1030 0 1 {name=l77 lab=qb}
+C {lab_pin.sym} 1020 1060 0 0 {name=l78 lab=outp}
+C {lab_pin.sym} 1060 1090 0 1 {name=l79 lab=sqb}
+C {lab_pin.sym} 1060 1060 0 1 {name=l80 lab=vss}
+T {series pull-down, twice minimum} 1100 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1060 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1030 0 1 {name=l81 lab=sqb}
+C {lab_pin.sym} 1440 1060 0 0 {name=l82 lab=q}
+C {lab_pin.sym} 1480 1090 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 1480 1060 0 1 {name=l84 lab=vss}
+T {series pull-down, twice minimum} 1520 1100 0 0 0.2 0.2 {}
+T {Calibration switches} 160 1370 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1480 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1510 0 1 {name=l85 lab=calb}
+C {lab_pin.sym} 180 1480 0 0 {name=l86 lab=cal}
+C {lab_pin.sym} 220 1450 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 220 1480 0 1 {name=l88 lab=vdd}
+T {drives eight switch gates} 260 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1480 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1450 0 1 {name=l89 lab=calb}
+C {lab_pin.sym} 600 1480 0 0 {name=l90 lab=cal}
+C {lab_pin.sym} 640 1510 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 640 1480 0 1 {name=l92 lab=vss}
+T {drives eight switch gates} 680 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1480 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1450 0 1 {name=l93 lab=gp}
+C {lab_pin.sym} 1020 1480 0 0 {name=l94 lab=calb}
+C {lab_pin.sym} 1060 1510 0 1 {name=l95 lab=inp}
+C {lab_pin.sym} 1060 1480 0 1 {name=l96 lab=vss}
+T {series switch, low on-resistance at 1.3 V} 1100 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1480 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1510 0 1 {name=l97 lab=gp}
+C {lab_pin.sym} 1440 1480 0 0 {name=l98 lab=cal}
+C {lab_pin.sym} 1480 1450 0 1 {name=l99 lab=inp}
+C {lab_pin.sym} 1480 1480 0 1 {name=l100 lab=vdd}
+T {series switch, low on-resistance at 1.3 V} 1520 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1740 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1710 0 1 {name=l101 lab=gn}
+C {lab_pin.sym} 180 1740 0 0 {name=l102 lab=calb}
+C {lab_pin.sym} 220 1770 0 1 {name=l103 lab=inn}
+C {lab_pin.sym} 220 1740 0 1 {name=l104 lab=vss}
+T {series switch, low on-resistance at 1.3 V} 260 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1740 0 0 {name=M27 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1770 0 1 {name=l105 lab=gn}
+C {lab_pin.sym} 600 1740 0 0 {name=l106 lab=cal}
+C {lab_pin.sym} 640 1710 0 1 {name=l107 lab=inn}
+C {lab_pin.sym} 640 1740 0 1 {name=l108 lab=vdd}
+T {series switch, low on-resistance at 1.3 V} 680 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1740 0 0 {name=M28 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1710 0 1 {name=l109 lab=gp}
+C {lab_pin.sym} 1020 1740 0 0 {name=l110 lab=cal}
+C {lab_pin.sym} 1060 1770 0 1 {name=l111 lab=vcm}
+C {lab_pin.sym} 1060 1740 0 1 {name=l112 lab=vss}
+T {ties the gate to vcm in cal} 1100 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1740 0 0 {name=M29 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1770 0 1 {name=l113 lab=gp}
+C {lab_pin.sym} 1440 1740 0 0 {name=l114 lab=calb}
+C {lab_pin.sym} 1480 1710 0 1 {name=l115 lab=vcm}
+C {lab_pin.sym} 1480 1740 0 1 {name=l116 lab=vdd}
+T {ties the gate to vcm in cal} 1520 1780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=M30 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1970 0 1 {name=l117 lab=gn}
+C {lab_pin.sym} 180 2000 0 0 {name=l118 lab=cal}
+C {lab_pin.sym} 220 2030 0 1 {name=l119 lab=vcm}
+C {lab_pin.sym} 220 2000 0 1 {name=l120 lab=vss}
+T {ties the gate to vcm in cal} 260 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2000 0 0 {name=M31 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2030 0 1 {name=l121 lab=gn}
+C {lab_pin.sym} 600 2000 0 0 {name=l122 lab=calb}
+C {lab_pin.sym} 640 1970 0 1 {name=l123 lab=vcm}
+C {lab_pin.sym} 640 2000 0 1 {name=l124 lab=vdd}
+T {ties the gate to vcm in cal} 680 2040 0 0 0.2 0.2 {}
+T {Trim DAC} 160 2310 0 0 0.35 0.35 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2420 0 0 {name=M32 L=1.65 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2390 0 1 {name=l125 lab=dp}
+C {lab_pin.sym} 180 2420 0 0 {name=l126 lab=nbias}
+C {lab_pin.sym} 220 2450 0 1 {name=l127 lab=x0}
+C {lab_pin.sym} 220 2420 0 1 {name=l128 lab=vss}
+T {1 trim units, long L tracks nbias} 260 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2420 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2390 0 1 {name=l129 lab=x0}
+C {lab_pin.sym} 600 2420 0 0 {name=l130 lab=t0}
+C {lab_pin.sym} 640 2450 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 640 2420 0 1 {name=l132 lab=vss}
+T {bit switch, drop small at bit current} 680 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2420 0 0 {name=M34 L=1.65 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2390 0 1 {name=l133 lab=dp}
+C {lab_pin.sym} 1020 2420 0 0 {name=l134 lab=nbias}
+C {lab_pin.sym} 1060 2450 0 1 {name=l135 lab=x1}
+C {lab_pin.sym} 1060 2420 0 1 {name=l136 lab=vss}
+T {2 trim units, long L tracks nbias} 1100 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2420 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2390 0 1 {name=l137 lab=x1}
+C {lab_pin.sym} 1440 2420 0 0 {name=l138 lab=t1}
+C {lab_pin.sym} 1480 2450 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1480 2420 0 1 {name=l140 lab=vss}
+T {bit switch, drop small at bit current} 1520 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2680 0 0 {name=M36 L=1.65 W=1.68 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2650 0 1 {name=l141 lab=dp}
+C {lab_pin.sym} 180 2680 0 0 {name=l142 lab=nbias}
+C {lab_pin.sym} 220 2710 0 1 {name=l143 lab=x2}
+C {lab_pin.sym} 220 2680 0 1 {name=l144 lab=vss}
+T {4 trim units, long L tracks nbias} 260 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2680 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2650 0 1 {name=l145 lab=x2}
+C {lab_pin.sym} 600 2680 0 0 {name=l146 lab=t2}
+C {lab_pin.sym} 640 2710 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 640 2680 0 1 {name=l148 lab=vss}
+T {bit switch, drop small at bit current} 680 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2680 0 0 {name=M38 L=1.65 W=3.36 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2650 0 1 {name=l149 lab=dp}
+C {lab_pin.sym} 1020 2680 0 0 {name=l150 lab=nbias}
+C {lab_pin.sym} 1060 2710 0 1 {name=l151 lab=x3}
+C {lab_pin.sym} 1060 2680 0 1 {name=l152 lab=vss}
+T {8 trim units, long L tracks nbias} 1100 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2680 0 0 {name=M39 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2650 0 1 {name=l153 lab=x3}
+C {lab_pin.sym} 1440 2680 0 0 {name=l154 lab=t3}
+C {lab_pin.sym} 1480 2710 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1480 2680 0 1 {name=l156 lab=vss}
+T {bit switch, drop small at bit current} 1520 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2940 0 0 {name=M40 L=1.65 W=6.72 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2910 0 1 {name=l157 lab=dp}
+C {lab_pin.sym} 180 2940 0 0 {name=l158 lab=nbias}
+C {lab_pin.sym} 220 2970 0 1 {name=l159 lab=x4}
+C {lab_pin.sym} 220 2940 0 1 {name=l160 lab=vss}
+T {16 trim units, long L tracks nbias} 260 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2940 0 0 {name=M41 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2910 0 1 {name=l161 lab=x4}
+C {lab_pin.sym} 600 2940 0 0 {name=l162 lab=t4}
+C {lab_pin.sym} 640 2970 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 640 2940 0 1 {name=l164 lab=vss}
+T {bit switch, drop small at bit current} 680 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2940 0 0 {name=M42 L=3.3 W=13.02 nf=31 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2910 0 1 {name=l165 lab=dn}
+C {lab_pin.sym} 1020 2940 0 0 {name=l166 lab=nbias}
+C {lab_pin.sym} 1060 2970 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 1060 2940 0 1 {name=l168 lab=vss}
+T {15.5 units, drains match the bits} 1100 2980 0 0 0.2 0.2 {}
