@@ -10,7 +10,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 CELLS    := ladder preamp fold_core comparator coarse_comparator bias clock_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LOGIC    := build/logic/fold_logic_cosim.vvp build/logic/offset_harness.so
+LOGIC    := build/logic/fold_logic_cosim.so build/logic/offset_harness.so
 POWER    := build/logic/power.txt
 
 .PHONY: all setup views netlists logic test pytest signoff clean
@@ -57,20 +57,27 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
-build/logic/fold_logic_cosim.vvp: rtl/fold_logic_cosim.sv rtl/fold_logic.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# Icarus hangs in d_cosim with more than 64 output bits, and the offset bench
+# restarts its transient, which an Icarus instance can't do. Both co-simulated
+# views are built with Verilator through ngspice's vlnggen, which names the
+# library after the first .v source.
+VLNGGEN = cd $(@D)/$(basename $(@F)) && rm -rf $(basename $(@F))_obj_dir && \
+  ngspice -- vlnggen $(basename $(@F)).v fold_logic.sv > vlnggen.log 2>&1 && \
+  test -f $(basename $(@F)).so || { echo "vlnggen made no library, see $(@D)/$(basename $(@F))/vlnggen.log"; exit 1; }
 
-# The offset bench restarts its transient for each bisection step, which an
-# Icarus instance can't do, so its harness is built with Verilator through
-# ngspice's vlnggen; vlnggen names the library after the first .v source.
+build/logic/fold_logic_cosim.so: rtl/fold_logic_cosim.sv rtl/fold_logic.sv
+	@mkdir -p $(@D)/$(basename $(@F))
+	cp rtl/fold_logic_cosim.sv $(@D)/$(basename $(@F))/$(basename $(@F)).v
+	cp rtl/fold_logic.sv $(@D)/$(basename $(@F))/
+	$(VLNGGEN)
+	cp $(@D)/$(basename $(@F))/$(basename $(@F)).so $@
+
 build/logic/offset_harness.so: benches/offset_harness.sv rtl/fold_logic.sv
-	@mkdir -p $(@D)/offset_harness
-	cp benches/offset_harness.sv $(@D)/offset_harness/offset_harness.v
-	cp rtl/fold_logic.sv $(@D)/offset_harness/fold_logic.sv
-	cd $(@D)/offset_harness && ngspice -- vlnggen -Wno-fatal offset_harness.v fold_logic.sv > vlnggen.log 2>&1
-	@test -f $(@D)/offset_harness/offset_harness.so || { echo "vlnggen made no library, see $(@D)/offset_harness/vlnggen.log"; exit 1; }
-	cp $(@D)/offset_harness/offset_harness.so $@
+	@mkdir -p $(@D)/$(basename $(@F))
+	cp benches/offset_harness.sv $(@D)/$(basename $(@F))/$(basename $(@F)).v
+	cp rtl/fold_logic.sv $(@D)/$(basename $(@F))/
+	$(VLNGGEN)
+	cp $(@D)/$(basename $(@F))/$(basename $(@F)).so $@
 
 $(POWER): rtl/fold_logic.sv flow/logic_power.sh flow/logic_power.tcl
 	sh flow/logic_power.sh build/logic

@@ -41,13 +41,15 @@ rvcm     vcm_s  vcm 20k
 vstair_p inp_s  inp_dc pwl(0 0 600n 0 600.1n -5m 1400n 5m)
 vstair_n inn_dc inn_s  pwl(0 0 600n 0 600.1n -5m 1400n 5m)
 
-* forced trim code, a level 0 or vdd each
-vforce force 0 {force*vdd}
-vfb4   fb4 0 {fb4*vdd}
-vfb3   fb3 0 {fb3*vdd}
-vfb2   fb2 0 {fb2*vdd}
-vfb1   fb1 0 {fb1*vdd}
-vfb0   fb0 0 {fb0*vdd}
+* Forced trim code, a level 0 or vdd each. The levels step up at 1 ns
+* because d_cosim resends an output only when it changes, and reset returns
+* the bridge outputs to 0.
+vforce force 0 pwl(0 0 1n 0 1.05n {force*vdd})
+vfb4   fb4   0 pwl(0 0 1n 0 1.05n {fb4*vdd})
+vfb3   fb3   0 pwl(0 0 1n 0 1.05n {fb3*vdd})
+vfb2   fb2   0 pwl(0 0 1n 0 1.05n {fb2*vdd})
+vfb1   fb1   0 pwl(0 0 1n 0 1.05n {fb1*vdd})
+vfb0   fb0   0 pwl(0 0 1n 0 1.05n {fb0*vdd})
 
 * reset: held low through the bisections, released at 20 ns for the search
 vrst   rst_n 0 pwl(0 0 20n 0 20.1n {release*vdd})

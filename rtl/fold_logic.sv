@@ -15,9 +15,9 @@ module fold_logic (
     output logic [79:0] trim
 );
 
-    localparam int SETTLE_CYCLES = 16;
-    localparam int BIT_CYCLES    = 7;
-    localparam int FIRST_VOTE    = 2;
+    localparam logic [4:0] LAST_SETTLE = 5'd15;
+    localparam logic [2:0] LAST_PHASE  = 3'd6;
+    localparam logic [2:0] FIRST_VOTE  = 3'd2;
     localparam logic [4:0] MID_CODE = 5'd16;
 
     // -----------------------------------------------------------------------
@@ -82,7 +82,7 @@ module fold_logic (
 
                 SETTLE: begin
                     count <= count + 1'b1;
-                    if (count == SETTLE_CYCLES - 1) begin
+                    if (count == LAST_SETTLE) begin
                         state     <= SEARCH;
                         bit_index <= 3'd4;
                         phase     <= '0;
@@ -90,7 +90,7 @@ module fold_logic (
                 end
 
                 SEARCH: begin
-                    phase <= (phase == BIT_CYCLES - 1) ? '0 : phase + 1'b1;
+                    phase <= (phase == LAST_PHASE) ? '0 : phase + 1'b1;
 
                     for (int i = 0; i < 16; i++) begin
                         if (phase == 0) begin
@@ -101,11 +101,11 @@ module fold_logic (
                         end
 
                         // a majority of ones means the trial code is too high
-                        if (phase == BIT_CYCLES - 1 && votes[i] + fine_held[i] >= 3)
+                        if (phase == LAST_PHASE && votes[i] + fine_held[i] >= 3)
                             trim_code[i][bit_index] <= 1'b0;
                     end
 
-                    if (phase == BIT_CYCLES - 1) begin
+                    if (phase == LAST_PHASE) begin
                         if (bit_index == 0) begin
                             state    <= DONE;
                             cal      <= 1'b0;

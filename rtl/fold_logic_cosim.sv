@@ -1,14 +1,21 @@
 // ---------------------------------------------------------------------------
-// fold_logic_cosim.sv      fold_logic on one vector each way for d_cosim
+// fold_logic_cosim.sv      fold_logic ports for d_cosim
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
 
-// d_cosim maps the first node of each bracket list to the vector's MSB, so
-// the order below is the order of the nodes in the macro netlist.
+// The Verilator shim of ngspice's d_cosim reads at most 32 bits a port and
+// sends an output only when it changes, so the 88 outputs leave on five
+// ports and are held at 0 until the first clock edge, which makes the reset
+// values reach the bridges. d_cosim maps the first node of the bracket list
+// to the MSB of the first port, in declaration order.
 module fold_logic_cosim (
     input  logic [20:0] din,
-    output logic [86:0] dout
+    output logic [7:0]  dout_status,
+    output logic [19:0] dout_trim_3,
+    output logic [19:0] dout_trim_2,
+    output logic [19:0] dout_trim_1,
+    output logic [19:0] dout_trim_0
 );
 
     wire        rst_n  = din[20];
@@ -32,6 +39,14 @@ module fold_logic_cosim (
         .trim     (trim)
     );
 
-    assign dout = {code, cal_done, cal, trim};
+    logic started = 1'b0;
+    always_ff @(posedge clk)
+        started <= 1'b1;
+
+    assign dout_status = started ? {code, cal_done, cal} : '0;
+    assign dout_trim_3 = started ? trim[79:60] : '0;
+    assign dout_trim_2 = started ? trim[59:40] : '0;
+    assign dout_trim_1 = started ? trim[39:20] : '0;
+    assign dout_trim_0 = started ? trim[19:0]  : '0;
 
 endmodule

@@ -93,7 +93,7 @@ alogic_out [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cal_done d_cal
 
 .model logic_in  adc_bridge in_low=0.9 in_high=0.9 rise_delay=20p fall_delay=20p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
-.model fold_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/fold_logic_cosim.vvp"]
+.model fold_logic d_cosim simulation="$ROOT/build/logic/fold_logic_cosim.so"
 
 * ---------------------------------------------------------------------------
 * Supply decoupling

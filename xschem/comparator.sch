@@ -22,30 +22,30 @@ C {ipin.sym} -300 -180 0 0 {name=p12 lab=nbias}
 C {iopin.sym} -300 -160 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -300 -140 0 0 {name=p14 lab=vss}
 T {StrongARM latch} 160 -510 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M1 L=0.2 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M1 L=0.2 W=14 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=dp}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=vss}
-T {pair 4/0.2, raw offset near 10 mV} 260 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -400 0 0 {name=M2 L=0.2 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pair 14/0.2 sets trim step} 260 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 -400 0 0 {name=M2 L=0.2 W=14 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 -430 0 1 {name=l5 lab=dn}
 C {lab_pin.sym} 600 -400 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 640 -370 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 640 -400 0 1 {name=l8 lab=vss}
-T {pair 4/0.2, raw offset near 10 mV} 680 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -400 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {pair 14/0.2 sets trim step} 680 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 -400 0 0 {name=M3 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -430 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 1020 -400 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 1060 -370 0 1 {name=l11 lab=ts}
 C {lab_pin.sym} 1060 -400 0 1 {name=l12 lab=vss}
-T {clock switch, small drop at 80 uA} 1100 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M4 L=0.5 W=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {clock switch, low drop} 1100 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M4 L=0.15 W=64 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 -430 0 1 {name=l13 lab=ts}
 C {lab_pin.sym} 1440 -400 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 1480 -370 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1480 -400 0 1 {name=l16 lab=vss}
-T {tail 80 uA, eight bias units} 1520 -360 0 0 0.2 0.2 {}
+T {strong tail, step tracks corners} 1520 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l17 lab=outn}
 C {lab_pin.sym} 180 -140 0 0 {name=l18 lab=outp}
@@ -87,13 +87,13 @@ C {lab_pin.sym} 1060 150 0 1 {name=l41 lab=dp}
 C {lab_pin.sym} 1020 120 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 1060 90 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1060 120 0 1 {name=l44 lab=vdd}
-T {precharge, carries trim current} 1100 160 0 0 0.2 0.2 {}
+T {precharge, clocked with the tail} 1100 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 120 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 150 0 1 {name=l45 lab=dn}
 C {lab_pin.sym} 1440 120 0 0 {name=l46 lab=clk}
 C {lab_pin.sym} 1480 90 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1480 120 0 1 {name=l48 lab=vdd}
-T {precharge, carries trim current} 1520 160 0 0 0.2 0.2 {}
+T {precharge, clocked with the tail} 1520 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 380 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 410 0 1 {name=l49 lab=dp}
 C {lab_pin.sym} 180 380 0 0 {name=l50 lab=clk}
@@ -211,69 +211,91 @@ C {lab_pin.sym} 640 1970 0 1 {name=l123 lab=vcm}
 C {lab_pin.sym} 640 2000 0 1 {name=l124 lab=vdd}
 T {ties the gate to vcm in cal} 680 2040 0 0 0.2 0.2 {}
 T {Trim DAC} 160 2310 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2420 0 0 {name=M32 L=1.65 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2390 0 1 {name=l125 lab=dp}
-C {lab_pin.sym} 180 2420 0 0 {name=l126 lab=nbias}
-C {lab_pin.sym} 220 2450 0 1 {name=l127 lab=x0}
-C {lab_pin.sym} 220 2420 0 1 {name=l128 lab=vss}
-T {1 trim units, long L tracks nbias} 260 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2420 0 0 {name=M33 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2390 0 1 {name=l129 lab=x0}
-C {lab_pin.sym} 600 2420 0 0 {name=l130 lab=t0}
-C {lab_pin.sym} 640 2450 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 640 2420 0 1 {name=l132 lab=vss}
-T {bit switch, drop small at bit current} 680 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2420 0 0 {name=M34 L=1.65 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2390 0 1 {name=l133 lab=dp}
-C {lab_pin.sym} 1020 2420 0 0 {name=l134 lab=nbias}
-C {lab_pin.sym} 1060 2450 0 1 {name=l135 lab=x1}
-C {lab_pin.sym} 1060 2420 0 1 {name=l136 lab=vss}
-T {2 trim units, long L tracks nbias} 1100 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 2420 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 2390 0 1 {name=l137 lab=x1}
-C {lab_pin.sym} 1440 2420 0 0 {name=l138 lab=t1}
-C {lab_pin.sym} 1480 2450 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 1480 2420 0 1 {name=l140 lab=vss}
-T {bit switch, drop small at bit current} 1520 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2680 0 0 {name=M36 L=1.65 W=1.68 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2650 0 1 {name=l141 lab=dp}
-C {lab_pin.sym} 180 2680 0 0 {name=l142 lab=nbias}
-C {lab_pin.sym} 220 2710 0 1 {name=l143 lab=x2}
-C {lab_pin.sym} 220 2680 0 1 {name=l144 lab=vss}
-T {4 trim units, long L tracks nbias} 260 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2680 0 0 {name=M37 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2650 0 1 {name=l145 lab=x2}
-C {lab_pin.sym} 600 2680 0 0 {name=l146 lab=t2}
-C {lab_pin.sym} 640 2710 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 640 2680 0 1 {name=l148 lab=vss}
-T {bit switch, drop small at bit current} 680 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2680 0 0 {name=M38 L=1.65 W=3.36 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2650 0 1 {name=l149 lab=dp}
-C {lab_pin.sym} 1020 2680 0 0 {name=l150 lab=nbias}
-C {lab_pin.sym} 1060 2710 0 1 {name=l151 lab=x3}
-C {lab_pin.sym} 1060 2680 0 1 {name=l152 lab=vss}
-T {8 trim units, long L tracks nbias} 1100 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 2680 0 0 {name=M39 L=0.15 W=1.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 2650 0 1 {name=l153 lab=x3}
-C {lab_pin.sym} 1440 2680 0 0 {name=l154 lab=t3}
-C {lab_pin.sym} 1480 2710 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 1480 2680 0 1 {name=l156 lab=vss}
-T {bit switch, drop small at bit current} 1520 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2940 0 0 {name=M40 L=1.65 W=6.72 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 2910 0 1 {name=l157 lab=dp}
-C {lab_pin.sym} 180 2940 0 0 {name=l158 lab=nbias}
-C {lab_pin.sym} 220 2970 0 1 {name=l159 lab=x4}
-C {lab_pin.sym} 220 2940 0 1 {name=l160 lab=vss}
-T {16 trim units, long L tracks nbias} 260 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2940 0 0 {name=M41 L=0.15 W=3.36 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 2910 0 1 {name=l161 lab=x4}
-C {lab_pin.sym} 600 2940 0 0 {name=l162 lab=t4}
-C {lab_pin.sym} 640 2970 0 1 {name=l163 lab=vss}
-C {lab_pin.sym} 640 2940 0 1 {name=l164 lab=vss}
-T {bit switch, drop small at bit current} 680 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2940 0 0 {name=M42 L=3.3 W=13.02 nf=31 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 2910 0 1 {name=l165 lab=dn}
-C {lab_pin.sym} 1020 2940 0 0 {name=l166 lab=nbias}
-C {lab_pin.sym} 1060 2970 0 1 {name=l167 lab=vss}
-C {lab_pin.sym} 1060 2940 0 1 {name=l168 lab=vss}
-T {15.5 units, drains match the bits} 1100 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2420 0 0 {name=M32 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2390 0 1 {name=l_M32_d lab=dp}
+C {lab_pin.sym} 180 2420 0 0 {name=l_M32_g lab=vcm}
+C {lab_pin.sym} 220 2450 0 1 {name=l_M32_s lab=x0}
+C {lab_pin.sym} 220 2420 0 1 {name=l_M32_b lab=vss}
+T {1 replica unit, L 1 sets step} 260 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2420 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2390 0 1 {name=l_M33_d lab=x0}
+C {lab_pin.sym} 600 2420 0 0 {name=l_M33_g lab=t0}
+C {lab_pin.sym} 640 2450 0 1 {name=l_M33_s lab=tail}
+C {lab_pin.sym} 640 2420 0 1 {name=l_M33_b lab=vss}
+T {bit switch, small drop} 680 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2420 0 0 {name=M34 L=1 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2390 0 1 {name=l_M34_d lab=dp}
+C {lab_pin.sym} 1020 2420 0 0 {name=l_M34_g lab=vcm}
+C {lab_pin.sym} 1060 2450 0 1 {name=l_M34_s lab=x1}
+C {lab_pin.sym} 1060 2420 0 1 {name=l_M34_b lab=vss}
+T {2 replica units, L 1 sets step} 1100 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2420 0 0 {name=M35 L=0.15 W=1.68 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2390 0 1 {name=l_M35_d lab=x1}
+C {lab_pin.sym} 1440 2420 0 0 {name=l_M35_g lab=t1}
+C {lab_pin.sym} 1480 2450 0 1 {name=l_M35_s lab=tail}
+C {lab_pin.sym} 1480 2420 0 1 {name=l_M35_b lab=vss}
+T {bit switch, small drop} 1520 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2680 0 0 {name=M36 L=1 W=1.68 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2650 0 1 {name=l_M36_d lab=dp}
+C {lab_pin.sym} 180 2680 0 0 {name=l_M36_g lab=vcm}
+C {lab_pin.sym} 220 2710 0 1 {name=l_M36_s lab=x2}
+C {lab_pin.sym} 220 2680 0 1 {name=l_M36_b lab=vss}
+T {4 replica units, L 1 sets step} 260 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2680 0 0 {name=M37 L=0.15 W=3.36 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2650 0 1 {name=l_M37_d lab=x2}
+C {lab_pin.sym} 600 2680 0 0 {name=l_M37_g lab=t2}
+C {lab_pin.sym} 640 2710 0 1 {name=l_M37_s lab=tail}
+C {lab_pin.sym} 640 2680 0 1 {name=l_M37_b lab=vss}
+T {bit switch, small drop} 680 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2680 0 0 {name=M38 L=1 W=3.36 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2650 0 1 {name=l_M38_d lab=dp}
+C {lab_pin.sym} 1020 2680 0 0 {name=l_M38_g lab=vcm}
+C {lab_pin.sym} 1060 2710 0 1 {name=l_M38_s lab=x3}
+C {lab_pin.sym} 1060 2680 0 1 {name=l_M38_b lab=vss}
+T {8 replica units, L 1 sets step} 1100 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2680 0 0 {name=M39 L=0.15 W=6.72 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2650 0 1 {name=l_M39_d lab=x3}
+C {lab_pin.sym} 1440 2680 0 0 {name=l_M39_g lab=t3}
+C {lab_pin.sym} 1480 2710 0 1 {name=l_M39_s lab=tail}
+C {lab_pin.sym} 1480 2680 0 1 {name=l_M39_b lab=vss}
+T {bit switch, small drop} 1520 2720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2940 0 0 {name=M40 L=1 W=6.72 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2910 0 1 {name=l_M40_d lab=dp}
+C {lab_pin.sym} 180 2940 0 0 {name=l_M40_g lab=vcm}
+C {lab_pin.sym} 220 2970 0 1 {name=l_M40_s lab=x4}
+C {lab_pin.sym} 220 2940 0 1 {name=l_M40_b lab=vss}
+T {16 replica units, L 1 sets step} 260 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2940 0 0 {name=M41 L=0.15 W=13.44 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2910 0 1 {name=l_M41_d lab=x4}
+C {lab_pin.sym} 600 2940 0 0 {name=l_M41_g lab=t4}
+C {lab_pin.sym} 640 2970 0 1 {name=l_M41_s lab=tail}
+C {lab_pin.sym} 640 2940 0 1 {name=l_M41_b lab=vss}
+T {bit switch, small drop} 680 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2940 0 0 {name=M42 L=1 W=6.72 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 2910 0 1 {name=l_M42_d lab=dn}
+C {lab_pin.sym} 1020 2940 0 0 {name=l_M42_g lab=vcm}
+C {lab_pin.sym} 1060 2970 0 1 {name=l_M42_s lab=xr}
+C {lab_pin.sym} 1060 2940 0 1 {name=l_M42_b lab=vss}
+T {16 units, zero at code 16} 1100 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2940 0 0 {name=M43 L=0.15 W=13.44 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2910 0 1 {name=l_M43_d lab=xr}
+C {lab_pin.sym} 1440 2940 0 0 {name=l_M43_g lab=vdd}
+C {lab_pin.sym} 1480 2970 0 1 {name=l_M43_s lab=tail}
+C {lab_pin.sym} 1480 2940 0 1 {name=l_M43_b lab=vss}
+T {matches the bit switches} 1520 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3200 0 0 {name=M44 L=1 W=6.3 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3170 0 1 {name=l_M44_d lab=dn}
+C {lab_pin.sym} 180 3200 0 0 {name=l_M44_g lab=vcm}
+C {lab_pin.sym} 220 3230 0 1 {name=l_M44_s lab=xd}
+C {lab_pin.sym} 220 3200 0 1 {name=l_M44_b lab=vss}
+T {idle units balance dp drains} 260 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 3200 0 0 {name=M45 L=0.15 W=12.6 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 3170 0 1 {name=l_M45_d lab=xd}
+C {lab_pin.sym} 600 3200 0 0 {name=l_M45_g lab=vss}
+C {lab_pin.sym} 640 3230 0 1 {name=l_M45_s lab=tail}
+C {lab_pin.sym} 640 3200 0 1 {name=l_M45_b lab=vss}
+T {off, like an idle bit} 680 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3540 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 3510 0 1 {name=l_C1_p lab=vcm}
+C {lab_pin.sym} 200 3570 0 1 {name=l_C1_n lab=vss}
+T {1.8 pF holds vcm under unit kickback} 260 3580 0 0 0.2 0.2 {}
