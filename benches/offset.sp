@@ -11,7 +11,7 @@
 * forced by the bench harness. Then one transient releases rst_n, runs the
 * trim search, and climbs a fine staircase for the residual offset.
 
-.param vin=0 fold_cm=1.35 release=0 force=0 fb4=0 fb3=0 fb2=0 fb1=0 fb0=0
+.param vin=0 fold_cm=1.17 release=0 force=0 fb4=0 fb3=0 fb2=0 fb1=0 fb0=0
 
 * supplies and clock
 vsup  vdd_s 0 {vdd}
