@@ -40,12 +40,12 @@ C {lab_pin.sym} 1020 -400 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 1060 -370 0 1 {name=l11 lab=ts}
 C {lab_pin.sym} 1060 -400 0 1 {name=l12 lab=vss}
 T {clock switch, low drop} 1100 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M4 L=0.15 W=64 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M4 L=0.15 W=8.8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 -430 0 1 {name=l13 lab=ts}
 C {lab_pin.sym} 1440 -400 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 1480 -370 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1480 -400 0 1 {name=l16 lab=vss}
-T {strong tail, step tracks corners} 1520 -360 0 0 0.2 0.2 {}
+T {tail current sets trim step} 1520 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -140 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l17 lab=outn}
 C {lab_pin.sym} 180 -140 0 0 {name=l18 lab=outp}
@@ -211,67 +211,67 @@ C {lab_pin.sym} 640 1970 0 1 {name=l123 lab=vcm}
 C {lab_pin.sym} 640 2000 0 1 {name=l124 lab=vdd}
 T {ties the gate to vcm in cal} 680 2040 0 0 0.2 0.2 {}
 T {Trim DAC} 160 2310 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2420 0 0 {name=M32 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2420 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2390 0 1 {name=l_M32_d lab=dp}
 C {lab_pin.sym} 180 2420 0 0 {name=l_M32_g lab=vcm}
 C {lab_pin.sym} 220 2450 0 1 {name=l_M32_s lab=x0}
 C {lab_pin.sym} 220 2420 0 1 {name=l_M32_b lab=vss}
-T {1 replica unit, L 1 sets step} 260 2460 0 0 0.2 0.2 {}
+T {1 replica unit, L 0.5 quasi-static} 260 2460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 2420 0 0 {name=M33 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2390 0 1 {name=l_M33_d lab=x0}
 C {lab_pin.sym} 600 2420 0 0 {name=l_M33_g lab=t0}
 C {lab_pin.sym} 640 2450 0 1 {name=l_M33_s lab=tail}
 C {lab_pin.sym} 640 2420 0 1 {name=l_M33_b lab=vss}
 T {bit switch, small drop} 680 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2420 0 0 {name=M34 L=1 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2420 0 0 {name=M34 L=0.5 W=0.84 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2390 0 1 {name=l_M34_d lab=dp}
 C {lab_pin.sym} 1020 2420 0 0 {name=l_M34_g lab=vcm}
 C {lab_pin.sym} 1060 2450 0 1 {name=l_M34_s lab=x1}
 C {lab_pin.sym} 1060 2420 0 1 {name=l_M34_b lab=vss}
-T {2 replica units, L 1 sets step} 1100 2460 0 0 0.2 0.2 {}
+T {2 replica units, L 0.5 quasi-static} 1100 2460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2420 0 0 {name=M35 L=0.15 W=1.68 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 2390 0 1 {name=l_M35_d lab=x1}
 C {lab_pin.sym} 1440 2420 0 0 {name=l_M35_g lab=t1}
 C {lab_pin.sym} 1480 2450 0 1 {name=l_M35_s lab=tail}
 C {lab_pin.sym} 1480 2420 0 1 {name=l_M35_b lab=vss}
 T {bit switch, small drop} 1520 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2680 0 0 {name=M36 L=1 W=1.68 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2680 0 0 {name=M36 L=0.5 W=1.68 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2650 0 1 {name=l_M36_d lab=dp}
 C {lab_pin.sym} 180 2680 0 0 {name=l_M36_g lab=vcm}
 C {lab_pin.sym} 220 2710 0 1 {name=l_M36_s lab=x2}
 C {lab_pin.sym} 220 2680 0 1 {name=l_M36_b lab=vss}
-T {4 replica units, L 1 sets step} 260 2720 0 0 0.2 0.2 {}
+T {4 replica units, L 0.5 quasi-static} 260 2720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 2680 0 0 {name=M37 L=0.15 W=3.36 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2650 0 1 {name=l_M37_d lab=x2}
 C {lab_pin.sym} 600 2680 0 0 {name=l_M37_g lab=t2}
 C {lab_pin.sym} 640 2710 0 1 {name=l_M37_s lab=tail}
 C {lab_pin.sym} 640 2680 0 1 {name=l_M37_b lab=vss}
 T {bit switch, small drop} 680 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2680 0 0 {name=M38 L=1 W=3.36 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2680 0 0 {name=M38 L=0.5 W=3.36 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2650 0 1 {name=l_M38_d lab=dp}
 C {lab_pin.sym} 1020 2680 0 0 {name=l_M38_g lab=vcm}
 C {lab_pin.sym} 1060 2710 0 1 {name=l_M38_s lab=x3}
 C {lab_pin.sym} 1060 2680 0 1 {name=l_M38_b lab=vss}
-T {8 replica units, L 1 sets step} 1100 2720 0 0 0.2 0.2 {}
+T {8 replica units, L 0.5 quasi-static} 1100 2720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 2680 0 0 {name=M39 L=0.15 W=6.72 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 2650 0 1 {name=l_M39_d lab=x3}
 C {lab_pin.sym} 1440 2680 0 0 {name=l_M39_g lab=t3}
 C {lab_pin.sym} 1480 2710 0 1 {name=l_M39_s lab=tail}
 C {lab_pin.sym} 1480 2680 0 1 {name=l_M39_b lab=vss}
 T {bit switch, small drop} 1520 2720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2940 0 0 {name=M40 L=1 W=6.72 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2940 0 0 {name=M40 L=0.5 W=6.72 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2910 0 1 {name=l_M40_d lab=dp}
 C {lab_pin.sym} 180 2940 0 0 {name=l_M40_g lab=vcm}
 C {lab_pin.sym} 220 2970 0 1 {name=l_M40_s lab=x4}
 C {lab_pin.sym} 220 2940 0 1 {name=l_M40_b lab=vss}
-T {16 replica units, L 1 sets step} 260 2980 0 0 0.2 0.2 {}
+T {16 replica units, L 0.5 quasi-static} 260 2980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 2940 0 0 {name=M41 L=0.15 W=13.44 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2910 0 1 {name=l_M41_d lab=x4}
 C {lab_pin.sym} 600 2940 0 0 {name=l_M41_g lab=t4}
 C {lab_pin.sym} 640 2970 0 1 {name=l_M41_s lab=tail}
 C {lab_pin.sym} 640 2940 0 1 {name=l_M41_b lab=vss}
 T {bit switch, small drop} 680 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2940 0 0 {name=M42 L=1 W=6.72 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2940 0 0 {name=M42 L=0.5 W=6.72 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2910 0 1 {name=l_M42_d lab=dn}
 C {lab_pin.sym} 1020 2940 0 0 {name=l_M42_g lab=vcm}
 C {lab_pin.sym} 1060 2970 0 1 {name=l_M42_s lab=xr}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 1440 2940 0 0 {name=l_M43_g lab=vdd}
 C {lab_pin.sym} 1480 2970 0 1 {name=l_M43_s lab=tail}
 C {lab_pin.sym} 1480 2940 0 1 {name=l_M43_b lab=vss}
 T {matches the bit switches} 1520 2980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3200 0 0 {name=M44 L=1 W=6.3 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3200 0 0 {name=M44 L=0.5 W=6.3 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 3170 0 1 {name=l_M44_d lab=dn}
 C {lab_pin.sym} 180 3200 0 0 {name=l_M44_g lab=vcm}
 C {lab_pin.sym} 220 3230 0 1 {name=l_M44_s lab=xd}
