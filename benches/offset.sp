@@ -96,9 +96,9 @@ while $point < 3
     alterparam vin = $middle
     reset
     tran 0.1n 50n 0 0.2n
-    meas tran q1 find v(q) at=29n
-    meas tran q2 find v(q) at=39n
-    meas tran q3 find v(q) at=49n
+    meas tran q1 find v(q) at=29.8n
+    meas tran q2 find v(q) at=39.8n
+    meas tran q3 find v(q) at=49.8n
     let votes = (q1 gt 0.9) + (q2 gt 0.9) + (q3 gt 0.9)
     if votes ge 2
       set high = $middle

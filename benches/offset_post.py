@@ -13,7 +13,7 @@ import fold_measure as fm  # noqa: E402
 
 STAIR_START = 600e-9
 STAIR_STOP = 1400e-9
-READ_DELAY = 4e-9           # q settled, well before the falling edge
+READ_DELAY = 4.8e-9         # just before the falling edge, where the logic reads q
 
 
 def offsets(directory):
@@ -40,7 +40,6 @@ def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
         trips = offsets(directory)
-        trip_after = residual(directory)
     except fm.MeasureError as error:
         sys.exit(f"offset_post: {error}")
 
@@ -48,12 +47,18 @@ def main():
     span = trips["1"] - trips["2"]
     figures = {
         "raw_mv":        -1e3 * trips["0"],
-        "residual_mv":   -1e3 * trip_after,
         "trim_step_mv":  1e3 * span / 31,
         "trim_range_mv": 1e3 * span / 2,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # A failed staircase leaves residual_mv unprinted, so its row fails as
+    # not measured while the trip-point figures still stand.
+    try:
+        print(f"residual_mv = {-1e3 * residual(directory):.6g}")
+    except fm.MeasureError as error:
+        print(f"offset_post: residual not measured: {error}", file=sys.stderr)
 
 
 if __name__ == "__main__":

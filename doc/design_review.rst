@@ -123,8 +123,9 @@ A second reading of the plan gave the findings in the next table.
        routed clock tree 0.3 to 0.5 ns late then mixes two samples.
      - serious
      - fold_logic registers the fine and coarse decisions on the falling
-       edge, while every latch holds. The flow must constrain these inputs
-       with the comparator's simulated minimum and maximum delays.
+       edge, while every latch holds. A fine comparator resolves +-1 mV in
+       3.3 ns at ss_cold, ahead of that edge. The flow must constrain these
+       inputs with the comparator's simulated minimum and maximum delays.
      - converter benches; the flow is not built yet
    * - 14
      - Ripple at exactly 12.5 MHz puts every edge at one point of the clock

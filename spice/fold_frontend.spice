@@ -90,9 +90,23 @@ xdummy15n vss a15n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.
 * Folding core
 * ----------------------------------------------------------------------
 xcore a0p a0n a1p a1n a2p a2n a3p a3n c0p c0n a5p a5n a6p a6n a7p a7n c1p c1n a9p a9n a10p a10n a11p
-+ a11n c2p c2n a13p a13n a14p a14n a15p a15n tap0 tap15 f0p f0n f1p f1n f2p f2n f3p f3n f4p f4n f5p
-+ f5n f6p f6n f7p f7n f8p f8n f9p f9n f10p f10n f11p f11n f12p f12n f13p f13n f14p f14n f15p f15n
-+ vcm nbias vdd vss fold_core
++ a11n c2p c2n a13p a13n a14p a14n a15p a15n tap0 tap15 fold0p fold0n f1p f1n f2p f2n f3p f3n
++ fold4p fold4n f5p f5n f6p f6n f7p f7n fold8p fold8n f9p f9n f10p f10n f11p f11n fold12p fold12n
++ f13p f13n f14p f14n f15p f15n vcm nbias vdd vss fold_core
+
+* delay match for the folder outputs
+* Fine signals 0, 4, 8 and 12 are the folder outputs themselves and reach
+* their comparators about 100 ps ahead of the interpolated ones, which costs
+* 1 LSB at the Nyquist slope. A 2k series resistor gives their comparator
+* inputs the same RC as an interpolation tap.
+xdelay0p  fold0p  f0p  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay0n  fold0n  f0n  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay4p  fold4p  f4p  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay4n  fold4n  f4n  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay8p  fold8p  f8p  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay8n  fold8n  f8n  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay12p fold12p f12p vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay12n fold12n f12n vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
 
 * ----------------------------------------------------------------------
 * Wire estimates at 0.2 fF/um

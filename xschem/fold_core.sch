@@ -181,37 +181,37 @@ C {lab_pin.sym} 1430 120 0 1 {name=l75 lab=t0e1}
 C {lab_pin.sym} 1390 150 0 0 {name=l76 lab=nbias}
 C {lab_pin.sym} 1430 180 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1430 150 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 350 0 0 {name=RI00P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 350 0 0 {name=RI00P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 320 0 1 {name=l79 lab=f0p}
 C {lab_pin.sym} 200 380 0 1 {name=l80 lab=f1p}
 C {lab_pin.sym} 180 350 0 0 {name=l81 lab=vss}
-T {2k, string pole} 230 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 470 0 0 {name=RI01P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+T {1k, short tap delay} 230 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 470 0 0 {name=RI01P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 440 0 1 {name=l82 lab=f1p}
 C {lab_pin.sym} 200 500 0 1 {name=l83 lab=f2p}
 C {lab_pin.sym} 180 470 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 590 0 0 {name=RI02P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 590 0 0 {name=RI02P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 560 0 1 {name=l85 lab=f2p}
 C {lab_pin.sym} 200 620 0 1 {name=l86 lab=f3p}
 C {lab_pin.sym} 180 590 0 0 {name=l87 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 710 0 0 {name=RI03P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 710 0 0 {name=RI03P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 680 0 1 {name=l88 lab=f3p}
 C {lab_pin.sym} 200 740 0 1 {name=l89 lab=f4p}
 C {lab_pin.sym} 180 710 0 0 {name=l90 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=RI00N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=RI00N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 320 0 1 {name=l91 lab=f0n}
 C {lab_pin.sym} 600 380 0 1 {name=l92 lab=f1n}
 C {lab_pin.sym} 580 350 0 0 {name=l93 lab=vss}
-T {2k, string pole} 630 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 470 0 0 {name=RI01N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+T {1k, short tap delay} 630 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 470 0 0 {name=RI01N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 440 0 1 {name=l94 lab=f1n}
 C {lab_pin.sym} 600 500 0 1 {name=l95 lab=f2n}
 C {lab_pin.sym} 580 470 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 590 0 0 {name=RI02N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 590 0 0 {name=RI02N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 560 0 1 {name=l97 lab=f2n}
 C {lab_pin.sym} 600 620 0 1 {name=l98 lab=f3n}
 C {lab_pin.sym} 580 590 0 0 {name=l99 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 710 0 0 {name=RI03N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 710 0 0 {name=RI03N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 680 0 1 {name=l100 lab=f3n}
 C {lab_pin.sym} 600 740 0 1 {name=l101 lab=f4n}
 C {lab_pin.sym} 580 710 0 0 {name=l102 lab=vss}
@@ -328,37 +328,37 @@ C {lab_pin.sym} 3030 120 0 1 {name=l183 lab=t1e1}
 C {lab_pin.sym} 2990 150 0 0 {name=l184 lab=nbias}
 C {lab_pin.sym} 3030 180 0 1 {name=l185 lab=vss}
 C {lab_pin.sym} 3030 150 0 1 {name=l186 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 350 0 0 {name=RI10P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 350 0 0 {name=RI10P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 320 0 1 {name=l187 lab=f4p}
 C {lab_pin.sym} 1800 380 0 1 {name=l188 lab=f5p}
 C {lab_pin.sym} 1780 350 0 0 {name=l189 lab=vss}
-T {2k, string pole} 1830 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 470 0 0 {name=RI11P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+T {1k, short tap delay} 1830 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 470 0 0 {name=RI11P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 440 0 1 {name=l190 lab=f5p}
 C {lab_pin.sym} 1800 500 0 1 {name=l191 lab=f6p}
 C {lab_pin.sym} 1780 470 0 0 {name=l192 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 590 0 0 {name=RI12P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 590 0 0 {name=RI12P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 560 0 1 {name=l193 lab=f6p}
 C {lab_pin.sym} 1800 620 0 1 {name=l194 lab=f7p}
 C {lab_pin.sym} 1780 590 0 0 {name=l195 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 710 0 0 {name=RI13P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 710 0 0 {name=RI13P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 680 0 1 {name=l196 lab=f7p}
 C {lab_pin.sym} 1800 740 0 1 {name=l197 lab=f8p}
 C {lab_pin.sym} 1780 710 0 0 {name=l198 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2200 350 0 0 {name=RI10N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 350 0 0 {name=RI10N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 320 0 1 {name=l199 lab=f4n}
 C {lab_pin.sym} 2200 380 0 1 {name=l200 lab=f5n}
 C {lab_pin.sym} 2180 350 0 0 {name=l201 lab=vss}
-T {2k, string pole} 2230 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 470 0 0 {name=RI11N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+T {1k, short tap delay} 2230 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 470 0 0 {name=RI11N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 440 0 1 {name=l202 lab=f5n}
 C {lab_pin.sym} 2200 500 0 1 {name=l203 lab=f6n}
 C {lab_pin.sym} 2180 470 0 0 {name=l204 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2200 590 0 0 {name=RI12N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 590 0 0 {name=RI12N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 560 0 1 {name=l205 lab=f6n}
 C {lab_pin.sym} 2200 620 0 1 {name=l206 lab=f7n}
 C {lab_pin.sym} 2180 590 0 0 {name=l207 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2200 710 0 0 {name=RI13N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 710 0 0 {name=RI13N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 680 0 1 {name=l208 lab=f7n}
 C {lab_pin.sym} 2200 740 0 1 {name=l209 lab=f8n}
 C {lab_pin.sym} 2180 710 0 0 {name=l210 lab=vss}
@@ -475,37 +475,37 @@ C {lab_pin.sym} 4630 120 0 1 {name=l291 lab=t2e1}
 C {lab_pin.sym} 4590 150 0 0 {name=l292 lab=nbias}
 C {lab_pin.sym} 4630 180 0 1 {name=l293 lab=vss}
 C {lab_pin.sym} 4630 150 0 1 {name=l294 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3400 350 0 0 {name=RI20P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3400 350 0 0 {name=RI20P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 320 0 1 {name=l295 lab=f8p}
 C {lab_pin.sym} 3400 380 0 1 {name=l296 lab=f9p}
 C {lab_pin.sym} 3380 350 0 0 {name=l297 lab=vss}
-T {2k, string pole} 3430 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3400 470 0 0 {name=RI21P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+T {1k, short tap delay} 3430 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3400 470 0 0 {name=RI21P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 440 0 1 {name=l298 lab=f9p}
 C {lab_pin.sym} 3400 500 0 1 {name=l299 lab=f10p}
 C {lab_pin.sym} 3380 470 0 0 {name=l300 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3400 590 0 0 {name=RI22P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3400 590 0 0 {name=RI22P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 560 0 1 {name=l301 lab=f10p}
 C {lab_pin.sym} 3400 620 0 1 {name=l302 lab=f11p}
 C {lab_pin.sym} 3380 590 0 0 {name=l303 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3400 710 0 0 {name=RI23P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3400 710 0 0 {name=RI23P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 680 0 1 {name=l304 lab=f11p}
 C {lab_pin.sym} 3400 740 0 1 {name=l305 lab=f12p}
 C {lab_pin.sym} 3380 710 0 0 {name=l306 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3800 350 0 0 {name=RI20N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3800 350 0 0 {name=RI20N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 320 0 1 {name=l307 lab=f8n}
 C {lab_pin.sym} 3800 380 0 1 {name=l308 lab=f9n}
 C {lab_pin.sym} 3780 350 0 0 {name=l309 lab=vss}
-T {2k, string pole} 3830 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3800 470 0 0 {name=RI21N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+T {1k, short tap delay} 3830 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3800 470 0 0 {name=RI21N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 440 0 1 {name=l310 lab=f9n}
 C {lab_pin.sym} 3800 500 0 1 {name=l311 lab=f10n}
 C {lab_pin.sym} 3780 470 0 0 {name=l312 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3800 590 0 0 {name=RI22N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3800 590 0 0 {name=RI22N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 560 0 1 {name=l313 lab=f10n}
 C {lab_pin.sym} 3800 620 0 1 {name=l314 lab=f11n}
 C {lab_pin.sym} 3780 590 0 0 {name=l315 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3800 710 0 0 {name=RI23N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3800 710 0 0 {name=RI23N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 680 0 1 {name=l316 lab=f11n}
 C {lab_pin.sym} 3800 740 0 1 {name=l317 lab=f12n}
 C {lab_pin.sym} 3780 710 0 0 {name=l318 lab=vss}
@@ -622,37 +622,37 @@ C {lab_pin.sym} 6230 120 0 1 {name=l399 lab=t3e1}
 C {lab_pin.sym} 6190 150 0 0 {name=l400 lab=nbias}
 C {lab_pin.sym} 6230 180 0 1 {name=l401 lab=vss}
 C {lab_pin.sym} 6230 150 0 1 {name=l402 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5000 350 0 0 {name=RI30P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5000 350 0 0 {name=RI30P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 320 0 1 {name=l403 lab=f12p}
 C {lab_pin.sym} 5000 380 0 1 {name=l404 lab=f13p}
 C {lab_pin.sym} 4980 350 0 0 {name=l405 lab=vss}
-T {2k, string pole} 5030 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5000 470 0 0 {name=RI31P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+T {1k, short tap delay} 5030 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5000 470 0 0 {name=RI31P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 440 0 1 {name=l406 lab=f13p}
 C {lab_pin.sym} 5000 500 0 1 {name=l407 lab=f14p}
 C {lab_pin.sym} 4980 470 0 0 {name=l408 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5000 590 0 0 {name=RI32P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5000 590 0 0 {name=RI32P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 560 0 1 {name=l409 lab=f14p}
 C {lab_pin.sym} 5000 620 0 1 {name=l410 lab=f15p}
 C {lab_pin.sym} 4980 590 0 0 {name=l411 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5000 710 0 0 {name=RI33P L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5000 710 0 0 {name=RI33P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 680 0 1 {name=l412 lab=f15p}
 C {lab_pin.sym} 5000 740 0 1 {name=l413 lab=f0n}
 C {lab_pin.sym} 4980 710 0 0 {name=l414 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5400 350 0 0 {name=RI30N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5400 350 0 0 {name=RI30N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 320 0 1 {name=l415 lab=f12n}
 C {lab_pin.sym} 5400 380 0 1 {name=l416 lab=f13n}
 C {lab_pin.sym} 5380 350 0 0 {name=l417 lab=vss}
-T {2k, string pole} 5430 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 5400 470 0 0 {name=RI31N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+T {1k, short tap delay} 5430 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5400 470 0 0 {name=RI31N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 440 0 1 {name=l418 lab=f13n}
 C {lab_pin.sym} 5400 500 0 1 {name=l419 lab=f14n}
 C {lab_pin.sym} 5380 470 0 0 {name=l420 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5400 590 0 0 {name=RI32N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5400 590 0 0 {name=RI32N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 560 0 1 {name=l421 lab=f14n}
 C {lab_pin.sym} 5400 620 0 1 {name=l422 lab=f15n}
 C {lab_pin.sym} 5380 590 0 0 {name=l423 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 5400 710 0 0 {name=RI33N L=7.48 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 5400 710 0 0 {name=RI33N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 680 0 1 {name=l424 lab=f15n}
 C {lab_pin.sym} 5400 740 0 1 {name=l425 lab=f0p}
 C {lab_pin.sym} 5380 710 0 0 {name=l426 lab=vss}
