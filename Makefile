@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGIC    := build/logic/fold_logic_cosim.so build/logic/offset_harness.so
 POWER    := build/logic/power.txt
 
-.PHONY: all setup views netlists logic test pytest signoff clean
+.PHONY: all setup views netlists logic test pytest signoff plots clean
 
 # ---------------------------------------------------------------------------
 # Main job: every view, then the converter's sine at typical
@@ -61,23 +61,17 @@ build/netlist/%.spice: xschem/%.sch
 # restarts its transient, which an Icarus instance can't do. Both co-simulated
 # views are built with Verilator through ngspice's vlnggen, which names the
 # library after the first .v source.
-VLNGGEN = cd $(@D)/$(basename $(@F)) && rm -rf $(basename $(@F))_obj_dir && \
-  ngspice -- vlnggen $(basename $(@F)).v fold_logic.sv > vlnggen.log 2>&1 && \
-  test -f $(basename $(@F)).so || { echo "vlnggen made no library, see $(@D)/$(basename $(@F))/vlnggen.log"; exit 1; }
+fold_logic_cosim_SOURCE := rtl/fold_logic_cosim.sv
+offset_harness_SOURCE   := benches/offset_harness.sv
 
-build/logic/fold_logic_cosim.so: rtl/fold_logic_cosim.sv rtl/fold_logic.sv
-	@mkdir -p $(@D)/$(basename $(@F))
-	cp rtl/fold_logic_cosim.sv $(@D)/$(basename $(@F))/$(basename $(@F)).v
-	cp rtl/fold_logic.sv $(@D)/$(basename $(@F))/
-	$(VLNGGEN)
-	cp $(@D)/$(basename $(@F))/$(basename $(@F)).so $@
-
-build/logic/offset_harness.so: benches/offset_harness.sv rtl/fold_logic.sv
-	@mkdir -p $(@D)/$(basename $(@F))
-	cp benches/offset_harness.sv $(@D)/$(basename $(@F))/$(basename $(@F)).v
-	cp rtl/fold_logic.sv $(@D)/$(basename $(@F))/
-	$(VLNGGEN)
-	cp $(@D)/$(basename $(@F))/$(basename $(@F)).so $@
+.SECONDEXPANSION:
+build/logic/%.so: $$($$*_SOURCE) rtl/fold_logic.sv
+	@mkdir -p $(@D)/$*
+	cp $< $(@D)/$*/$*.v
+	cp rtl/fold_logic.sv $(@D)/$*/
+	cd $(@D)/$* && rm -rf $*_obj_dir && ngspice -- vlnggen $*.v fold_logic.sv > vlnggen.log 2>&1
+	@test -f $(@D)/$*/$*.so || { echo "vlnggen made no library, see $(@D)/$*/vlnggen.log"; exit 1; }
+	cp $(@D)/$*/$*.so $@
 
 $(POWER): rtl/fold_logic.sv flow/logic_power.sh flow/logic_power.tcl
 	sh flow/logic_power.sh build/logic
@@ -96,6 +90,10 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# datasheet curves from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -36,10 +36,10 @@ cinn     inn    vss 10f
 vcm_src  vcm_s  0 {fold_cm}
 rvcm     vcm_s  vcm 20k
 
-* after the search the input rises from -10 mV to +10 mV over 80 cycles, a
-* staircase of 0.25 mV a sample
-vstair_p inp_s  inp_dc pwl(0 0 600n 0 600.1n -5m 1400n 5m)
-vstair_n inn_dc inn_s  pwl(0 0 600n 0 600.1n -5m 1400n 5m)
+* after the search the input rises from -25 mV to +25 mV over 100 cycles,
+* 0.5 mV a sample
+vstair_p inp_s  inp_dc pwl(0 0 600n 0 600.1n -12.5m 1600n 12.5m)
+vstair_n inn_dc inn_s  pwl(0 0 600n 0 600.1n -12.5m 1600n 12.5m)
 
 * Forced trim code, a level 0 or vdd each. The levels step up at 1 ns
 * because d_cosim resends an output only when it changes, and reset returns
@@ -125,7 +125,7 @@ alterparam fb0 = 0
 alterparam vin = 0
 alterparam release = 1
 reset
-tran 0.1n 1420n 0 0.2n
+tran 0.1n 1620n 0 0.2n
 linearize v(q) v(inp) v(inn) v(cal_done) v(clk)
 wrdata offset_stair.dat v(q) v(inp) v(inn) v(cal_done) v(clk)
 .endc

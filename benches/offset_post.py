@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import fold_measure as fm  # noqa: E402
 
 STAIR_START = 600e-9
-STAIR_STOP = 1400e-9
+STAIR_STOP = 1600e-9
 READ_DELAY = 4.8e-9         # just before the falling edge, where the logic reads q
 
 

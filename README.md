@@ -46,7 +46,44 @@ The macro's ports are listed in the next table.
 
 ## 2. Results
 
-RESULTS
+Every figure below comes from the schematic netlists of the cells (no
+layout is drawn yet) in ngspice 45 with the kit's models, fold_logic
+co-simulated. The converter and start-up rows are from the sign-off run of
+2026-12-20 (`signoff run signoff/feldspar_fold.toml`) on the design committed
+with this table. The offset rows are from `signoff sim ... offset --samples 30`
+at each corner on the same day, after the staircase was widened to +-25 mV.
+The worst corner is given.
+
+| Row | Limit | Result | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| Missing codes, 288-cycle ramp | 0 | 0 | all | schematic, ramp | met |
+| Largest code error on the ramp | 1 LSB | 1 LSB | all | schematic, ramp | met |
+| Calibration after reset release | 128 cycles | 54 cycles | all | schematic, ramp | met |
+| Code error, 50 mVpp ripple on vdd, 1.62 V | 1 LSB | 0 LSB | all | schematic, ripple | met |
+| Code error, 50 mVpp ripple on vss, 1.62 V | 1 LSB | 0 LSB | all | schematic, ripple | met |
+| SNDR, 47.66 MHz, 128 samples | 33 dB | 34.0 dB | tt only | schematic, sine | met |
+| Power at 100 MS/s, logic included | 15 mW | 11.1 mW | tt only | schematic, sine (8.80 mW analog, 2.29 mW logic from OpenSTA) | met |
+| Bias settled after the supply ramp | 1000 ns | 0 ns | all | schematic, startup | met |
+| Residual offset sigma after trim | 4 mV | 8.80 mV | ff_hot | schematic, offset (tt 2.23, ss_cold 3.39) | pending |
+| Raw offset sigma | none | 7.44 mV | ff_hot | schematic, offset | reported |
+| Trim step (project row) | 2.5 to 3.0 mV | 2.74 to 2.78 mV | all | schematic, offset | met |
+| Trim range (project row) | 40 mV | 42.5 mV | ff_hot | schematic, offset | met |
+| Bias current (project rows) | 10 to 60 uA | 16.1 to 26.3 uA | ss_cold, ff_hot | schematic, converter benches | met |
+| Model SNDR, DNL and agreement | 33 dB, 0.5 LSB, 2 dB | not built | | model | pending |
+| Logic bench, reset test, slack, routing | | not built | | logic, flow | pending |
+
+Power counts the supply and both reference sources over the sine record,
+plus the logic's power from OpenSTA on the Yosys netlist in sky130_fd_sc_hd
+at 100 MHz. Its activities are 0.5 on the comparator inputs and their
+capture registers and 0.1 on every other register. The code widths of the
+ramp's end codes 1 and 62 lie between 0.91 and 1.36 LSB.
+
+![Spectrum of the sine bench](doc/img/sine_spectrum.png)
+
+![Ramp codes and errors](doc/img/ramp_transfer.png)
+
+The plots are written by doc/plots.py from the typical-corner runs of the
+sign-off run.
 
 ## 3. Building and testing
 
@@ -60,9 +97,16 @@ listed below:
 
 `.ci/run` calls `make test` with a scratch HOME when HOME is empty or unset.
 
-Required tools: xschem, ngspice 45 with XSPICE and vlnggen, Verilator, Icarus
-Verilog, Yosys with read_slang, OpenSTA (sta), Python 3 with numpy and
-pytest, and `signoff`.
+Required tools: xschem, ngspice 45 with XSPICE and its vlnggen script,
+Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA (sta), Python 3,
+and `signoff`. `make setup` installs numpy, pytest and matplotlib from PyPI.
+`make plots` redraws the datasheet curves in doc/img from the last sign-off
+run.
+
+fold_logic is co-simulated in every converter bench through ngspice's
+d_cosim. The Icarus shim (ivlng) of ngspice 45 stalls with more than 64
+output bits and cannot restart after a transient reset, so the co-simulated
+views are built with Verilator through vlnggen instead (doc/failures).
 
 ## 4. Sign-off
 
@@ -72,11 +116,30 @@ everything that failed is listed in signoff/pending with its reason. The
 configuration is signoff/feldspar_fold.toml, which includes the locked limits
 in signoff/feldspar_fold.limits.toml.
 
-SIGNOFF
+The verdict today is SIGNOFF OPEN. The pending rows are the residual offset
+at ff_hot, the model, the logic bench and flow, the drawn fold_core with its
+layout fault, the logic fault and the model-moving circuit fault. The planted
+circuit fault (tests/faults/trim_steering_swapped.patch, the trim DAC
+steering swapped) is caught by the trim_range row.
 
 ## 5. Simulation time
 
-RUNTIME
+Each converter bench runs the whole macro, about 1,060 MOS, with tmax at
+0.2 ns and KLU. The table gives the run times of the sign-off run of
+2026-12-20, eight runs at once on eight cores. Each converter bench's minutes
+are set to twice its ss_cold time (the sine runs at tt only, so twice its tt
+time).
+
+| Bench | Cycles | Slowest corner | Seconds a cycle | Core-minutes a run | minutes |
+|---|---|---|---|---|---|
+| ramp | 372 | tt | 5.1 | 31.4 | 60 |
+| ripple | 339 | tt | 4.7 | 26.7 | 52 |
+| sine | 211 | tt | 5.7 | 20.1 | 40 |
+| offset | 39 bisection runs of 5 cycles, then 162 cycles | ss_cold | | about 1 | 10 |
+| startup | 8 us transient | all | | under 0.1 | 5 |
+
+The whole sign-off run took 35 minutes of wall time and 271 core-minutes,
+with the staircase of the offset bench at +-10 mV.
 
 ## 6. Documents
 
