@@ -50,9 +50,11 @@ Every figure below comes from the schematic netlists of the cells (no
 layout is drawn yet) in ngspice 45 with the kit's models, fold_logic
 co-simulated. The converter and start-up rows are from the sign-off run of
 2026-12-20 (`signoff run signoff/feldspar_fold.toml`) on the design committed
-with this table. The offset rows are from `signoff sim ... offset --samples 30`
-at each corner on the same day, after the staircase was widened to +-25 mV.
-The worst corner is given.
+with this table. The residual and raw offset sigmas at ss_cold and ff_hot are
+from `signoff sim ... offset --samples 30` on the same day, after the
+staircase was widened to +-25 mV. At tt they are from an earlier 30-sample
+run with the +-10 mV staircase, in which every sample was measured. The
+worst corner is given.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
