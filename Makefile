@@ -90,6 +90,8 @@ signoff:
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+	@echo "== pending: rows not met and parts not built yet"
+	@grep -v '^#' signoff/pending
 
 # datasheet curves from the last sign-off run
 plots:

@@ -50,11 +50,9 @@ Every figure below comes from the schematic netlists of the cells (no
 layout is drawn yet) in ngspice 45 with the kit's models, fold_logic
 co-simulated. The converter and start-up rows are from the sign-off run of
 2026-12-20 (`signoff run signoff/feldspar_fold.toml`) on the design committed
-with this table. The residual and raw offset sigmas at ss_cold and ff_hot are
-from `signoff sim ... offset --samples 30` on the same day, after the
-staircase was widened to +-25 mV. At tt they are from an earlier 30-sample
-run with the +-10 mV staircase, in which every sample was measured. The
-worst corner is given.
+with this table. The residual offset sigmas are from the `.ci/run` of the
+same day on a clean clone, after the offset bench's staircase was widened to
++-25 mV. The worst corner is given.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -66,13 +64,19 @@ worst corner is given.
 | SNDR, 47.66 MHz, 128 samples | 33 dB | 34.0 dB | tt only | schematic, sine | met |
 | Power at 100 MS/s, logic included | 15 mW | 11.1 mW | tt only | schematic, sine (8.80 mW analog, 2.29 mW logic from OpenSTA) | met |
 | Bias settled after the supply ramp | 1000 ns | 0 ns | all | schematic, startup | met |
-| Residual offset sigma after trim | 4 mV | 8.80 mV | ff_hot | schematic, offset (tt 2.23, ss_cold 3.39) | pending |
+| Residual offset sigma after trim | 4 mV | 8.80 mV | ff_hot | schematic, offset (tt 2.31, ss_cold 3.39) | pending |
 | Raw offset sigma | none | 7.44 mV | ff_hot | schematic, offset | reported |
 | Trim step (project row) | 2.5 to 3.0 mV | 2.74 to 2.78 mV | all | schematic, offset | met |
 | Trim range (project row) | 40 mV | 42.5 mV | ff_hot | schematic, offset | met |
 | Bias current (project rows) | 10 to 60 uA | 16.1 to 26.3 uA | ss_cold, ff_hot | schematic, converter benches | met |
 | Model SNDR, DNL and agreement | 33 dB, 0.5 LSB, 2 dB | not built | | model | pending |
 | Logic bench, reset test, slack, routing | | not built | | logic, flow | pending |
+
+The offset bench drives the comparator through 5 kOhm per side, more than
+the 1.3 to 3 kOhm that the fold network presents since its interpolation
+segments were cut to 1 kOhm. With 2 kOhm the step reads 2.08 mV and the range
+32 mV at ff_hot (8 samples), so the trim rows above are optimistic there.
+This is listed in signoff/pending and doc/failures.
 
 Power counts the supply and both reference sources over the sine record,
 plus the logic's power from OpenSTA on the Yosys netlist in sky130_fd_sc_hd
@@ -141,7 +145,9 @@ time).
 | startup | 8 us transient | all | | under 0.1 | 5 |
 
 The whole sign-off run took 35 minutes of wall time and 271 core-minutes,
-with the staircase of the offset bench at +-10 mV.
+with the staircase of the offset bench at +-10 mV. `.ci/run` on a clean clone
+with an empty HOME, the +-25 mV staircase included, took 40.7 minutes of wall
+time and 298 core-minutes.
 
 ## 6. Documents
 
