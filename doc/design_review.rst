@@ -124,7 +124,8 @@ A second reading of the plan gave the findings in the next table.
      - serious
      - fold_logic registers the fine and coarse decisions on the falling
        edge, while every latch holds. A fine comparator resolves +-1 mV in
-       3.3 ns at ss_cold, ahead of that edge. The flow must constrain these
+       3.3 ns at ss_cold (schematic, short deck of one comparator), ahead
+       of that edge. The flow must constrain these
        inputs with the comparator's simulated minimum and maximum delays.
      - converter benches; the flow is not built yet
    * - 14

@@ -27,13 +27,13 @@ C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=dp}
 C {lab_pin.sym} 180 -400 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 220 -370 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=vss}
-T {pair 14/0.2 sets trim step} 260 -360 0 0 0.2 0.2 {}
+T {pair 14/0.2, raw sigma 7 mV} 260 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -400 0 0 {name=M2 L=0.2 W=14 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 -430 0 1 {name=l5 lab=dn}
 C {lab_pin.sym} 600 -400 0 0 {name=l6 lab=gn}
 C {lab_pin.sym} 640 -370 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 640 -400 0 1 {name=l8 lab=vss}
-T {pair 14/0.2 sets trim step} 680 -360 0 0 0.2 0.2 {}
+T {pair 14/0.2, raw sigma 7 mV} 680 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -400 0 0 {name=M3 L=0.15 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 -430 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 1020 -400 0 0 {name=l10 lab=clk}

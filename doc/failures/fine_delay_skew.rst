@@ -5,15 +5,15 @@
 SNDR lost to fine-signal delay skew
 ===================================
 
-The first whole-converter sine runs at the typical corner gave 31.0 dB and,
-with the retuned comparator, 31.5 dB, against the specification's 33 dB.
+The first sine bench runs at the typical corner (schematic) gave 31.0 dB
+and, with the retuned comparator, 31.5 dB, against the specification's 33 dB.
 Fitting a sine to the 128 codes left 0.53 LSB rms, and the residual had a
 four-code period whose sign followed the slope of the input, which marks a
 delay difference between comparators.
 
 Cause
-   A transient of the front end with its comparators attached, driven by the
-   47.66 MHz sine, showed that the zero crossings of fine signals 0, 4, 8 and
+   A 70 ns transient of the whole converter held in reset at the typical
+   corner (schematic), driven by the 47.66 MHz sine, showed that the zero crossings of fine signals 0, 4, 8 and
    12 (the folder outputs) lagged the input by about 1.37 ns and those of the
    interpolated signals by up to 1.56 ns. The difference comes from the
    comparator input capacitance charged through the 2 kOhm interpolation

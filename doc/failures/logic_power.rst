@@ -5,7 +5,7 @@
 fold_logic over its power budget
 ================================
 
-OpenSTA gives fold_logic 2.29 mW at 100 MHz on the yosys netlist in
+OpenSTA gives fold_logic 2.29 mW (flow/logic_power.sh, run by every build) at 100 MHz on the yosys netlist in
 sky130_fd_sc_hd at the typical corner (177 flip-flops), against a budget of
 1.0 mW. The activities are 0.5 on the comparator inputs and their capture
 registers and 0.1 on every other register.

@@ -20,4 +20,5 @@ Fix
    The harness is built with Verilator, and the forced code and its enable
    step up from 0 at 1 ns in every transient, so each run sends them afresh.
    Trip points at codes 0, 16 and 31 were checked against a deck that drives
-   the trim pins from fixed sources (within 1.3 mV at the typical corner).
+   the trim pins from fixed sources (within 1.3 mV at the typical corner,
+   schematic).

@@ -8,7 +8,9 @@ Comparator trim DAC, first cut
 The first trim DAC drew its unit currents from the constant-gm bias into the
 precharged drain nodes. With fixed trim codes its trip points at the typical
 corner were +36.4, +4.9 and -33.8 mV at codes 0, 16 and 31, a step of
-2.26 mV, and the step was 1.94 mV at ss_cold and 2.62 mV at ff_hot.
+2.26 mV, and the step was 1.94 mV at ss_cold and 2.62 mV at ff_hot
+(schematic, a short deck with the trim pins driven from fixed sources and
+the offset bench's source network).
 
 Causes and fixes
    The step followed the bias current and not the latch's gm. The units
@@ -33,4 +35,5 @@ Still open
    Kickback through the 5 kOhm source raises the step about 1.7 times over
    ideal sources, more at ss_cold. At a fold common mode of 1.35 V the step
    was 2.93 mV at tt, 3.78 mV at ss_cold and 2.75 mV at ff_hot. At the fold
-   outputs' measured 1.17 V it is 3.52 mV at tt.
+   outputs' measured 1.17 V it is 3.52 mV at tt (offset bench, schematic,
+   nominal).

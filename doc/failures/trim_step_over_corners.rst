@@ -21,7 +21,8 @@ Causes and fixes
    ss_cold, so the tail must stay at width 6 or above.
 
 Still open
-   Over 30 mismatch samples at tt the residual sigma is 2.23 mV, but its mean
+   Over 30 mismatch samples at tt (offset bench, schematic) the residual
+   sigma is 2.23 mV, but its mean
    is -3.25 mV, and single samples range from 2.29 to 3.90 mV a step because
    the tail's mismatch against the bias mirror moves the step. During the
    search both inputs see vcm through the shared 20 kOhm source, not the
