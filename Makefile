@@ -11,9 +11,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 CELLS    := ladder preamp fold_core comparator coarse_comparator bias clock_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGIC    := build/logic/fold_logic_cosim.so build/logic/offset_harness.so
+LAYOUTS  := build/layout/fold_core.gds
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 POWER    := build/logic/power.txt
 
-.PHONY: all setup views netlists logic test pytest signoff plots clean
+.PHONY: all setup views netlists logic layout test pytest signoff plots clean
 
 # ---------------------------------------------------------------------------
 # Main job: every view, then the converter's sine at typical
@@ -22,17 +24,19 @@ POWER    := build/logic/power.txt
 all: setup views
 	signoff sim signoff/feldspar_fold.toml sine --corner tt
 
-views: netlists logic $(POWER)
+views: netlists logic layout $(POWER)
 
 netlists: $(NETLISTS)
 
 logic: $(LOGIC)
 
+layout: $(LAYOUTS)
+
 # ---------------------------------------------------------------------------
 # Set-up
 # ---------------------------------------------------------------------------
 
-TOOLS := xschem ngspice iverilog verilator yosys sta signoff
+TOOLS := xschem ngspice iverilog verilator yosys sta magic signoff
 
 setup: build/.setup
 
@@ -72,6 +76,14 @@ build/logic/%.so: $$($$*_SOURCE) rtl/fold_logic.sv
 	cd $(@D)/$* && rm -rf $*_obj_dir && ngspice -- vlnggen $*.v fold_logic.sv > vlnggen.log 2>&1
 	@test -f $(@D)/$*/$*.so || { echo "vlnggen made no library, see $(@D)/$*/vlnggen.log"; exit 1; }
 	cp $(@D)/$*/$*.so $@
+
+# Magic waits at its prompt after a script error, so stdin is closed and
+# the GDS is checked.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@test -f $@ || { echo "no layout written, see $(@D)/$*.log"; exit 1; }
 
 $(POWER): rtl/fold_logic.sv flow/logic_power.sh flow/logic_power.tcl
 	sh flow/logic_power.sh build/logic

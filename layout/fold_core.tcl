@@ -1,0 +1,522 @@
+# ---------------------------------------------------------------------------
+# fold_core.tcl            fold_core drawn with the kit's Magic generators
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Device sizes (schematic W is the total width, the generators take a finger)
+# ---------------------------------------------------------------------------
+
+set length          0.5
+set pair_width      12.0
+set pair_fingers    2
+set tail_width      20.0
+set tail_fingers    10
+set end_width       40.0
+set end_fingers     4
+set end_tail_width  10.0
+set end_tail_fingers 5
+
+set load_w          1.41
+set load_l          7.48
+set interp_w        1.41
+set interp_l        3.74
+set vcm_w           0.35
+set vcm_l           43.0
+set cap_side        30.0
+
+# ---------------------------------------------------------------------------
+# Floorplan (um)
+# ---------------------------------------------------------------------------
+
+set unit_pitch      2.25
+set group_pitch     [expr {4 * $unit_pitch}]
+set array_x0        10.0
+set folder_w        [expr {2 * $array_x0 + 18 * $unit_pitch}]
+set interp_pitch    [expr {$folder_w / 4.0}]
+set finger_pitch    [expr {$length + 0.29}]
+
+set tails_tap_y     0.5
+set tails_y         2.4
+set array_tap_y     4.6
+set array_y         9.0
+set tap0_y          17.03
+set tap15_y         17.83
+set res_tap_y       18.4
+set res_y           19.6
+set interp_gap      3.0
+set interp_row_h    13.0
+
+set out_p_track     2.2
+set out_n_track     1.4
+set tail_track      -1.8
+set riser_offset    9.0
+
+file mkdir build/layout
+cd build/layout
+
+# ---------------------------------------------------------------------------
+# Drawing helpers (um, on the 5 nm grid)
+# ---------------------------------------------------------------------------
+
+proc grid {v} { return [expr {int(round($v * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y {half 0.15}} {
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {half 0.15}} {
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Each cut's lower metal is stretched along y and its upper along x, which
+# meets the one-direction enclosure rules of via1 to via3. Edges are taken
+# from the snapped centre so that no cut loses a grid step to rounding.
+proc via {name x y} {
+    switch $name {
+        via1 { set c 26; set lo m1; set hi m2; set lo_e 32; set hi_e 32; set hi_c 26 }
+        via2 { set c 28; set lo m2; set hi m3; set lo_e 37; set hi_e 33; set hi_c 33 }
+        via3 { set c 32; set lo m3; set hi m4; set lo_e 38; set hi_e 33; set hi_c 33 }
+    }
+    set x [grid $x]
+    set y [grid $y]
+    box values [expr {$x - $c}] [expr {$y - $lo_e}] [expr {$x + $c}] [expr {$y + $lo_e}]
+    paint $lo
+    box values [expr {$x - $hi_e}] [expr {$y - $hi_c}] [expr {$x + $hi_e}] [expr {$y + $hi_c}]
+    paint $hi
+    box values [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+    paint $name
+}
+
+proc stack {x y {top via2}} {
+    via via1 $x $y
+    if {$top ne "via1"} { via via2 $x $y }
+}
+
+proc ptap {x1 x2 y {height 0.6}} {
+    set y2 [expr {$y + $height}]
+    rect psd $x1 $y $x2 $y2
+    rect psc [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect li [expr {$x1 + 0.04}] [expr {$y + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    rect m1 [expr {$x1 + 0.06}] [expr {$y + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
+proc place {cell x y {orient ""}} {
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [grid $x] [grid $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [grid $x] [grid $y]
+    }
+}
+
+# Segments of a path overlap by their half width at every corner
+proc path {layer args} {
+    set half 0.15
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc pin {name layer x y} {
+    set half 0.1
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+}
+
+# Source and drain strips of a generated MOS lie every finger pitch, and the
+# gate contacts sit 0.16 to 0.39 past the diffusion.
+proc stripe_x {cx nf i} {
+    global finger_pitch
+    return [expr {$cx + ($i - $nf / 2.0) * $finger_pitch}]
+}
+
+proc gate_x {cx nf k} {
+    global finger_pitch
+    return [expr {$cx + ($k - ($nf - 1) / 2.0) * $finger_pitch}]
+}
+
+proc gate_strap {cx cy w nf side} {
+    set x1 [expr {[gate_x $cx $nf 0] - 0.23}]
+    set x2 [expr {[gate_x $cx $nf [expr {$nf - 1}]] + 0.23}]
+    if {$side eq "top"} {
+        rect m1 $x1 [expr {$cy + $w / 2.0 + 0.16}] $x2 [expr {$cy + $w / 2.0 + 0.39}]
+        return [expr {$cy + $w / 2.0 + 0.275}]
+    }
+    rect m1 $x1 [expr {$cy - $w / 2.0 - 0.39}] $x2 [expr {$cy - $w / 2.0 - 0.16}]
+    return [expr {$cy - $w / 2.0 - 0.275}]
+}
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+cellname create fold_core
+load fold_core
+units internal
+
+# A generated MOS is centred on its outline, so one with gate contacts on a
+# single side has its diffusion 0.155 off the origin. place_mos takes the
+# diffusion centre.
+proc nfet {model w nf top bottom} {
+    global length mos_shift
+    set cell [magic::gencell_makecell sky130::$model w $w l $length nf $nf \
+        guard 0 topc $top botc $bottom]
+    set mos_shift($cell) [expr {0.155 * ($top - $bottom)}]
+    return $cell
+}
+
+proc place_mos {cell x y} {
+    global mos_shift
+    place $cell $x [expr {$y + $mos_shift($cell)}]
+}
+
+proc resistor {model w l} {
+    return [magic::gencell_makecell sky130::$model w $w l $l guard 0]
+}
+
+set unit_w       [expr {$pair_width / $pair_fingers}]
+set tail_fw      [expr {$tail_width / $tail_fingers}]
+set end_fw       [expr {$end_width / $end_fingers}]
+set end_tail_fw  [expr {$end_tail_width / $end_tail_fingers}]
+
+set unit_a   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 1 0]
+set unit_b   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 0 1]
+set tail     [nfet sky130_fd_pr__nfet_01v8 $tail_fw $tail_fingers 1 0]
+set end_pair [nfet sky130_fd_pr__nfet_01v8_lvt $end_fw $end_fingers 1 0]
+set end_tail [nfet sky130_fd_pr__nfet_01v8 $end_tail_fw $end_tail_fingers 1 0]
+
+set load     [resistor sky130_fd_pr__res_high_po_1p41 $load_w $load_l]
+set interp   [resistor sky130_fd_pr__res_high_po_1p41 $interp_w $interp_l]
+set vcm_res  [resistor sky130_fd_pr__res_high_po_0p35 $vcm_w $vcm_l]
+set cap      [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+                  w $cap_side l $cap_side]
+
+proc res_height {l} { return [expr {$l + 4.16}] }
+
+# Shorts a dummy resistor end to end and ties it down to a tap strip
+proc res_dummy {cell x y0 l tap_top} {
+    place $cell $x [expr {$y0 + [res_height $l] / 2.0}]
+    vwire m1 $x $tap_top [expr {$y0 + [res_height $l] - 0.3}]
+}
+
+# ---------------------------------------------------------------------------
+# Folder
+# ---------------------------------------------------------------------------
+
+cellname create fold_core_folder
+load fold_core_folder
+units internal
+
+set xc [expr {$folder_w / 2.0}]
+
+# substrate taps and their edge ties
+foreach y [list $tails_tap_y $array_tap_y $res_tap_y] {
+    ptap 0.5 [expr {$folder_w - 0.5}] $y
+}
+foreach x [list 0.35 [expr {$folder_w - 0.35}]] {
+    vwire m1 $x [expr {$tails_tap_y + 0.06}] [expr {$res_tap_y + 0.54}] 0.35
+}
+
+# horizontal lines shared by every folder
+set nbias_y [expr {$tails_y + $tail_fw / 2.0 + 0.325}]
+hwire m2 0 $folder_w $nbias_y 0.13
+hwire m2 0 $folder_w $tap0_y 0.13
+hwire m2 0 $folder_w $tap15_y 0.13
+set vdd_y [expr {$res_y + [res_height $load_l] - 1.0}]
+set vcm_y [expr {$res_y + [res_height $vcm_l] - 1.0}]
+hwire m2 0 $folder_w $vdd_y 0.13
+hwire m2 0 $folder_w $vcm_y 0.13
+set folder_h [expr {$res_y + [res_height $vcm_l] + 0.8}]
+
+set yp [expr {$array_y + $out_p_track}]
+set yn [expr {$array_y + $out_n_track}]
+set yt [expr {$array_y + $tail_track}]
+hwire m2 1.4 [expr {$folder_w - 1.4}] $yp 0.13
+hwire m2 1.4 [expr {$folder_w - 1.4}] $yn 0.13
+
+# tail row: sources down to the tap, drains up to a track, gates to nbias
+proc tail_device {cell cx w nf} {
+    global tails_y tails_tap_y nbias_y
+    place_mos $cell $cx $tails_y
+    set drain_y [expr {$tails_y + 0.45}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set x [stripe_x $cx $nf $i]
+        if {$i % 2 == 0} {
+            rect m1 [expr {$x - 0.115}] [expr {$tails_tap_y + 0.3}] \
+                [expr {$x + 0.115}] [expr {$tails_y - $w / 2.0 + 0.1}]
+        } else {
+            via via1 $x $drain_y
+        }
+    }
+    hwire m2 [expr {[stripe_x $cx $nf 1] - 0.16}] \
+        [expr {[stripe_x $cx $nf [expr {$nf - ($nf % 2 == 0)}]] + 0.16}] $drain_y 0.13
+    gate_strap $cx $tails_y $w $nf top
+    via via1 [gate_x $cx $nf [expr {$nf / 2}]] $nbias_y
+    return $drain_y
+}
+
+# input units: A (drain, source) B (source, drain) B (drain, source) A (source, drain)
+set drain_left  {1 0 1 0}
+foreach k {0 1 2 3} {
+    set g0 [expr {$array_x0 + $unit_pitch * (1 + 4 * $k)}]
+    set centers {}
+    foreach u {0 1 2 3} {
+        lappend centers [expr {$g0 + $unit_pitch * ($u + 0.5)}]
+    }
+    if {$k % 2 == 0} { set a_drain $yn; set b_drain $yp } else { set a_drain $yp; set b_drain $yn }
+    foreach u {0 1 2 3} cu $centers {
+        if {$u == 0 || $u == 3} { place_mos $unit_a $cu $array_y; set dy $a_drain } else { place_mos $unit_b $cu $array_y; set dy $b_drain }
+        set left  [expr {$cu - $finger_pitch / 2.0}]
+        set right [expr {$cu + $finger_pitch / 2.0}]
+        if {[lindex $drain_left $u]} { set d $left; set s $right } else { set d $right; set s $left }
+        via via1 $d $dy
+        via via1 $s $yt
+    }
+    set c0 [lindex $centers 0]
+    set c3 [lindex $centers 3]
+    hwire m2 [expr {$c0 + $finger_pitch / 2.0 - 0.16}] [expr {$c3 - $finger_pitch / 2.0 + 0.16}] $yt 0.13
+
+    # A gates joined on top, B gates below, each down to the lower edge
+    set c1 [lindex $centers 1]
+    set c2 [lindex $centers 2]
+    set a_y [expr {$array_y + $unit_w / 2.0 + 0.275}]
+    set b_y [expr {$array_y - $unit_w / 2.0 - 0.275}]
+    hwire m1 [expr {$c0 - 0.23}] [expr {$c3 + 0.23}] $a_y 0.115
+    hwire m1 [expr {$c1 - 0.23}] [expr {$c2 + 0.23}] $b_y 0.115
+    set a_x [expr {$c0 + $unit_pitch / 2.0}]
+    set b_x [expr {$c1 + $unit_pitch / 2.0}]
+    set t_x [expr {$c2 + $unit_pitch / 2.0}]
+    stack $a_x $a_y
+    stack $b_x $b_y
+    vwire m3 $a_x 0 $a_y
+    vwire m3 $b_x 0 $b_y
+
+    # own tail below the group
+    set drain_y [tail_device $tail [expr {$g0 + $group_pitch / 2.0}] $tail_fw $tail_fingers]
+    via via2 $t_x $yt
+    via via2 $t_x $drain_y
+    vwire m3 $t_x $drain_y $yt
+}
+
+# dummies at the array ends, gate and both sides tied to the tap
+foreach cx [list [expr {$array_x0 + $unit_pitch / 2.0}] \
+                 [expr {$array_x0 + $unit_pitch * 17.5}]] {
+    place_mos $unit_b $cx $array_y
+    rect m1 [expr {$cx - 0.51}] [expr {$array_tap_y + 0.3}] \
+        [expr {$cx + 0.51}] [expr {$array_y - $unit_w / 2.0 + 0.1}]
+}
+
+# end pairs (H to the positive output on tap15, L to the negative on tap0)
+foreach side {0 1} {
+    set col [expr {$side == 0 ? $array_x0 / 2.0 : $folder_w - $array_x0 / 2.0}]
+    set ey  [expr {$array_y - $unit_w / 2.0 + $end_fw / 2.0}]
+    if {$side == 0} { set order {H L} } else { set order {L H} }
+    foreach name $order dx {-2.25 2.25} {
+        set cx [expr {$col + $dx}]
+        place_mos $end_pair $cx $ey
+        if {$name eq "H"} { set dy $yp; set gy $tap15_y } else { set dy $yn; set gy $tap0_y }
+        for {set i 0} {$i <= $end_fingers} {incr i} {
+            if {$i % 2 == 0} { via via1 [stripe_x $cx $end_fingers $i] $yt } else { via via1 [stripe_x $cx $end_fingers $i] $dy }
+        }
+        set sy [gate_strap $cx $ey $end_fw $end_fingers top]
+        set jx [gate_x $cx $end_fingers [expr {$end_fingers / 2}]]
+        rect m1 [expr {$jx - 0.13}] [expr {$sy - 0.115}] [expr {$jx + 0.13}] [expr {$gy + 0.16}]
+        via via1 $jx $gy
+    }
+    hwire m2 [expr {[stripe_x [expr {$col - 2.25}] $end_fingers 0] - 0.16}] \
+        [expr {[stripe_x [expr {$col + 2.25}] $end_fingers $end_fingers] + 0.16}] $yt 0.13
+    set drain_y [tail_device $end_tail $col $end_tail_fw $end_tail_fingers]
+    via via2 $col $yt
+    via via2 $col $drain_y
+    vwire m3 $col $drain_y $yt
+}
+
+# loads and common-mode taps: P on the left, N mirrored on the right
+set bottom_y [expr {$res_y + 1.0}]
+set tap_top  [expr {$res_tap_y + 0.3}]
+foreach sign {-1 1} {
+    set load_x [expr {$xc + $sign * 1.5}]
+    set vcm_x  [expr {$xc + $sign * 7.0}]
+    set rise_x [expr {$xc + $sign * $riser_offset}]
+    place $load $load_x [expr {$res_y + [res_height $load_l] / 2.0}]
+    place $vcm_res $vcm_x [expr {$res_y + [res_height $vcm_l] / 2.0}]
+    res_dummy $load [expr {$xc + $sign * 4.5}] $res_y $load_l $tap_top
+    res_dummy $vcm_res [expr {$xc + $sign * 10.5}] $res_y $vcm_l $tap_top
+    foreach x [list $load_x $vcm_x] { via via1 $x $bottom_y }
+    via via1 $load_x $vdd_y
+    via via1 $vcm_x $vcm_y
+    hwire m2 $rise_x $load_x $bottom_y 0.13
+    via via2 $rise_x $bottom_y
+    if {$sign < 0} { set out_y $yp } else { set out_y $yn }
+    via via2 $rise_x $out_y
+    vwire m3 $rise_x $out_y $folder_h
+}
+
+# ---------------------------------------------------------------------------
+# Top: four folders, folder j the mirror of folder 3 - j
+# ---------------------------------------------------------------------------
+
+load fold_core
+units internal
+
+foreach j {0 1 2 3} {
+    if {$j < 2} {
+        place fold_core_folder [expr {$j * $folder_w}] 0
+    } else {
+        place fold_core_folder [expr {($j + 1) * $folder_w}] 0 h
+    }
+}
+set core_w [expr {4 * $folder_w}]
+
+# inputs at the lower edge
+foreach j {0 1 2 3} {
+    foreach k {0 1 2 3} {
+        set g0 [expr {$array_x0 + $unit_pitch * (1 + 4 * $k)}]
+        set a_x [expr {$g0 + $unit_pitch}]
+        set b_x [expr {$g0 + 2 * $unit_pitch}]
+        if {$j >= 2} { set a_x [expr {$folder_w - $a_x}]; set b_x [expr {$folder_w - $b_x}] }
+        set n [expr {$j + 4 * $k}]
+        pin a${n}p m3 [expr {$j * $folder_w + $a_x}] 0.1
+        pin a${n}n m3 [expr {$j * $folder_w + $b_x}] 0.1
+    }
+}
+pin vss    m1 0.6 [expr {$tails_tap_y + 0.3}]
+pin nbias  m2 0.6 $nbias_y
+pin tap0   m2 0.6 $tap0_y
+pin tap15  m2 0.6 $tap15_y
+pin vdd    m2 0.6 $vdd_y
+pin vcm    m2 0.6 $vcm_y
+
+# ---------------------------------------------------------------------------
+# Interpolation rows
+# ---------------------------------------------------------------------------
+# Row P holds nodes f14n f15n f0p .. f13p f14p, row N the same with the
+# polarities swapped, so the wrap-around segments RI32 and RI33 sit at the
+# left end of the opposite row and the two returns of f14 run the full width
+# once each, crossing at the centre.
+
+set p $interp_pitch
+set row_p [expr {$folder_h + $interp_gap}]
+set row_n [expr {$row_p + $interp_row_h}]
+set seg_h [res_height $interp_l]
+set low  1.0
+set high [expr {$seg_h - 1.0}]
+set mid  [expr {$seg_h / 2.0}]
+
+proc node_name {row k} {
+    set other [expr {$row eq "p" ? "n" : "p"}]
+    if {$k == 0} { return f14$other }
+    if {$k == 1} { return f15$other }
+    return f[expr {$k - 2}]$row
+}
+
+foreach row {p n} y0 [list $row_p $row_n] {
+    ptap 0.5 [expr {$core_w - 0.5}] [expr {$y0 - 1.4}]
+    for {set k 0} {$k < 16} {incr k} {
+        place $interp [expr {($k + 0.5) * $p}] [expr {$y0 + $seg_h / 2.0}]
+    }
+    res_dummy $interp [expr {0.5 * $p - 3.5}] $y0 $interp_l [expr {$y0 - 1.1}]
+    res_dummy $interp [expr {15.5 * $p + 3.5}] $y0 $interp_l [expr {$y0 - 1.1}]
+
+    # node k joins segment k-1's upper head to segment k's lower head
+    for {set k 1} {$k < 16} {incr k} {
+        set x [expr {$k * $p}]
+        hwire m1 [expr {($k - 0.5) * $p}] $x [expr {$y0 + $high}]
+        vwire m1 $x [expr {$y0 + $low - 0.15}] [expr {$y0 + $high + 0.15}]
+        hwire m1 $x [expr {($k + 0.5) * $p}] [expr {$y0 + $low}]
+        pin [node_name $row $k] m1 $x [expr {$y0 + $mid}]
+    }
+    pin [node_name $row 16] m1 [expr {15.5 * $p}] [expr {$y0 + $high}]
+}
+foreach x [list 0.35 [expr {$core_w - 0.35}]] {
+    vwire m1 $x [expr {$res_tap_y + 0.1}] [expr {$row_n - 0.9}] 0.35
+}
+
+# folder outputs up to their nodes
+foreach j {0 1 2 3} {
+    set cx [expr {($j + 0.5) * $folder_w}]
+    set side [expr {$j < 2 ? -1 : 1}]
+    set px [expr {$cx + $side * $riser_offset}]
+    set nx [expr {$cx - $side * $riser_offset}]
+    vwire m3 $px $folder_h [expr {$row_p + $mid}]
+    vwire m3 $nx $folder_h [expr {$row_n + $mid}]
+    foreach x $px y0 $row_p {
+        via via2 $x [expr {$y0 + $mid}]
+        hwire m2 $x $cx [expr {$y0 + $mid}] 0.13
+        via via1 $cx [expr {$y0 + $mid}]
+    }
+    foreach x $nx y0 $row_n {
+        via via2 $x [expr {$y0 + $mid}]
+        hwire m2 $x $cx [expr {$y0 + $mid}] 0.13
+        via via1 $cx [expr {$y0 + $mid}]
+    }
+}
+
+# f14 returns: P row right end to N row left end, and N row right end to
+# P row left end, each half in metal 2 and half in metal 3
+set track2 [expr {$row_n + $seg_h + 1.5}]
+set track1 [expr {$track2 + 1.2}]
+set left   [expr {0.5 * $p}]
+set right  [expr {15.5 * $p}]
+set centre [expr {8 * $p}]
+
+set xr [expr {$right + 0.35}]
+set xl [expr {$left + 0.35}]
+stack $xr [expr {$row_p + $high}]
+path m3 $xr [expr {$row_p + $high}] $xr $track1
+via via2 $xr $track1
+path m2 $xr $track1 $centre $track1
+via via2 $centre $track1
+path m3 $centre $track1 $centre $track2 $xl $track2 $xl [expr {$row_n + $low}]
+stack $xl [expr {$row_n + $low}]
+
+set xr [expr {$right - 0.35}]
+set xl [expr {$left - 0.35}]
+set xc1 [expr {$centre + 1.2}]
+set xc2 [expr {$centre - 1.2}]
+stack $xr [expr {$row_n + $high}]
+path m3 $xr [expr {$row_n + $high}] $xr $track2 $xc1 $track2
+via via2 $xc1 $track2
+path m2 $xc1 $track2 $xc2 $track2 $xc2 $track1 $xl $track1
+via via2 $xl $track1
+path m3 $xl $track1 $xl [expr {$row_p + $low}]
+stack $xl [expr {$row_p + $low}]
+
+# ---------------------------------------------------------------------------
+# Common-mode capacitor beside folder 3
+# ---------------------------------------------------------------------------
+
+set cap_half [expr {$cap_side / 2.0 + 0.93}]
+set cap_x [expr {$core_w + 3.0 + $cap_half}]
+set cap_y [expr {$res_y + 22.0}]
+place $cap $cap_x $cap_y
+set link_x [expr {$core_w + 1.5}]
+hwire m2 $core_w $link_x $vcm_y 0.13
+via via2 $link_x $vcm_y
+via via3 $link_x $vcm_y
+rect m3 [expr {$link_x - 0.3}] [expr {$vcm_y - 0.3}] [expr {$link_x + 0.3}] [expr {$vcm_y + 0.3}]
+rect m4 [expr {$link_x - 0.165}] [expr {$vcm_y - 0.5}] [expr {$cap_x + 1.0}] [expr {$vcm_y + 0.5}]
+rect m4 [expr {$cap_x - 1.0}] $cap_y [expr {$cap_x + 1.0}] [expr {$vcm_y + 0.5}]
+hwire m1 [expr {$core_w - 1.0}] [expr {$cap_x + 0.5}] [expr {$res_tap_y + 0.3}] 0.24
+stack $cap_x [expr {$res_tap_y + 0.3}]
+vwire m3 $cap_x [expr {$res_tap_y + 0.3}] [expr {$cap_y - $cap_half + 1.0}] 0.5
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+select top cell
+puts "fold_core bbox [box values] area_um2 [expr {[box width] * [box height] / 40000.0}]"
+writeall force
+gds write fold_core.gds
+quit -noprompt
