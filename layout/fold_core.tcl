@@ -145,15 +145,11 @@ proc gate_x {cx nf k} {
     return [expr {$cx + ($k - ($nf - 1) / 2.0) * $finger_pitch}]
 }
 
-proc gate_strap {cx cy w nf side} {
+proc gate_strap {cx cy w nf} {
     set x1 [expr {[gate_x $cx $nf 0] - 0.23}]
     set x2 [expr {[gate_x $cx $nf [expr {$nf - 1}]] + 0.23}]
-    if {$side eq "top"} {
-        rect m1 $x1 [expr {$cy + $w / 2.0 + 0.16}] $x2 [expr {$cy + $w / 2.0 + 0.39}]
-        return [expr {$cy + $w / 2.0 + 0.275}]
-    }
-    rect m1 $x1 [expr {$cy - $w / 2.0 - 0.39}] $x2 [expr {$cy - $w / 2.0 - 0.16}]
-    return [expr {$cy - $w / 2.0 - 0.275}]
+    rect m1 $x1 [expr {$cy + $w / 2.0 + 0.16}] $x2 [expr {$cy + $w / 2.0 + 0.39}]
+    return [expr {$cy + $w / 2.0 + 0.275}]
 }
 
 # ---------------------------------------------------------------------------
@@ -260,13 +256,13 @@ proc tail_device {cell cx w nf} {
     }
     hwire m2 [expr {[stripe_x $cx $nf 1] - 0.16}] \
         [expr {[stripe_x $cx $nf [expr {$nf - ($nf % 2 == 0)}]] + 0.16}] $drain_y 0.13
-    gate_strap $cx $tails_y $w $nf top
+    gate_strap $cx $tails_y $w $nf
     via via1 [gate_x $cx $nf [expr {$nf / 2}]] $nbias_y
     return $drain_y
 }
 
-# input units: A (drain, source) B (source, drain) B (drain, source) A (source, drain)
-set drain_left  {1 0 1 0}
+# input units A B B A, drains on the outer side of each half
+set drain_left {1 0 1 0}
 foreach k {0 1 2 3} {
     set g0 [expr {$array_x0 + $unit_pitch * (1 + 4 * $k)}]
     set centers {}
@@ -275,7 +271,8 @@ foreach k {0 1 2 3} {
     }
     if {$k % 2 == 0} { set a_drain $yn; set b_drain $yp } else { set a_drain $yp; set b_drain $yn }
     foreach u {0 1 2 3} cu $centers {
-        if {$u == 0 || $u == 3} { place_mos $unit_a $cu $array_y; set dy $a_drain } else { place_mos $unit_b $cu $array_y; set dy $b_drain }
+        if {$u == 0 || $u == 3} { place_mos $unit_a $cu $array_y } else { place_mos $unit_b $cu $array_y }
+        if {$u == 0 || $u == 3} { set dy $a_drain } else { set dy $b_drain }
         set left  [expr {$cu - $finger_pitch / 2.0}]
         set right [expr {$cu + $finger_pitch / 2.0}]
         if {[lindex $drain_left $u]} { set d $left; set s $right } else { set d $right; set s $left }
@@ -328,7 +325,7 @@ foreach side {0 1} {
         for {set i 0} {$i <= $end_fingers} {incr i} {
             if {$i % 2 == 0} { via via1 [stripe_x $cx $end_fingers $i] $yt } else { via via1 [stripe_x $cx $end_fingers $i] $dy }
         }
-        set sy [gate_strap $cx $ey $end_fw $end_fingers top]
+        set sy [gate_strap $cx $ey $end_fw $end_fingers]
         set jx [gate_x $cx $end_fingers [expr {$end_fingers / 2}]]
         rect m1 [expr {$jx - 0.13}] [expr {$sy - 0.115}] [expr {$jx + 0.13}] [expr {$gy + 0.16}]
         via via1 $jx $gy
