@@ -105,9 +105,12 @@ signoff:
 	@echo "== pending: rows not met and parts not built yet"
 	@grep -v '^#' signoff/pending
 
-# datasheet curves from the last sign-off run
-plots:
+# datasheet curves from the last sign-off run, and the drawn core
+plots: doc/img/fold_core_layout.png
 	$(PYTHON) doc/plots.py
+
+doc/img/fold_core_layout.png: build/layout/fold_core.gds doc/layout_png.py
+	$(PYTHON) doc/layout_png.py $< $@
 
 clean:
 	rm -rf build

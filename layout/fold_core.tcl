@@ -6,23 +6,23 @@
 # Device sizes (schematic W is the total width, the generators take a finger)
 # ---------------------------------------------------------------------------
 
-set length          0.5
-set pair_width      12.0
-set pair_fingers    2
-set tail_width      20.0
-set tail_fingers    10
-set end_width       40.0
-set end_fingers     4
-set end_tail_width  10.0
+set length           0.5
+set pair_width       12.0     ;# signal pairs XMjkA/B, drawn as two units each
+set pair_fingers     2
+set tail_width       20.0     ;# signal pair tails XMjkT
+set tail_fingers     10
+set end_width        40.0     ;# end pairs XMjEiH/L, low threshold
+set end_fingers      4
+set end_tail_width   10.0     ;# end pair tails XMjEiT
 set end_tail_fingers 5
 
-set load_w          1.41
-set load_l          7.48
-set interp_w        1.41
-set interp_l        3.74
-set vcm_w           0.35
-set vcm_l           43.0
-set cap_side        30.0
+set load_w           1.41     ;# loads RLjP/N, 2 kOhm
+set load_l           7.48
+set interp_w         1.41     ;# interpolation segments RIjkP/N, 1 kOhm
+set interp_l         3.74
+set vcm_w            0.35     ;# common-mode taps RVjP/N, 40 kOhm
+set vcm_l            43.0
+set cap_side         30.0     ;# vcm decoupling XC1
 
 # ---------------------------------------------------------------------------
 # Floorplan (um)
@@ -44,7 +44,7 @@ set tap15_y         17.83
 set res_tap_y       18.4
 set res_y           19.6
 set interp_gap      3.0
-set interp_row_h    13.0
+set interp_row_h    11.0
 
 set out_p_track     2.2
 set out_n_track     1.4
@@ -94,9 +94,9 @@ proc via {name x y} {
     paint $name
 }
 
-proc stack {x y {top via2}} {
+proc stack {x y} {
     via via1 $x $y
-    if {$top ne "via1"} { via via2 $x $y }
+    via via2 $x $y
 }
 
 proc ptap {x1 x2 y {height 0.6}} {
@@ -197,6 +197,7 @@ set vcm_res  [resistor sky130_fd_pr__res_high_po_0p35 $vcm_w $vcm_l]
 set cap      [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
                   w $cap_side l $cap_side]
 
+# body plus the two contact heads of a generated high-resistance poly
 proc res_height {l} { return [expr {$l + 4.16}] }
 
 # Shorts a dummy resistor end to end and ties it down to a tap strip
@@ -490,21 +491,17 @@ path m3 $xl $track1 $xl [expr {$row_p + $low}]
 stack $xl [expr {$row_p + $low}]
 
 # ---------------------------------------------------------------------------
-# Common-mode capacitor beside folder 3
+# Common-mode capacitor on the centre line, between folders 1 and 2
 # ---------------------------------------------------------------------------
 
 set cap_half [expr {$cap_side / 2.0 + 0.93}]
-set cap_x [expr {$core_w + 3.0 + $cap_half}]
-set cap_y [expr {$res_y + 22.0}]
+set cap_x [expr {2 * $folder_w}]
+set cap_y [expr {($vdd_y + $vcm_y) / 2.0}]
 place $cap $cap_x $cap_y
-set link_x [expr {$core_w + 1.5}]
-hwire m2 $core_w $link_x $vcm_y 0.13
-via via2 $link_x $vcm_y
-via via3 $link_x $vcm_y
-rect m3 [expr {$link_x - 0.3}] [expr {$vcm_y - 0.3}] [expr {$link_x + 0.3}] [expr {$vcm_y + 0.3}]
-rect m4 [expr {$link_x - 0.165}] [expr {$vcm_y - 0.5}] [expr {$cap_x + 1.0}] [expr {$vcm_y + 0.5}]
-rect m4 [expr {$cap_x - 1.0}] $cap_y [expr {$cap_x + 1.0}] [expr {$vcm_y + 0.5}]
-hwire m1 [expr {$core_w - 1.0}] [expr {$cap_x + 0.5}] [expr {$res_tap_y + 0.3}] 0.24
+via via2 $cap_x $vcm_y
+via via3 $cap_x $vcm_y
+rect m3 [expr {$cap_x - 0.3}] [expr {$vcm_y - 0.3}] [expr {$cap_x + 0.3}] [expr {$vcm_y + 0.3}]
+rect m4 [expr {$cap_x - 1.0}] $cap_y [expr {$cap_x + 1.0}] [expr {$vcm_y + 0.3}]
 stack $cap_x [expr {$res_tap_y + 0.3}]
 vwire m3 $cap_x [expr {$res_tap_y + 0.3}] [expr {$cap_y - $cap_half + 1.0}] 0.5
 

@@ -46,8 +46,8 @@ The macro's ports are listed in the next table.
 
 ## 2. Results
 
-Every figure below comes from the schematic netlists of the cells (no
-layout is drawn yet) in ngspice 45 with the kit's models, fold_logic
+Every converter figure below comes from the schematic netlists of the cells
+in ngspice 45 with the kit's models, fold_logic
 co-simulated. The converter and start-up rows are from the sign-off run of
 2026-12-20 (`signoff run signoff/feldspar_fold.toml`) on the design committed
 with this table. The residual offset sigmas are from the `.ci/run` of the
@@ -71,6 +71,13 @@ same day on a clean clone, after the offset bench's staircase was widened to
 | Bias current (project rows) | 10 to 60 uA | 16.1 to 26.3 uA | ss_cold, ff_hot | schematic, converter benches | met |
 | Model SNDR, DNL and agreement | 33 dB, 0.5 LSB, 2 dB | not built | | model | pending |
 | Logic bench, reset test, slack, routing | | not built | | logic, flow | pending |
+| fold_core DRC (KLayout and Magic) and LVS | 0 markers, matched | 0, matched | | layout, fold_core | met |
+| End fold slope ratio, drawn fold_core | 0.9 | not run | | extracted layout, fold | pending |
+
+fold_core is the only cell drawn so far (doc/fold_core_layout.rst). Its
+layout covers 22,347 um2 and carries 920 fF of extracted wiring
+capacitance, from `signoff run signoff/fold_core.toml` on the layout of
+the same commit.
 
 The offset bench drives the comparator through 5 kOhm per side, more than
 the 1.3 to 3 kOhm that the fold network presents since its interpolation
@@ -98,16 +105,17 @@ listed below:
 
 | Command | What it does |
 |---|---|
-| `make` | checks the tools, installs the Python packages, netlists every cell, builds the co-simulated logic and its power figure, and runs the converter's sine bench at the typical corner, printing SNDR and power |
+| `make` | checks the tools, installs the Python packages, netlists every cell, draws fold_core, builds the co-simulated logic and its power figure, and runs the converter's sine bench at the typical corner, printing SNDR and power |
 | `make test` | builds everything from source, runs the pytest measurement tests, then `signoff run` on each configuration in signoff/ |
 
 `.ci/run` calls `make test` with a scratch HOME when HOME is empty or unset.
 
 Required tools: xschem, ngspice 45 with XSPICE and its vlnggen script,
-Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA (sta), Python 3,
-and `signoff`. `make setup` installs numpy, pytest and matplotlib from PyPI.
+Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA (sta), Magic,
+Python 3 with the klayout module, and `signoff`. `make setup` installs
+numpy, pytest and matplotlib from PyPI. `make layout` draws fold_core, and
 `make plots` redraws the datasheet curves in doc/img from the last sign-off
-run.
+run and the layout picture from the drawn core.
 
 fold_logic is co-simulated in every converter bench through ngspice's
 d_cosim. The Icarus shim (ivlng) of ngspice 45 stalls with more than 64
@@ -119,14 +127,20 @@ views are built with Verilator through vlnggen instead (doc/failures).
 `signoff` is the project's sign-off tool and is required. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending with its reason. The
-configuration is signoff/feldspar_fold.toml, which includes the locked limits
-in signoff/feldspar_fold.limits.toml.
+converter's configuration is signoff/feldspar_fold.toml, and the drawn
+fold_core's is signoff/fold_core.toml. Each includes the locked limits file
+of its name.
 
-The verdict today is SIGNOFF OPEN. The pending rows are the residual offset
-at ff_hot, the model, the logic bench and flow, the drawn fold_core with its
-layout fault, the logic fault and the model-moving circuit fault. The planted
-circuit fault (tests/faults/trim_steering_swapped.patch, the trim DAC
-steering swapped) is caught by the trim_range row.
+The converter's verdict today is SIGNOFF OPEN. The pending rows are the
+residual offset at ff_hot, the model, the logic bench and flow, the logic
+fault and the model-moving circuit fault. The planted circuit fault
+(tests/faults/trim_steering_swapped.patch, the trim DAC steering swapped) is
+caught by the trim_range row.
+
+fold_core's verdict is SIGNOFF OPEN as well. DRC, LVS and extraction pass,
+and the planted layout fault (tests/faults/input_drains_crossed.patch, the
+input units' drains wired A B A B) is caught by lvs. The end_fold_slope row
+is pending until the fold bench is in the configuration.
 
 ## 5. Simulation time
 
@@ -154,4 +168,5 @@ time and 298 core-minutes.
 | Document | Content |
 |---|---|
 | doc/design_review.rst | review findings of the plan, with their fixes and covering runs |
+| doc/fold_core_layout.rst | floorplan and results of the drawn fold_core |
 | doc/failures/ | one note for each design failure met, with its cause and fix |
