@@ -28,28 +28,50 @@ set cap_side         30.0     ;# vcm decoupling XC1
 # Floorplan (um)
 # ---------------------------------------------------------------------------
 
-set unit_pitch      2.25
-set group_pitch     [expr {4 * $unit_pitch}]
-set array_x0        10.0
-set folder_w        [expr {2 * $array_x0 + 18 * $unit_pitch}]
-set interp_pitch    [expr {$folder_w / 4.0}]
-set finger_pitch    [expr {$length + 0.29}]
+set finger_pitch [expr {$length + 0.29}]
+set unit_w       [expr {$pair_width / $pair_fingers}]
+set tail_fw      [expr {$tail_width / $tail_fingers}]
+set end_fw       [expr {$end_width / $end_fingers}]
+set end_tail_fw  [expr {$end_tail_width / $end_tail_fingers}]
 
-set tails_tap_y     0.5
-set tails_y         2.4
-set array_tap_y     4.6
-set array_y         9.0
-set tap0_y          17.03
-set tap15_y         17.83
-set res_tap_y       18.4
-set res_y           19.6
-set interp_gap      3.0
-set interp_row_h    11.0
+proc diff_width {nf} {
+    global finger_pitch
+    return [expr {$nf * $finger_pitch + 0.29}]
+}
 
-set out_p_track     2.2
-set out_n_track     1.4
-set tail_track      -1.8
-set riser_offset    9.0
+# The array draws each signal device as two units, and its three metal 2
+# tracks lie inside a unit's diffusion.
+if {$pair_fingers != 2 || $unit_w < 4.4 || $end_fw < $unit_w} {
+    error "signal pairs need two fingers of 4.4 um or more, end pairs no narrower"
+}
+
+# columns: four units over each tail, an end pair and its tail at each side
+set unit_pitch   [expr {max(2.25, ([diff_width $tail_fingers] + 0.81) / 4.0)}]
+set group_pitch  [expr {4 * $unit_pitch}]
+set end_pitch    [expr {max(4.5, [diff_width $end_fingers] + 1.05)}]
+set array_x0     [expr {2 * $end_pitch + 1.0}]
+set folder_w     [expr {2 * $array_x0 + 18 * $unit_pitch}]
+set interp_pitch [expr {$folder_w / 4.0}]
+
+# rows, bottom up
+set tails_tap_y  0.5
+set tails_y      [expr {$tails_tap_y + 0.9 + $tail_fw / 2.0}]
+set nbias_y      [expr {$tails_y + $tail_fw / 2.0 + 0.325}]
+set array_tap_y  [expr {$nbias_y + 0.875}]
+set array_y      [expr {$array_tap_y + 1.4 + $unit_w / 2.0}]
+set end_y        [expr {$array_y - $unit_w / 2.0 + $end_fw / 2.0}]
+set tap0_y       [expr {$end_y + $end_fw / 2.0 + 1.03}]
+set tap15_y      [expr {$tap0_y + 0.8}]
+set res_tap_y    [expr {$tap15_y + 0.57}]
+set res_y        [expr {$res_tap_y + 1.2}]
+set interp_gap   3.0
+set interp_row_h 11.0
+
+# input row tracks, from the row centre
+set out_p_track  [expr {$unit_w / 2.0 - 0.8}]
+set out_n_track  [expr {$out_p_track - 0.8}]
+set tail_track   [expr {1.2 - $unit_w / 2.0}]
+set riser_offset 9.0
 
 file mkdir build/layout
 cd build/layout
@@ -180,11 +202,6 @@ proc resistor {model w l} {
     return [magic::gencell_makecell sky130::$model w $w l $l guard 0]
 }
 
-set unit_w       [expr {$pair_width / $pair_fingers}]
-set tail_fw      [expr {$tail_width / $tail_fingers}]
-set end_fw       [expr {$end_width / $end_fingers}]
-set end_tail_fw  [expr {$end_tail_width / $end_tail_fingers}]
-
 set unit_a   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 1 0]
 set unit_b   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 0 1]
 set tail     [nfet sky130_fd_pr__nfet_01v8 $tail_fw $tail_fingers 1 0]
@@ -225,7 +242,6 @@ foreach x [list 0.35 [expr {$folder_w - 0.35}]] {
 }
 
 # horizontal lines shared by every folder
-set nbias_y [expr {$tails_y + $tail_fw / 2.0 + 0.325}]
 hwire m2 0 $folder_w $nbias_y 0.13
 hwire m2 0 $folder_w $tap0_y 0.13
 hwire m2 0 $folder_w $tap15_y 0.13
@@ -317,9 +333,9 @@ foreach cx [list [expr {$array_x0 + $unit_pitch / 2.0}] \
 # end pairs (H to the positive output on tap15, L to the negative on tap0)
 foreach side {0 1} {
     set col [expr {$side == 0 ? $array_x0 / 2.0 : $folder_w - $array_x0 / 2.0}]
-    set ey  [expr {$array_y - $unit_w / 2.0 + $end_fw / 2.0}]
+    set ey  $end_y
     if {$side == 0} { set order {H L} } else { set order {L H} }
-    foreach name $order dx {-2.25 2.25} {
+    foreach name $order dx [list [expr {-$end_pitch / 2.0}] [expr {$end_pitch / 2.0}]] {
         set cx [expr {$col + $dx}]
         place_mos $end_pair $cx $ey
         if {$name eq "H"} { set dy $yp; set gy $tap15_y } else { set dy $yn; set gy $tap0_y }
@@ -331,8 +347,8 @@ foreach side {0 1} {
         rect m1 [expr {$jx - 0.13}] [expr {$sy - 0.115}] [expr {$jx + 0.13}] [expr {$gy + 0.16}]
         via via1 $jx $gy
     }
-    hwire m2 [expr {[stripe_x [expr {$col - 2.25}] $end_fingers 0] - 0.16}] \
-        [expr {[stripe_x [expr {$col + 2.25}] $end_fingers $end_fingers] + 0.16}] $yt 0.13
+    hwire m2 [expr {[stripe_x [expr {$col - $end_pitch / 2.0}] $end_fingers 0] - 0.16}] \
+        [expr {[stripe_x [expr {$col + $end_pitch / 2.0}] $end_fingers $end_fingers] + 0.16}] $yt 0.13
     set drain_y [tail_device $end_tail $col $end_tail_fw $end_tail_fingers]
     via via2 $col $yt
     via via2 $col $drain_y
