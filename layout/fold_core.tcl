@@ -333,16 +333,15 @@ foreach cx [list [expr {$array_x0 + $unit_pitch / 2.0}] \
 # end pairs (H to the positive output on tap15, L to the negative on tap0)
 foreach side {0 1} {
     set col [expr {$side == 0 ? $array_x0 / 2.0 : $folder_w - $array_x0 / 2.0}]
-    set ey  $end_y
     if {$side == 0} { set order {H L} } else { set order {L H} }
     foreach name $order dx [list [expr {-$end_pitch / 2.0}] [expr {$end_pitch / 2.0}]] {
         set cx [expr {$col + $dx}]
-        place_mos $end_pair $cx $ey
+        place_mos $end_pair $cx $end_y
         if {$name eq "H"} { set dy $yp; set gy $tap15_y } else { set dy $yn; set gy $tap0_y }
         for {set i 0} {$i <= $end_fingers} {incr i} {
             if {$i % 2 == 0} { via via1 [stripe_x $cx $end_fingers $i] $yt } else { via via1 [stripe_x $cx $end_fingers $i] $dy }
         }
-        set sy [gate_strap $cx $ey $end_fw $end_fingers]
+        set sy [gate_strap $cx $end_y $end_fw $end_fingers]
         set jx [gate_x $cx $end_fingers [expr {$end_fingers / 2}]]
         rect m1 [expr {$jx - 0.13}] [expr {$sy - 0.115}] [expr {$jx + 0.13}] [expr {$gy + 0.16}]
         via via1 $jx $gy
