@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ---------------------------------------------------------------------------
-# offset_post.py           raw offset, trim step and residual of one comparator
+# offset_post.py           trip points, offsets and trim DAC of one comparator
 # ---------------------------------------------------------------------------
 
 import os
@@ -11,54 +11,64 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
 import fold_measure as fm  # noqa: E402
 
-STAIR_START = 600e-9
-STAIR_STOP = 1600e-9
-READ_DELAY = 4.8e-9         # just before the falling edge, where the logic reads q
+DAC_SPAN = 0.192            # harness input DAC, volts differential
+DAC_STEPS = 8192
+READ_DELAY = 2.5e-9         # into the cycle in which valid is high
+TRIM_BITS = ("t4", "t3", "t2", "t1", "t0")
+STEPS = {
+    "offset": ("reset", "trimmed"),
+    "trim":   ("reset", "zero", "full"),
+}
 
 
-def offsets(directory):
-    trips = {}
-    for point in ("0", "1", "2"):
-        trips[point] = fm.read_figure(os.path.join(directory, "run.log"), f"trip_{point}")
-    return trips
-
-
-def residual(directory):
-    columns = fm.read_wrdata(os.path.join(directory, "offset_stair.dat"), ("q", "inp", "inn", "cal_done", "clk"))
+def trip_points(columns, steps):
+    """Input trip point at the end of each approximation, half a DAC step
+    above its final code. q = 1 once vin + vos > 0."""
     time = columns["time"]
     threshold = np.max(columns["clk"]) / 2
-    if fm.rising_edges(time, columns["cal_done"], threshold).size == 0:
+    ends = fm.rising_edges(time, columns["valid"], threshold)
+    if ends.size != len(steps):
+        raise fm.MeasureError(f"{ends.size} approximations ended, not {len(steps)}")
+    trips = fm.sample(time, columns["vdiff"], ends + READ_DELAY) + 0.5 * DAC_SPAN / DAC_STEPS
+    return dict(zip(steps, trips)), ends + READ_DELAY, threshold
+
+
+def offset(directory):
+    columns = fm.read_wrdata(os.path.join(directory, "offset.dat"),
+                             ("vdiff", "valid", "cal_done", "clk") + TRIM_BITS)
+    if fm.rising_edges(columns["time"], columns["cal_done"], np.max(columns["clk"]) / 2).size == 0:
         raise fm.MeasureError("trim search never finished")
-    edges = fm.rising_edges(time, columns["clk"], threshold)
-    edges = edges[(edges > STAIR_START) & (edges < STAIR_STOP)]
-    decisions = fm.sample(time, columns["q"], edges + READ_DELAY) > threshold
-    inputs = fm.sample(time, columns["inp"] - columns["inn"], edges)
-    return fm.first_trip(inputs, decisions)
+    trips, read, threshold = trip_points(columns, STEPS["offset"])
+    code = 0
+    for name in TRIM_BITS:
+        code = 2 * code + int(fm.sample(columns["time"], columns[name], read[-1:])[0] > threshold)
+    return {
+        "raw_mv":      -1e3 * trips["reset"],
+        "residual_mv": -1e3 * trips["trimmed"],
+        "trim_code":   code,
+    }
 
 
-def main():
-    directory = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        trips = offsets(directory)
-    except fm.MeasureError as error:
-        sys.exit(f"offset_post: {error}")
-
-    # q = 1 once vin + vos > 0, so the offset is minus the trip point
-    span = trips["1"] - trips["2"]
-    figures = {
-        "raw_mv":        -1e3 * trips["0"],
+def trim(directory):
+    columns = fm.read_wrdata(os.path.join(directory, "trim.dat"), ("vdiff", "valid", "clk"))
+    trips, _, _ = trip_points(columns, STEPS["trim"])
+    span = trips["zero"] - trips["full"]
+    return {
         "trim_step_mv":  1e3 * span / 31,
         "trim_range_mv": 1e3 * span / 2,
     }
+
+
+def main():
+    benches = {"offset": offset, "trim": trim}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        sys.exit(f"usage: offset_post.py {'|'.join(benches)}")
+    try:
+        figures = benches[sys.argv[1]](os.environ.get("SIGNOFF_DIR", "."))
+    except fm.MeasureError as error:
+        sys.exit(f"offset_post: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-
-    # A failed staircase leaves residual_mv unprinted, so its row fails as
-    # not measured while the trip-point figures still stand.
-    try:
-        print(f"residual_mv = {-1e3 * residual(directory):.6g}")
-    except fm.MeasureError as error:
-        print(f"offset_post: residual not measured: {error}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ C {lab_pin.sym} 1020 -400 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 1060 -370 0 1 {name=l11 lab=ts}
 C {lab_pin.sym} 1060 -400 0 1 {name=l12 lab=vss}
 T {clock switch, low drop} 1100 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M4 L=0.15 W=8.8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M4 L=0.15 W=9.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 -430 0 1 {name=l13 lab=ts}
 C {lab_pin.sym} 1440 -400 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 1480 -370 0 1 {name=l15 lab=vss}
@@ -100,55 +100,79 @@ C {lab_pin.sym} 180 380 0 0 {name=l50 lab=clk}
 C {lab_pin.sym} 220 350 0 1 {name=l51 lab=dn}
 C {lab_pin.sym} 220 380 0 1 {name=l52 lab=vdd}
 T {equalizes dp and dn in reset} 260 420 0 0 0.2 0.2 {}
-T {NAND SR latch} 160 690 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 830 0 1 {name=l53 lab=q}
-C {lab_pin.sym} 180 800 0 0 {name=l54 lab=outn}
-C {lab_pin.sym} 220 770 0 1 {name=l55 lab=vdd}
-C {lab_pin.sym} 220 800 0 1 {name=l56 lab=vdd}
-T {minimum pull-up} 260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 830 0 1 {name=l57 lab=q}
-C {lab_pin.sym} 600 800 0 0 {name=l58 lab=qb}
-C {lab_pin.sym} 640 770 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 640 800 0 1 {name=l60 lab=vdd}
-T {minimum pull-up} 680 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 1 {name=l61 lab=q}
-C {lab_pin.sym} 1020 800 0 0 {name=l62 lab=outn}
-C {lab_pin.sym} 1060 830 0 1 {name=l63 lab=sq}
-C {lab_pin.sym} 1060 800 0 1 {name=l64 lab=vss}
-T {series pull-down, twice minimum} 1100 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 770 0 1 {name=l65 lab=sq}
-C {lab_pin.sym} 1440 800 0 0 {name=l66 lab=qb}
-C {lab_pin.sym} 1480 830 0 1 {name=l67 lab=vss}
-C {lab_pin.sym} 1480 800 0 1 {name=l68 lab=vss}
-T {series pull-down, twice minimum} 1520 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1060 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 1090 0 1 {name=l69 lab=qb}
-C {lab_pin.sym} 180 1060 0 0 {name=l70 lab=outp}
-C {lab_pin.sym} 220 1030 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 220 1060 0 1 {name=l72 lab=vdd}
-T {minimum pull-up} 260 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1060 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 1090 0 1 {name=l73 lab=qb}
-C {lab_pin.sym} 600 1060 0 0 {name=l74 lab=q}
-C {lab_pin.sym} 640 1030 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 640 1060 0 1 {name=l76 lab=vdd}
-T {minimum pull-up} 680 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1060 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1030 0 1 {name=l77 lab=qb}
-C {lab_pin.sym} 1020 1060 0 0 {name=l78 lab=outp}
-C {lab_pin.sym} 1060 1090 0 1 {name=l79 lab=sqb}
-C {lab_pin.sym} 1060 1060 0 1 {name=l80 lab=vss}
-T {series pull-down, twice minimum} 1100 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1060 0 0 {name=M21 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 1030 0 1 {name=l81 lab=sqb}
-C {lab_pin.sym} 1440 1060 0 0 {name=l82 lab=q}
-C {lab_pin.sym} 1480 1090 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 1480 1060 0 1 {name=l84 lab=vss}
-T {series pull-down, twice minimum} 1520 1100 0 0 0.2 0.2 {}
+T {Output buffers and NOR SR latch} 160 690 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 830 0 1 {name=l1000 lab=pq}
+C {lab_pin.sym} 180 800 0 0 {name=l1001 lab=rn}
+C {lab_pin.sym} 220 770 0 1 {name=l1002 lab=vdd}
+C {lab_pin.sym} 220 800 0 1 {name=l1003 lab=vdd}
+T {NOR pull-up, series pair} 260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 830 0 1 {name=l1004 lab=q}
+C {lab_pin.sym} 600 800 0 0 {name=l1005 lab=qb}
+C {lab_pin.sym} 640 770 0 1 {name=l1006 lab=pq}
+C {lab_pin.sym} 640 800 0 1 {name=l1007 lab=vdd}
+T {NOR pull-up, series pair} 680 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l1008 lab=q}
+C {lab_pin.sym} 1020 800 0 0 {name=l1009 lab=rn}
+C {lab_pin.sym} 1060 830 0 1 {name=l1010 lab=vss}
+C {lab_pin.sym} 1060 800 0 1 {name=l1011 lab=vss}
+T {minimum pull-down} 1100 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 770 0 1 {name=l1012 lab=q}
+C {lab_pin.sym} 1440 800 0 0 {name=l1013 lab=qb}
+C {lab_pin.sym} 1480 830 0 1 {name=l1014 lab=vss}
+C {lab_pin.sym} 1480 800 0 1 {name=l1015 lab=vss}
+T {minimum pull-down} 1520 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1060 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1090 0 1 {name=l1016 lab=pqb}
+C {lab_pin.sym} 180 1060 0 0 {name=l1017 lab=sn}
+C {lab_pin.sym} 220 1030 0 1 {name=l1018 lab=vdd}
+C {lab_pin.sym} 220 1060 0 1 {name=l1019 lab=vdd}
+T {NOR pull-up, series pair} 260 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1060 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1090 0 1 {name=l1020 lab=qb}
+C {lab_pin.sym} 600 1060 0 0 {name=l1021 lab=q}
+C {lab_pin.sym} 640 1030 0 1 {name=l1022 lab=pqb}
+C {lab_pin.sym} 640 1060 0 1 {name=l1023 lab=vdd}
+T {NOR pull-up, series pair} 680 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1060 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1030 0 1 {name=l1024 lab=qb}
+C {lab_pin.sym} 1020 1060 0 0 {name=l1025 lab=sn}
+C {lab_pin.sym} 1060 1090 0 1 {name=l1026 lab=vss}
+C {lab_pin.sym} 1060 1060 0 1 {name=l1027 lab=vss}
+T {minimum pull-down} 1100 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1060 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1030 0 1 {name=l1028 lab=qb}
+C {lab_pin.sym} 1440 1060 0 0 {name=l1029 lab=q}
+C {lab_pin.sym} 1480 1090 0 1 {name=l1030 lab=vss}
+C {lab_pin.sym} 1480 1060 0 1 {name=l1031 lab=vss}
+T {minimum pull-down} 1520 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1220 0 0 {name=M48 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1250 0 1 {name=l1032 lab=sn}
+C {lab_pin.sym} 180 1220 0 0 {name=l1033 lab=outn}
+C {lab_pin.sym} 220 1190 0 1 {name=l1034 lab=vdd}
+C {lab_pin.sym} 220 1220 0 1 {name=l1035 lab=vdd}
+T {buffer, same load on outp and outn} 260 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1220 0 0 {name=M49 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1190 0 1 {name=l1036 lab=sn}
+C {lab_pin.sym} 600 1220 0 0 {name=l1037 lab=outn}
+C {lab_pin.sym} 640 1250 0 1 {name=l1038 lab=vss}
+C {lab_pin.sym} 640 1220 0 1 {name=l1039 lab=vss}
+T {buffer, same load on outp and outn} 680 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1220 0 0 {name=M50 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1250 0 1 {name=l1040 lab=rn}
+C {lab_pin.sym} 1020 1220 0 0 {name=l1041 lab=outp}
+C {lab_pin.sym} 1060 1190 0 1 {name=l1042 lab=vdd}
+C {lab_pin.sym} 1060 1220 0 1 {name=l1043 lab=vdd}
+T {buffer, same load on outp and outn} 1100 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1220 0 0 {name=M51 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 1190 0 1 {name=l1044 lab=rn}
+C {lab_pin.sym} 1440 1220 0 0 {name=l1045 lab=outp}
+C {lab_pin.sym} 1480 1250 0 1 {name=l1046 lab=vss}
+C {lab_pin.sym} 1480 1220 0 1 {name=l1047 lab=vss}
+T {buffer, same load on outp and outn} 1520 1260 0 0 0.2 0.2 {}
 T {Calibration switches} 160 1370 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1480 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1510 0 1 {name=l85 lab=calb}
@@ -210,6 +234,18 @@ C {lab_pin.sym} 600 2000 0 0 {name=l122 lab=calb}
 C {lab_pin.sym} 640 1970 0 1 {name=l123 lab=vcm}
 C {lab_pin.sym} 640 2000 0 1 {name=l124 lab=vdd}
 T {ties the gate to vcm in cal} 680 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2000 0 0 {name=M46 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1970 0 1 {name=l125 lab=gp}
+C {lab_pin.sym} 1020 2000 0 0 {name=l126 lab=cal}
+C {lab_pin.sym} 1060 2030 0 1 {name=l127 lab=gn}
+C {lab_pin.sym} 1060 2000 0 1 {name=l128 lab=vss}
+T {shorts gp to gn in cal, low R against kickback} 1100 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 2000 0 0 {name=M47 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 2030 0 1 {name=l129 lab=gp}
+C {lab_pin.sym} 1440 2000 0 0 {name=l130 lab=calb}
+C {lab_pin.sym} 1480 1970 0 1 {name=l131 lab=gn}
+C {lab_pin.sym} 1480 2000 0 1 {name=l132 lab=vdd}
+T {shorts gp to gn in cal, conducts at 1.2 V cold} 1520 2040 0 0 0.2 0.2 {}
 T {Trim DAC} 160 2310 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2420 0 0 {name=M32 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2390 0 1 {name=l_M32_d lab=dp}
@@ -295,7 +331,31 @@ C {lab_pin.sym} 600 3200 0 0 {name=l_M45_g lab=vss}
 C {lab_pin.sym} 640 3230 0 1 {name=l_M45_s lab=tail}
 C {lab_pin.sym} 640 3200 0 1 {name=l_M45_b lab=vss}
 T {off, like an idle bit} 680 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3540 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 3510 0 1 {name=l_C1_p lab=vcm}
-C {lab_pin.sym} 200 3570 0 1 {name=l_C1_n lab=vss}
-T {1.8 pF holds vcm under unit kickback} 260 3580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3200 0 0 {name=M52 L=0.8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 3170 0 1 {name=l2000 lab=dn}
+C {lab_pin.sym} 1020 3200 0 0 {name=l2001 lab=vcm}
+C {lab_pin.sym} 1060 3230 0 1 {name=l2002 lab=xc}
+C {lab_pin.sym} 1060 3200 0 1 {name=l2003 lab=vss}
+T {cal only, 0.6 of a unit, centres the search} 1100 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 3200 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 3170 0 1 {name=l2004 lab=xc}
+C {lab_pin.sym} 1440 3200 0 0 {name=l2005 lab=cal}
+C {lab_pin.sym} 1480 3230 0 1 {name=l2006 lab=tail}
+C {lab_pin.sym} 1480 3200 0 1 {name=l2007 lab=vss}
+T {on while cal is high} 1520 3240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3460 0 0 {name=M54 L=0.8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 3430 0 1 {name=l2008 lab=dp}
+C {lab_pin.sym} 180 3460 0 0 {name=l2009 lab=vcm}
+C {lab_pin.sym} 220 3490 0 1 {name=l2010 lab=xe}
+C {lab_pin.sym} 220 3460 0 1 {name=l2011 lab=vss}
+T {idle, matches M52 on dp} 260 3500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 3460 0 0 {name=M55 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 3430 0 1 {name=l2012 lab=xe}
+C {lab_pin.sym} 600 3460 0 0 {name=l2013 lab=vss}
+C {lab_pin.sym} 640 3490 0 1 {name=l2014 lab=tail}
+C {lab_pin.sym} 640 3460 0 1 {name=l2015 lab=vss}
+T {off, like an idle bit} 680 3500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 3740 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 3710 0 1 {name=l_C1_p lab=vcm}
+C {lab_pin.sym} 200 3770 0 1 {name=l_C1_n lab=vss}
+T {1.8 pF holds vcm under unit kickback} 260 3780 0 0 0.2 0.2 {}
