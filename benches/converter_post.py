@@ -17,6 +17,7 @@ LOGIC_POWER = "build/logic/power.txt"
 
 PINS = ("vinp", "vinn", "vrefp", "vrefn", "clk", "rst_n", "cal_done") + fm.CODE_BITS
 BIAS = "i(v.xdut.vbias_meter)"
+BIAS_UNITS = 8              # the reference runs eight unit diodes in parallel
 
 
 def load(bench, extra=()):
@@ -40,8 +41,9 @@ def conversions(columns, edges, threshold, start, stop):
 
 
 def bias_ua(columns, start, stop):
+    """Reference supply current per unit diode."""
     grid = np.linspace(start, stop, 1001)
-    return 1e6 * float(np.mean(fm.sample(columns["time"], columns[BIAS], grid)))
+    return 1e6 * float(np.mean(fm.sample(columns["time"], columns[BIAS], grid))) / BIAS_UNITS
 
 
 def calibration_cycles(columns, threshold):

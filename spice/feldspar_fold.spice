@@ -52,9 +52,10 @@ xcoarse2 c2p c2n ck qc2 vdd vss coarse_comparator
 * Logic, co-simulated
 * ---------------------------------------------------------------------------
 
-* fold_logic runs in Icarus. The bridges stand for the standard-cell pins:
-* inputs switch at half of 1.8 V and outputs swing between 0 and vdd with
-* 50 ps edges, so the 1 ns XSPICE defaults never set the timing.
+* fold_logic runs in a Verilator build loaded by d_cosim. The bridges stand
+* for the standard-cell pins: inputs switch at half of 1.8 V and outputs
+* swing between 0 and vdd with 50 ps edges, so the 1 ns XSPICE defaults
+* never set the timing.
 alogic_in [rst_n ck qc2 qc1 qc0
 + q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [d_rst_n d_ck d_qc2 d_qc1 d_qc0

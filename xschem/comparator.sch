@@ -40,7 +40,7 @@ C {lab_pin.sym} 1020 -400 0 0 {name=l10 lab=clk}
 C {lab_pin.sym} 1060 -370 0 1 {name=l11 lab=ts}
 C {lab_pin.sym} 1060 -400 0 1 {name=l12 lab=vss}
 T {clock switch, low drop} 1100 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M4 L=0.15 W=9.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 -400 0 0 {name=M4 L=0.15 W=10.4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 -430 0 1 {name=l13 lab=ts}
 C {lab_pin.sym} 1440 -400 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 1480 -370 0 1 {name=l15 lab=vss}
