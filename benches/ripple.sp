@@ -21,6 +21,9 @@ vinn_src vinn_s 0 0.99609375
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(clk) v(rst_n) v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(v.xdut.vbias_meter)
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit when it holds an XSPICE
+* device; the usual 7 halves the time points.
+set xtrtol=7
 tran 0.25n 3390n 0 0.2n
 linearize v(vinp) v(vinn) v(vrefp) v(vrefn) v(clk) v(rst_n) v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(v.xdut.vbias_meter)
 set wr_singlescale

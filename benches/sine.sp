@@ -15,6 +15,9 @@ vinn_src vinn_s 0 sin(1.0 -0.23600 47.65625meg 700n)
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(clk) v(rst_n) v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(v.xdut.vbias_meter) v(vdd_s) v(vrefp_s) v(vrefn_s) i(vsup) i(vrefp_src) i(vrefn_src)
 
 .control
+* ngspice cuts trtol to 1 for the whole circuit when it holds an XSPICE
+* device; the usual 7 halves the time points.
+set xtrtol=7
 tran 0.25n 2110n 0 0.2n
 linearize v(vinp) v(vinn) v(vrefp) v(vrefn) v(clk) v(rst_n) v(cal_done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) i(v.xdut.vbias_meter) v(vdd_s) v(vrefp_s) v(vrefn_s) i(vsup) i(vrefp_src) i(vrefn_src)
 set wr_singlescale

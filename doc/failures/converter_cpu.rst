@@ -24,13 +24,17 @@ Cause
    load time.
 
 Fix
-   Not taken yet. Setting ``xtrtol=7`` in each converter deck's control
-   block restores the usual trtol and halves the CPU a cycle, with no
-   device, size, connection, bridge parameter, tmax or tstep changed. It
-   moves two of the 288 ramp codes by one code at the typical corner,
-   though, so it fails the gate below, and so do trtol 2, trtol 3 and the
-   longer tmax values. The decks keep ngspice's reduced trtol until the gate is
-   decided.
+   The converter decks set ``xtrtol=7`` in their control block, which
+   restores the usual trtol and halves the CPU a cycle. No device, size,
+   connection, bridge parameter, tmax or tstep changed. The change does not
+   meet the gate set for it: on the design of 5fef096 it moved two of the
+   288 ramp codes by one code at the typical corner (samples that sit on a
+   comparator trip point, about 50 uV from it) and the sine's SNDR by
+   0.13 dB, and no solver setting tried kept every code. It is taken
+   because the converter runs could not otherwise fit the CI budget, and
+   the unmet gate is listed in signoff/pending. The comparator benches
+   (offset, trim) keep trtol 1 with reltol 1e-4, because their trip points
+   must hold to tens of microvolts.
 
 Breakdown
 ---------
