@@ -15,7 +15,7 @@ LAYOUTS  := build/layout/fold_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 POWER    := build/logic/power.txt
 
-.PHONY: all setup views netlists logic layout test pytest signoff plots clean
+.PHONY: all setup views netlists logic layout test pytest signoff plots clean sndr-table
 
 # ---------------------------------------------------------------------------
 # Main job: every view, then the converter's sine at typical
@@ -104,6 +104,16 @@ signoff:
 	done
 	@echo "== pending: rows not met and parts not built yet"
 	@grep -v '^#' signoff/pending
+
+# ---------------------------------------------------------------------------
+# Runs outside CI, recorded in README
+# ---------------------------------------------------------------------------
+
+JOBS ?= 4
+
+# converter sine at each process and supply, -40, 27 and 85 C
+sndr-table: views
+	signoff sim corners/sndr.toml sine --at temp=-40,27,85 -j $(JOBS) --out build/sndr_table
 
 # datasheet curves from the last sign-off run, and the drawn core
 plots: doc/img/fold_core_layout.png

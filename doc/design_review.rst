@@ -151,3 +151,81 @@ A second reading of the plan gave the findings in the next table.
        offsets from the mismatch runs at its corner, and trim the
        comparators through fold_logic before its record.
      - the model, not built yet
+
+The plan for the second and third stages was reviewed in the same way, and
+the second stage's own runs added cases of their own. The next table holds
+both, numbered on from the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - CI cannot finish on a 2-core machine. The first stage's run took
+       about 330 core-minutes, before the drawn core, the model, the flow
+       and two more faults.
+     - serious
+     - Offset and trim found by successive approximation in one transient
+       each, converter decks at ngspice's usual trtol, CI planned from
+       measured core-minutes per bench.
+     - core-minutes of each bench and of the whole .ci/run in README
+   * - 18
+     - The encoder has half a clock period, -5.9 ns of setup slack at the
+       slow library.
+     - serious
+     - The falling-edge capture is copied into a rising-edge register and
+       the encoder has the full period. Latency stays two cycles.
+     - slack reported beside the logic's power; logic_setup with the flow
+   * - 19
+     - end_slope_ratio on a one-way ramp reads the ramp, not the core.
+     - serious
+     - A triangle at the sine's peak slope that turns 10 LSB beyond full
+       scale, -31 read rising and +31 falling.
+     - fold bench, end_fold_slope on the drawn core
+   * - 20
+     - A residual offset common to the comparators is invisible to a sigma
+       row, and the cal path differs from the conversion path.
+     - serious
+     - The offset bench drives the comparator through the converter's own
+       impedances. The residual's mean is held to +-1.5 mV, nominal at
+       both source positions and over the mismatch samples.
+     - residual_mean and residual_mean_mismatch
+   * - 21
+     - The SNDR budget has no margin, and 2 dB agreement is wider than it.
+     - serious
+     - The unaccounted error was traced to overdrive-dependent preamplifier
+       delay and reduced. The model agreement row comes with the model.
+     - sndr_typical, the recorded sine table, the model rows later
+   * - 22
+     - With the inputs tied to vcm through small mismatched switches, the
+       clock kick became a differential error of up to 22 mV that the trim
+       search cancelled, so the trim was wrong in conversion.
+     - serious
+     - gp and gn are shorted by a transmission gate during cal.
+     - residual_offset at every corner
+   * - 23
+     - The NAND SR latch gave the comparator a decision-dependent offset of
+       +-1.6 mV at ff_hot.
+     - minor
+     - Inverters drive a NOR SR latch, so both outputs see the same load.
+     - offset bench
+   * - 24
+     - Bias mismatch moves every tail, and at ss_cold a 4-sigma sample put
+       the fold common mode at 0.93 V, where the comparator's series PMOS
+       barely conducts.
+     - serious
+     - Reference of eight unit diodes, sigma of the fold common mode from
+       67 to 20 mV.
+     - residual_offset at ss_cold over 30 samples
+   * - 25
+     - The trim step depends on the comparator's source impedance, 12 to 15%
+       between the interpolated and folder-direct positions.
+     - minor
+     - Tail current raised so the range covers 40 mV at every corner and
+       position. The step's 3.0 mV ceiling is missed at ff_hot and 3.1 kOhm.
+     - trim_step and trim_range at both positions; listed in signoff/pending
