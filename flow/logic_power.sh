@@ -1,12 +1,14 @@
 #!/bin/sh
 # ---------------------------------------------------------------------------
-# logic_power.sh     fold_logic synthesis and power estimate
+# logic_power.sh     fold_logic synthesis, power and slack
 # ---------------------------------------------------------------------------
 set -eu
 
 out=${1:-build/logic}
 pdk_root=${PDK_ROOT:-/opt/pdk}
-liberty=$pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+libraries=$pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib
+liberty=$libraries/sky130_fd_sc_hd__tt_025C_1v80.lib
+slow_liberty=$libraries/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # yosys-abc writes its scratch files under TMPDIR
 TMPDIR=/tmp
@@ -33,13 +35,15 @@ yosys -q -l "$out/synth.log" -p "
 "
 
 # ---------------------------------------------------------------------------
-# Power
+# Power and slow-corner slack
 # ---------------------------------------------------------------------------
-LOGIC_LIBERTY=$liberty LOGIC_NETLIST=$out/fold_logic_netlist.v LOGIC_OUT=$out \
+LOGIC_LIBERTY=$liberty LOGIC_SLOW_LIBERTY=$slow_liberty LOGIC_NETLIST=$out/fold_logic_netlist.v LOGIC_OUT=$out \
   sta -no_init -no_splash -exit flow/logic_power.tcl > "$out/sta.log" 2>&1 || {
     cat "$out/sta.log"
     exit 1
   }
 
-test -s "$out/power.txt" || { echo "logic_power: no power figure written"; exit 1; }
+for figure in logic_power_mw setup_slack_ns; do
+  grep -q "^$figure = " "$out/power.txt" 2>/dev/null || { echo "logic_power: no $figure written"; exit 1; }
+done
 cat "$out/power.txt"

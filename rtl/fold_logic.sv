@@ -21,12 +21,31 @@ module fold_logic (
     localparam logic [4:0] MID_CODE = 5'd16;
 
     // -----------------------------------------------------------------------
+    // Search clock
+    // -----------------------------------------------------------------------
+
+    typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, DONE} state_t;
+    state_t state;
+
+    // The trim search and the reset synchroniser hold still once the trims
+    // are set, so their clock is gated off then. The latch is transparent
+    // while clk is low, which keeps glitches off search_clk.
+    wire  searching = (state != DONE);
+    logic search_open;
+    always_latch
+        if (!clk) search_open = searching;
+    wire  search_clk = clk & search_open;
+
+    // -----------------------------------------------------------------------
     // Reset release
     // -----------------------------------------------------------------------
 
-    // rst_n comes straight from a pin, so its release is retimed to clk
+    // rst_n comes straight from a pin, so its release is retimed to clk. The
+    // synchroniser runs on search_clk, since the search is its only reader
+    // and a register on the gated clock must not read one on clk that
+    // changes on the same edge (simulators order the two differently).
     logic [1:0] reset_sync;
-    always_ff @(posedge clk or negedge rst_n)
+    always_ff @(posedge search_clk or negedge rst_n)
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
     wire run = reset_sync[1];
@@ -48,19 +67,31 @@ module fold_logic (
             coarse_held <= coarse;
         end
 
+    // The encoder reads a rising-edge copy and so has the whole period. Its
+    // reset value, comparator 15 alone high, encodes to code 0, so code
+    // holds 0 until the first conversion comes through.
+    logic [15:0] fine_sync;
+    logic [2:0]  coarse_sync;
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            fine_sync   <= 16'h8000;
+            coarse_sync <= '0;
+        end else begin
+            fine_sync   <= fine_held;
+            coarse_sync <= coarse_held;
+        end
+
     // -----------------------------------------------------------------------
     // Trim search
     // -----------------------------------------------------------------------
 
-    typedef enum logic [1:0] {IDLE, SETTLE, SEARCH, DONE} state_t;
-    state_t     state;
     logic [4:0] count;
     logic [2:0] bit_index;
     logic [2:0] phase;
     logic [4:0] trim_code [16];
     logic [2:0] votes     [16];
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;
             count     <= '0;
@@ -136,49 +167,58 @@ module fold_logic (
     always_comb
         for (int i = 0; i < 16; i++) begin
             logic below, above;
-            below = (i == 0)  ? ~fine_held[15] : fine_held[i-1];
-            above = (i == 15) ? ~fine_held[0]  : fine_held[i+1];
-            corrected[i] = (below & fine_held[i]) | (fine_held[i] & above) | (below & above);
+            below = (i == 0)  ? ~fine_sync[15] : fine_sync[i-1];
+            above = (i == 15) ? ~fine_sync[0]  : fine_sync[i+1];
+            corrected[i] = (below & fine_sync[i]) | (fine_sync[i] & above) | (below & above);
         end
 
-    logic [4:0] ones;
-    always_comb begin
-        ones = '0;
-        for (int i = 0; i < 16; i++)
-            ones = ones + corrected[i];
-    end
-
     // fine phase p = (x + 31) mod 32, its upper half marked by comparator 15
-    wire        fold_parity = corrected[15];
-    wire  [5:0] phase_full  = fold_parity ? 6'd32 - {1'b0, ones} : {1'b0, ones};
-    wire  [3:0] fine_phase  = phase_full[3:0];
+    wire fold_parity = corrected[15];
 
-    wire  [1:0] coarse_count = coarse_held[0] + coarse_held[1] + coarse_held[2];
+    function automatic logic [1:0] full_add(input logic a, b, c);
+        return {(a & b) | (a & c) | (b & c), a ^ b ^ c};
+    endfunction
+
+    // 15:4 counter of the other comparators, as carry-save stages, which
+    // keeps the path within the period at the slow corner
+    logic [1:0] first_level [5];
+    always_comb
+        for (int i = 0; i < 5; i++)
+            first_level[i] = full_add(corrected[3*i], corrected[3*i+1], corrected[3*i+2]);
+
+    wire [1:0] units_a = full_add(first_level[0][0], first_level[1][0], first_level[2][0]);
+    wire [1:0] units_b = full_add(units_a[0], first_level[3][0], first_level[4][0]);
+    wire [1:0] twos_a  = full_add(first_level[0][1], first_level[1][1], first_level[2][1]);
+    wire [1:0] twos_b  = full_add(first_level[3][1], first_level[4][1], units_a[1]);
+    wire [1:0] twos_c  = full_add(twos_a[0], twos_b[0], units_b[1]);
+    wire [1:0] fours   = full_add(twos_a[1], twos_b[1], twos_c[1]);
+    wire [3:0] ones    = {fours, twos_c[0], units_b[0]};
+
+    // The phase is the count of ones on the lower half and 32 minus it on the
+    // upper half. There comparator 15 is one of the ones, so modulo 16 the
+    // phase is 15 minus the count of the rest, its bitwise inverse.
+    wire [3:0] fine_phase = ones ^ {4{fold_parity}};
+
+    wire [1:0] coarse_count = coarse_sync[0] + coarse_sync[1] + coarse_sync[2];
 
     // bit synchronisation
     logic signed [3:0] segment;
     always_comb begin
         segment = $signed({2'b00, coarse_count});
         if (coarse_count[0] != fold_parity)
-            segment = (fine_phase >= 4'd8) ? segment - 4'sd1 : segment + 4'sd1;
+            segment = fine_phase[3] ? segment - 4'sd1 : segment + 4'sd1;
     end
 
     wire signed [8:0] code_signed = 9'sd16 * segment + $signed({5'b0, fine_phase}) + 9'sd1;
 
     // -----------------------------------------------------------------------
-    // Output pipeline
+    // Output register
     // -----------------------------------------------------------------------
 
-    logic [5:0] code_stage;
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            code_stage <= '0;
-            code       <= '0;
-        end else begin
-            if (code_signed < 0)        code_stage <= 6'd0;
-            else if (code_signed > 63)  code_stage <= 6'd63;
-            else                        code_stage <= code_signed[5:0];
-            code <= code_stage;
-        end
+        if (!rst_n)                 code <= '0;
+        else if (code_signed < 0)   code <= 6'd0;
+        else if (code_signed > 63)  code <= 6'd63;
+        else                        code <= code_signed[5:0];
 
 endmodule

@@ -80,8 +80,12 @@ This is listed in signoff/pending and doc/failures.
 
 Power counts the supply and both reference sources over the sine record,
 plus the logic's power from OpenSTA on the Yosys netlist in sky130_fd_sc_hd
-at 100 MHz. Its activities are 0.5 on the comparator inputs and their
-capture registers and 0.1 on every other register. The code widths of the
+at 100 MHz. The 2.29 mW in the table was computed before the search clock
+was gated, with activities of 0.5 on the comparator inputs and their capture
+registers and 0.1 on every other register. flow/logic_power.sh now gives
+0.92 mW with the activities of the calibrated logic, and +1.21 ns of setup
+slack at sky130_fd_sc_hd__ss_n40C_1v60 (ideal clock, 10 ns), both written
+to build/logic/power.txt. The code widths of the
 ramp's end codes 1 and 62 lie between 0.91 and 1.36 LSB.
 
 ![Spectrum of the sine bench](doc/img/sine_spectrum.png)
