@@ -116,6 +116,58 @@ def code_width(codes, x_lsb, code):
 
 
 # ---------------------------------------------------------------------------
+# Front-end crossings
+# ---------------------------------------------------------------------------
+
+FINE_SIGNALS = 16
+TRANSITIONS = tuple(range(-31, 32))
+COARSE_CROSSINGS = (-14.0, 2.0, 18.0)   # coarse comparators 0 to 2, preamps 4, 8, 12
+
+
+def fine_signal(transition):
+    """Fine signal whose zero crossing makes the code transition at x LSB:
+    signal i crosses at i - 30 + 16 n."""
+    return (int(transition) + 30) % FINE_SIGNALS
+
+
+def zero_crossings(time, signal):
+    """Times at which signal changes sign, linearly interpolated, with the
+    signal's slope there (per unit of time)."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    index = np.nonzero(np.signbit(signal[:-1]) != np.signbit(signal[1:]))[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    slope = (v1 - v0) / (t1 - t0)
+    return t0 - v0 / slope, slope
+
+
+def match_crossings(found, expected, window):
+    """The one crossing in found within window of each expected position.
+    A position with none or with several is an error."""
+    found = np.asarray(found, dtype=float)
+    matched = []
+    for position in expected:
+        near = np.nonzero(np.abs(found - position) < window)[0]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} crossings within {window} LSB of {position:+g} LSB")
+        matched.append(int(near[0]))
+    return matched
+
+
+def fine_transitions(x_at_crossings, signal_index):
+    """Transitions that one fine signal makes, and the index of the crossing
+    that makes each. Crossings of the over-range folds, beyond +-31 LSB, are
+    left out, and any other crossing is an error."""
+    x_at_crossings = np.asarray(x_at_crossings, dtype=float)
+    expected = [x for x in TRANSITIONS if fine_signal(x) == signal_index]
+    matched = match_crossings(x_at_crossings, expected, window=8.0)
+    spurious = [x for index, x in enumerate(x_at_crossings) if index not in matched and abs(x) < 31.0]
+    if spurious:
+        raise MeasureError(f"fine signal {signal_index} crosses at {spurious[0]:+.2f} LSB, off its plan")
+    return expected, matched
+
+
+# ---------------------------------------------------------------------------
 # Dynamic figures
 # ---------------------------------------------------------------------------
 

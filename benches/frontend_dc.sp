@@ -1,0 +1,102 @@
+* feldspar_fold front-end DC transfer bench
+
+* ---------------------------------------------------------------------------
+* frontend_dc.sp           fine and coarse zero crossings, quasi-static sweep
+* ---------------------------------------------------------------------------
+* ngspice's .dc fails Newton at every point once fold_core is in the circuit
+* and falls back to gmin stepping, which takes several minutes. The sweep is
+* therefore a slow transient ramp up and back down, and the post script
+* averages the two legs, which cancels the front end's delay.
+
+.include spice/fold_frontend.spice
+
+* ---------------------------------------------------------------------------
+* Front end and loads
+* ---------------------------------------------------------------------------
+
+xfront vinp vinn vrefp vrefn
++ f0p f0n f1p f1n f2p f2n f3p f3n f4p f4n f5p f5n f6p f6n f7p f7n
++ f8p f8n f9p f9n f10p f10n f11p f11n f12p f12n f13p f13n f14p f14n f15p f15n
++ vcm c0p c0n c1p c1n c2p c2n nbias vdd vss fold_frontend
+
+vbias_meter vdd bias_vdd dc 0
+xbias nbias bias_vdd vss bias
+
+* comparators with the clock held low, cal low and the trims at mid-code 16
+vclk ck   0 0
+vcal cal  0 0
+vmid tmid 0 {vdd}
+xfine0  f0p  f0n  vcm ck cal tmid vss vss vss vss q0  nbias vdd vss comparator
+xfine1  f1p  f1n  vcm ck cal tmid vss vss vss vss q1  nbias vdd vss comparator
+xfine2  f2p  f2n  vcm ck cal tmid vss vss vss vss q2  nbias vdd vss comparator
+xfine3  f3p  f3n  vcm ck cal tmid vss vss vss vss q3  nbias vdd vss comparator
+xfine4  f4p  f4n  vcm ck cal tmid vss vss vss vss q4  nbias vdd vss comparator
+xfine5  f5p  f5n  vcm ck cal tmid vss vss vss vss q5  nbias vdd vss comparator
+xfine6  f6p  f6n  vcm ck cal tmid vss vss vss vss q6  nbias vdd vss comparator
+xfine7  f7p  f7n  vcm ck cal tmid vss vss vss vss q7  nbias vdd vss comparator
+xfine8  f8p  f8n  vcm ck cal tmid vss vss vss vss q8  nbias vdd vss comparator
+xfine9  f9p  f9n  vcm ck cal tmid vss vss vss vss q9  nbias vdd vss comparator
+xfine10 f10p f10n vcm ck cal tmid vss vss vss vss q10 nbias vdd vss comparator
+xfine11 f11p f11n vcm ck cal tmid vss vss vss vss q11 nbias vdd vss comparator
+xfine12 f12p f12n vcm ck cal tmid vss vss vss vss q12 nbias vdd vss comparator
+xfine13 f13p f13n vcm ck cal tmid vss vss vss vss q13 nbias vdd vss comparator
+xfine14 f14p f14n vcm ck cal tmid vss vss vss vss q14 nbias vdd vss comparator
+xfine15 f15p f15n vcm ck cal tmid vss vss vss vss q15 nbias vdd vss comparator
+
+xcoarse0 c0p c0n ck qc0 vdd vss coarse_comparator
+xcoarse1 c1p c1n ck qc1 vdd vss coarse_comparator
+xcoarse2 c2p c2n ck qc2 vdd vss coarse_comparator
+
+* ---------------------------------------------------------------------------
+* Sources
+* ---------------------------------------------------------------------------
+
+vsup  vdd_s 0 {vdd}
+rsup  vdd_s vdd 1
+vgnd  vss_s 0 0
+rgnd  vss_s vss 1
+
+vrefp_src vrefp_s 0 1.25
+vrefn_src vrefn_s 0 0.75
+rrefp     vrefp_s vrefp 1
+rrefn     vrefn_s vrefn 1
+
+* differential input about a 1.00 V common mode, each side through 50 Ohm,
+* from -1.05 FS to +1.05 FS and back at 67.2 LSB/us
+vdiff diff 0 pwl(0 -0.525 20n -0.525 1020n 0.525 2020n -0.525)
+vcm_src cm 0 1.0
+einp vinp_s cm diff 0  0.5
+einn vinn_s cm diff 0 -0.5
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+* ---------------------------------------------------------------------------
+* Sweep
+* ---------------------------------------------------------------------------
+
+.save v(vinp) v(vinn) v(vrefp) v(vrefn)
++ v(f0p) v(f0n) v(f1p) v(f1n) v(f2p) v(f2n) v(f3p) v(f3n)
++ v(f4p) v(f4n) v(f5p) v(f5n) v(f6p) v(f6n) v(f7p) v(f7n)
++ v(f8p) v(f8n) v(f9p) v(f9n) v(f10p) v(f10n) v(f11p) v(f11n)
++ v(f12p) v(f12n) v(f13p) v(f13n) v(f14p) v(f14n) v(f15p) v(f15n)
++ v(c0p) v(c0n) v(c1p) v(c1n) v(c2p) v(c2n) i(vbias_meter)
+
+.option klu
+
+.control
+set num_threads=1
+
+* at most 0.27 LSB between points
+tran 1n 2020n 0 4n
+
+set wr_singlescale
+set wr_vecnames
+wrdata frontend_dc.dat v(vinp) v(vinn) v(vrefp) v(vrefn)
++ v(f0p) v(f0n) v(f1p) v(f1n) v(f2p) v(f2n) v(f3p) v(f3n)
++ v(f4p) v(f4n) v(f5p) v(f5n) v(f6p) v(f6n) v(f7p) v(f7n)
++ v(f8p) v(f8n) v(f9p) v(f9n) v(f10p) v(f10n) v(f11p) v(f11n)
++ v(f12p) v(f12n) v(f13p) v(f13n) v(f14p) v(f14n) v(f15p) v(f15n)
++ v(c0p) v(c0n) v(c1p) v(c1n) v(c2p) v(c2n) i(vbias_meter)
+.endc
+
+.end

@@ -148,6 +148,10 @@ time).
 | offset | 39 bisection runs of 5 cycles, then 162 cycles | ss_cold | | about 1 | 10 |
 | startup | 8 us transient | all | | under 0.1 | 5 |
 
+The frontend bench, a 2 us ramp up and down through the front end with the
+comparators idle, is not in that run. Alone it took 26 to 34 s a corner with
+`signoff sim`, and its minutes are 5.
+
 The whole sign-off run took 35 minutes of wall time and 271 core-minutes,
 with the staircase of the offset bench at +-10 mV. `.ci/run` on a clean clone
 with an empty HOME, the +-25 mV staircase included, took 40.7 minutes of wall
