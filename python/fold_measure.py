@@ -130,6 +130,14 @@ def fine_signal(transition):
     return (int(transition) + 30) % FINE_SIGNALS
 
 
+def rising_direction(transition):
+    """Sign of the slope with which the fine signal of a transition crosses
+    zero on a rising input: signal i rises through zero at i - 30 + 32 m LSB
+    and falls at i - 14 + 32 m."""
+    folds = (int(transition) - fine_signal(transition) + 30) // FINE_SIGNALS
+    return 1 if folds % 2 == 0 else -1
+
+
 def zero_crossings(time, signal):
     """Times at which signal changes sign, linearly interpolated, with the
     signal's slope there (per unit of time)."""

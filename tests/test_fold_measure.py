@@ -86,6 +86,42 @@ def test_first_trip_of_a_staircase():
 
 
 # ---------------------------------------------------------------------------
+# Front-end crossings
+# ---------------------------------------------------------------------------
+
+def plan_signals(x_lsb):
+    """Ideal fine signals: sines of 32 LSB period through the signal plan,
+    flat beyond +-31.5 LSB where the end folds saturate."""
+    x_lsb = np.clip(x_lsb, -31.5, 31.5)
+    return {i: np.sin(np.pi * (x_lsb - (i - 30)) / 16) for i in range(fm.FINE_SIGNALS)}
+
+
+def test_every_transition_belongs_to_one_signal():
+    assert [fm.fine_signal(x) for x in (-31, -30, -15, 0, 1, 31)] == [15, 0, 15, 14, 15, 13]
+    assert sorted(fm.fine_signal(x) for x in fm.TRANSITIONS).count(15) == 4
+
+
+def test_plan_signals_cross_in_the_planned_direction():
+    x = np.linspace(-33.6, 33.6, 5001)
+    for index, signal in plan_signals(x).items():
+        at, slope = fm.zero_crossings(x, signal)
+        expected, matched = fm.fine_transitions(at, index)
+        for transition, crossing in zip(expected, matched):
+            assert abs(at[crossing] - transition) < 1e-3
+            assert np.sign(slope[crossing]) == fm.rising_direction(transition)
+
+
+def test_a_crossing_off_the_plan_fails():
+    with pytest.raises(fm.MeasureError):
+        fm.fine_transitions([-30.0, -14.0, -5.0, 2.0, 18.0], 0)
+
+
+def test_a_missing_crossing_fails():
+    with pytest.raises(fm.MeasureError):
+        fm.fine_transitions([-30.0, 2.0, 18.0], 0)
+
+
+# ---------------------------------------------------------------------------
 # Dynamic figures
 # ---------------------------------------------------------------------------
 
