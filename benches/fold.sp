@@ -49,6 +49,13 @@ xcoarse0 c0p c0n ck qc0 vdd vss coarse_comparator
 xcoarse1 c1p c1n ck qc1 vdd vss coarse_comparator
 xcoarse2 c2p c2n ck qc2 vdd vss coarse_comparator
 
+* The idle comparators' output latches have no defined state with the clock
+* low, and the operating point leaves some at the metastable point, which
+* slows the transient to a crawl. Their outputs start low.
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
++ v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
++ v(qc0)=0 v(qc1)=0 v(qc2)=0
+
 * ---------------------------------------------------------------------------
 * Sources
 * ---------------------------------------------------------------------------
@@ -65,9 +72,8 @@ rrefn     vrefn_s vrefn 1
 
 * Triangle between +-0.65625 V differential (10 LSB beyond full scale) at
 * 0.14133 V/ns, the peak slope of the 47.66 MHz, 0.472 V sine (9.05 LSB/ns),
-* 9.2866 ns a leg. The post script reads the third and fourth legs, each
-* entered from a turn. The input holds for 2 ns first, since at ss_cold a
-* ramp from t = 0 stops the transient at its first step.
+* 9.2866 ns a leg, after a 2 ns hold. The post script reads the third and
+* fourth legs, each entered from a turn.
 .param amplitude = 0.65625
 .param leg       = 9.2866n
 .param hold      = 2n

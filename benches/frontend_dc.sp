@@ -47,6 +47,13 @@ xcoarse0 c0p c0n ck qc0 vdd vss coarse_comparator
 xcoarse1 c1p c1n ck qc1 vdd vss coarse_comparator
 xcoarse2 c2p c2n ck qc2 vdd vss coarse_comparator
 
+* The idle comparators' output latches have no defined state with the clock
+* low, and the operating point leaves some at the metastable point, which
+* slows the transient to a crawl. Their outputs start low.
+.ic v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0
++ v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
++ v(qc0)=0 v(qc1)=0 v(qc2)=0
+
 * ---------------------------------------------------------------------------
 * Sources
 * ---------------------------------------------------------------------------

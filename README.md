@@ -95,6 +95,46 @@ ramp's end codes 1 and 62 lie between 0.91 and 1.36 LSB.
 The plots are written by doc/plots.py from the typical-corner runs of the
 sign-off run.
 
+### Front-end benches
+
+Two benches drive the front end alone (ladder, sixteen preamplifiers,
+fold_core and bias) with the sixteen fine and three coarse comparators as
+idle loads (clock low, cal low, trims at mid-code). They carry no
+specification rows yet apart from fold_core's end_fold_slope. The figures
+below come from `signoff sim` runs of 2026-12-21 on the schematic netlists.
+
+The frontend bench (benches/frontend_dc.sp) ramps the input from -1.05 FS to
++1.05 FS and back in 2 us. Its post script finds every fine and coarse zero
+crossing on both legs and averages the two, which removes the sweep's lag of
+0.09 to 0.11 LSB. A DC sweep is not used because ngspice's Newton iteration
+fails at every point once fold_core is in the circuit, and the gmin stepping
+that follows took more than five minutes. The fold bench (benches/fold.sp,
+configuration signoff/fold_core.toml) drives a triangle at the peak slope of
+the 47.66 MHz sine (9.05 LSB/ns) that turns 10 LSB beyond full scale. It
+reads the crossing that answers each input transition on the third (rising)
+and fourth (falling) legs. Its transition error is the crossing's delay less
+the mean delay of all 126 crossings, times the input's rate. A fine signal's
+delay is the mean over its crossings on both legs, where its static error
+cancels.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| frontend: worst fine transition error (LSB) | 0.32 | 0.27 | 0.69 |
+| frontend: worst coarse crossing error (LSB) | 0.0002 | 0.0033 | 0.0021 |
+| frontend: smallest fine slope at a transition (mV/LSB) | 26.2 | 29.5 | 24.0 |
+| fold: end_slope_ratio (at least 0.9) | 0.998 | 0.997 | 0.998 |
+| fold: slopes at -31 rising and +31 falling (mV/LSB) | 15.2, 15.2 | 14.9, 14.9 | 15.4, 15.4 |
+| fold: worst transition error (LSB) | 2.60 | 2.54 | 2.64 |
+| fold: spread of the 16 fine-signal delays (ps) | 55 | 63 | 47 |
+| fold: mean crossing delay (ps) | 1392 | 1492 | 1260 |
+
+In both benches the first and last transitions (x = -31 and +31) are the
+worst and have the lowest slope. The DC sweep places them 0.3 to 0.7 LSB
+outward. On the triangle the crossings at -31 to -29 on the rising leg and
+at +29 to +31 on the falling leg come 130 to 300 ps ahead of the mean delay
+as the input leaves saturation, which reads as 1.2 to 2.6 LSB at the
+triangle's rate. The other transitions stay within 0.55 LSB.
+
 ## 3. Building and testing
 
 Two commands do all the set-up and work on a fresh machine with the tools
@@ -123,8 +163,9 @@ views are built with Verilator through vlnggen instead (doc/failures).
 `signoff` is the project's sign-off tool and is required. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending with its reason. The
-configuration is signoff/feldspar_fold.toml, which includes the locked limits
-in signoff/feldspar_fold.limits.toml.
+converter's configuration is signoff/feldspar_fold.toml, and the drawn
+folding core's is signoff/fold_core.toml (kind analog, its layout still
+empty). Each includes its locked limits file of the same name.
 
 The verdict today is SIGNOFF OPEN. The pending rows are the residual offset
 at ff_hot, the model, the logic bench and flow, the drawn fold_core with its
@@ -148,9 +189,10 @@ time).
 | offset | 39 bisection runs of 5 cycles, then 162 cycles | ss_cold | | about 1 | 10 |
 | startup | 8 us transient | all | | under 0.1 | 5 |
 
-The frontend bench, a 2 us ramp up and down through the front end with the
-comparators idle, is not in that run. Alone it took 26 to 34 s a corner with
-`signoff sim`, and its minutes are 5.
+The frontend and fold benches are not in that run. With `signoff sim`, one
+corner at a time, the frontend bench (a 2 us ramp) took 22 to 45 s a corner,
+and the fold bench (43 ns at tmax 10 ps) about 5 minutes a corner with the
+machine shared. Their minutes are 5 and 30.
 
 The whole sign-off run took 35 minutes of wall time and 271 core-minutes,
 with the staircase of the offset bench at +-10 mV. `.ci/run` on a clean clone
