@@ -26,8 +26,8 @@ xbias nbias vdd vss bias
 * ---------------------------------------------------------------------------
 * Converter mirrors
 * ---------------------------------------------------------------------------
-* Four groups of 149 units (W=2 L=0.5) stand for the 596 units of the macro.
-.param units = 149
+* Four groups of 125 units (W=2 L=0.5) stand for the 500 units of the macro.
+.param units = 125
 
 xmirror1 drain1 nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 m={units}
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -55,7 +55,7 @@ tran 0.5n 8u 0 0.5n
 * final value
 meas tran current_final avg i(vsense) from=7.5u to=8u
 let time_min     = v(mark)[0]
-let current_unit = current_final / 149
+let current_unit = current_final / 125
 
 * A dead reference leaves only leakage in the mirrors. It is refused here
 * rather than reported as an early settling time.
