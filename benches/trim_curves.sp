@@ -7,6 +7,8 @@
 * trip point through the conversion path is found by bisection of the DC
 * input, and its decision with the inputs shorted by the cal switches is
 * read. The trim code and cal come from bench sources, not from fold_logic.
+* For one mismatch sample, ngspice runs it with the model, seed and cell
+* lines of that sample's offset run placed above it.
 
 .param rsrc=3.1k vin=0 calon=0 b4=1 b3=0 b2=0 b1=0 b0=0
 

@@ -19,7 +19,11 @@ Effect
    does not come from the source impedance alone.
 
 Fix
-   Not made yet. A tail of 11.6/0.15 with the 2 kOhm source gives steps of
-   2.48, 2.60 and 2.82 mV (offset bench, schematic, nominal) at ff_hot, tt and ss_cold, so the tail alone can
-   just about centre the step, and the bench and the comparator must change
-   together, with the converter benches run again.
+   The offset and trim benches now drive the comparator through 3.1 kOhm
+   (folder-direct positions) or 1.6 kOhm (interpolated positions), with vcm
+   through its share of the common-mode network and the fold common mode
+   from a folder load at each corner (benches/comparator_bench.spice). The
+   tail was raised to 10.4/0.15 so the trim covers 40 mV through 1.6 kOhm.
+   What remains of the impedance dependence is in
+   trim_step_source_impedance.rst, and the cause of the ff_hot miss in
+   residual_offset_cal_path.rst.
