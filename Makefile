@@ -15,7 +15,7 @@ LAYOUTS  := build/layout/fold_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 POWER    := build/logic/power.txt
 
-.PHONY: all setup views netlists logic layout test pytest signoff plots clean
+.PHONY: all setup views netlists logic layout test pytest signoff plots clean powerup crossed
 
 # ---------------------------------------------------------------------------
 # Main job: every view, then the converter's sine at typical
@@ -104,6 +104,20 @@ signoff:
 	done
 	@echo "== pending: rows not met and parts not built yet"
 	@grep -v '^#' signoff/pending
+
+# ---------------------------------------------------------------------------
+# Runs outside CI
+# ---------------------------------------------------------------------------
+
+# Every run is started even when an earlier one failed, so one command gives
+# every figure, and the target fails at the end if any run did.
+JOBS ?= 2
+
+powerup: views
+	$(PYTHON) corners/corner_runs.py corners/powerup.toml corners/powerup.runs build/powerup -j $(JOBS)
+
+crossed: views
+	$(PYTHON) corners/corner_runs.py corners/crossed.toml corners/crossed.runs build/crossed -j $(JOBS)
 
 # datasheet curves from the last sign-off run, and the drawn core
 plots: doc/img/fold_core_layout.png

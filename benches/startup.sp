@@ -9,6 +9,11 @@
 .param ramp_time = 5u
 .param vdd_min   = 1.62
 
+* The run ends 3 us after the ramp and takes its final value over the last
+* 0.5 us, whatever the ramp.
+.csparam stop_time  = {ramp_time + 3u}
+.csparam final_from = {ramp_time + 2.5u}
+
 vramp   supply 0    pwl(0 0 {ramp_time} {vdd})
 rramp   supply vdd  1
 vground vss    0    0
@@ -50,10 +55,10 @@ vsense sense1 drain1 0
 * ---------------------------------------------------------------------------
 .control
 save i(vsense) v(mark)
-tran 0.5n 8u 0 0.5n
+tran 0.5n $&stop_time 0 0.5n
 
 * final value
-meas tran current_final avg i(vsense) from=7.5u to=8u
+meas tran current_final avg i(vsense) from=$&final_from to=$&stop_time
 let time_min     = v(mark)[0]
 let current_unit = current_final / 125
 
@@ -69,7 +74,7 @@ let error        = abs(i(vsense) / current_final - 1)
 let outside      = (error gt 0.02) * (time ge time_min)
 let last_outside = vecmax(outside * time)
 
-if last_outside gt 7.5u
+if last_outside gt final_from
   echo "startup: mirror current still outside 2% at the end of the run"
   quit 1
 end
