@@ -1,0 +1,42 @@
+.. ---------------------------------------------------------------------------
+.. trim_crossed_corners.rst trim step and search at crossed corners
+.. ---------------------------------------------------------------------------
+
+Trim step and search at crossed corners
+=======================================
+
+At the locked corners the trim step is 2.74 to 2.78 mV. The crossed-corner
+runs (`make crossed`, trim and offset benches, schematic, nominal, 3.1 kOhm
+source) give the figures below against the project rows' 2.5 to 3.0 mV
+step and 40 mV range.
+
+============== ========= ========== ==========================
+Corner         Step (mV) Range (mV) Offset bench
+============== ========= ========== ==========================
+ss_cold_low_rc 4.87      75.6       search ends on code 17,
+                                    residual 4.56 mV
+ff_hot_low_vdd 2.44      37.9       code 16, 0.01 mV
+sf             3.10      48.0       code 16, -0.04 mV
+fs             2.64      40.9       code 16, 0.04 mV
+============== ========= ========== ==========================
+
+Cause
+   The step follows the tail current, which follows nbias from the
+   constant-gm reference and so the kit resistor. The start-up bench's 500
+   mirror units carry 1.02 mA at ss_cold (resistors high) and 1.48 mA at
+   ss_cold_low_rc, and 1.73 mA at ff_hot (resistors low) against 1.16 mA at
+   ff_hot_low_vdd. The locked corners pair slow devices with high resistors
+   and fast devices with low ones, which partly cancel. The crossed corners
+   add the two spreads instead.
+
+   At ss_cold_low_rc the raw offset is 0.06 mV, yet the search leaves the
+   reset code 16 for 17. A step of 4.87 mV puts the cal-mode offset (inputs
+   shorted to vcm) and the offset through the fold impedance on either side
+   of a decision, as at ff_hot in the mismatch runs. The cause of that
+   difference is not found yet.
+
+Fix
+   Not made. A trim reference that does not scale with the constant-gm
+   current, or a bias resistor whose spread the step does not see, would
+   hold the step. Whether the crossed corners bind is for the specification
+   to say. They are outside it today.

@@ -98,6 +98,46 @@ ramp's end codes 1 and 62 lie between 0.91 and 1.36 LSB.
 The plots are written by doc/plots.py from the typical-corner runs of the
 sign-off run.
 
+### Crossed corners
+
+`make crossed` runs each block's shortest bench once at corners outside the
+locked three, from corners/crossed.toml. ss_cold_low_rc is ss at -40 C and
+1.62 V with resistors and capacitors low, ff_hot_low_vdd is ff at 85 C and
+1.62 V with them high, and sf and fs are at 27 C and 1.80 V with the kit's
+nominal resistors and capacitors. The figures come from the schematic
+netlists without mismatch, from one run of `make crossed` on the design
+committed with this table (22 runs, 8.3 CPU minutes). Figures outside a
+project row's bounds are marked with an asterisk.
+
+| Figure | ss_cold_low_rc | ff_hot_low_vdd | sf | fs |
+|---|---|---|---|---|
+| Fine comparator raw offset (mV) | 0.06 | -0.01 | -0.04 | 0.04 |
+| Residual after the trim search (mV) | 4.56* (code 17) | 0.01 | -0.04 | 0.04 |
+| Trim step, 2.5 to 3.0 mV (mV) | 4.87* | 2.44* | 3.10* | 2.64 |
+| Trim range, 40 mV (mV) | 75.6 | 37.9* | 48.0 | 40.9 |
+| Coarse trip point (mV) | 0.15 | 0.22 | 0.71 | 0.15 |
+| Coarse hysteresis (mV) | 34.1 | 51.4 | 89.8 | 46.5 |
+| Coarse clock-to-q, 10 mV past the trip (ps) | 531 | 296 | 337 | 293 |
+| Coarse clock-to-q, 250 mV (ps) | 305 | 211 | 203 | 217 |
+| Bias settled after a 100 ns ramp, 1000 ns (ns) | 324 | 397 | | |
+| Bias settled after a 5 us ramp (ns) | 0 | 0 | | |
+| Bias settled after a 100 us ramp (ns) | 0 | 0 | | |
+| Front-end DC bench | failed, no deck | failed, no deck | | |
+| Fold bench | failed, no deck | failed, no deck | | |
+
+The offset and trim benches drive the comparator through 3.1 kOhm. The
+coarse comparator bench (benches/coarse.sp) drives the cell through the
+6 kOhm preamplifier load with 80 fF per side and loads it with 6 fF. It
+finds the trip point by bisection once after a 0 and once after a 1 held in
+its output latch, and prints their mean as the trip point and their
+difference as the hysteresis. The same bench gives 66 mV of hysteresis and
+301 ps at tt. The trim step follows the constant-gm bias current, which
+the crossed corners move further than the locked ones
+(doc/failures/trim_crossed_corners.rst), and the hysteresis comes from the
+output latch's load on the StrongARM (doc/failures/coarse_hysteresis.rst).
+The front-end DC and fold benches are named in the configuration, but their
+decks are not in the project yet.
+
 ## 3. Building and testing
 
 Two commands do all the set-up and work on a fresh machine with the tools
