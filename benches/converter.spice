@@ -8,14 +8,14 @@
 xdut vinp vinn vrefp vrefn clk rst_n code5 code4 code3 code2 code1 code0
 + cal_done vdd vss feldspar_fold
 
-* references, clock and reset
+* references, clock and reset, released at rst_release from each deck
 vrefp_src vrefp_s 0 1.25
 vrefn_src vrefn_s 0 0.75
 rrefp     vrefp_s vrefp 1
 rrefn     vrefn_s vrefn 1
 vclk_src  clk_s   0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 rclk      clk_s   clk 50
-vrst      rst_n   0 pwl(0 0 200n 0 200.1n {vdd})
+vrst      rst_n   0 pwl(0 0 {rst_release} 0 {rst_release + 0.1n} {vdd})
 
 * input and supply impedances, sources in each deck
 rinp vinp_s vinp 50

@@ -14,6 +14,9 @@ import fold_measure as fm  # noqa: E402
 PERIOD = 10e-9
 READ_DELAY = 25e-9          # code valid two cycles after its edge, read mid-cycle
 LOGIC_POWER = "build/logic/power.txt"
+POWERUP_FIRST = (700e-9, 860e-9)    # after reset release, code 20
+POWERUP_SECOND = (880e-9, 1040e-9)  # code 44
+BIAS_DEAD_UA = 5
 
 PINS = ("vinp", "vinn", "vrefp", "vrefn", "clk", "rst_n", "cal_done") + fm.CODE_BITS
 BIAS = "i(v.xdut.vbias_meter)"
@@ -100,8 +103,47 @@ def sine():
     }
 
 
+def powerup():
+    columns, edges, threshold = load("powerup")
+    time = columns["time"]
+    release = fm.rising_edges(time, columns["rst_n"], threshold)
+    if release.size != 1:
+        raise fm.MeasureError(f"reset released {release.size} times, not once")
+    release = release[0]
+
+    # cal_done may float up with the supply before the logic is reset, so
+    # only a rise after release counts.
+    done = fm.rising_edges(time, columns["cal_done"], threshold)
+    done = done[done > release]
+    if done.size == 0:
+        raise fm.MeasureError("cal_done never rose after reset release")
+    cal_cycles = int(np.ceil((done[0] - release) / PERIOD))
+
+    first = (release + POWERUP_FIRST[0], release + POWERUP_FIRST[1])
+    second = (release + POWERUP_SECOND[0], release + POWERUP_SECOND[1])
+    if done[0] > first[0]:
+        raise fm.MeasureError(f"cal_done rose {cal_cycles} cycles after release, after the conversions began")
+    bias = bias_ua(columns, *first)
+    if bias < BIAS_DEAD_UA:
+        raise fm.MeasureError(f"bias reference did not start, {bias:.3g} uA")
+
+    errors, figures = [], {}
+    for name, window in (("low", first), ("high", second)):
+        x_lsb, codes = conversions(columns, edges, threshold, *window)
+        if codes.size != 16:
+            raise fm.MeasureError(f"{codes.size} conversions in the {name} window, not 16")
+        errors.append(fm.worst_error(codes, fm.ideal_codes(x_lsb)))
+        figures[f"{name}_code"] = int(np.median(codes))
+    return {
+        "cal_cycles":      cal_cycles,
+        "bias_ua":         bias,
+        "worst_error_lsb": max(errors),
+        **figures,
+    }
+
+
 def main():
-    benches = {"ramp": ramp, "ripple": ripple, "sine": sine}
+    benches = {"ramp": ramp, "ripple": ripple, "sine": sine, "powerup": powerup}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: converter_post.py {'|'.join(benches)}")
     try:

@@ -4,6 +4,7 @@
 * ramp.sp                  missing codes and transfer error on a slow ramp
 * ---------------------------------------------------------------------------
 
+.param rst_release = 200n
 .include benches/converter.spice
 
 * supply, and the input held at -1.05 FS through the trim search

@@ -4,6 +4,7 @@
 * ripple.sp                mid-scale code under supply and ground ripple
 * ---------------------------------------------------------------------------
 
+.param rst_release = 200n
 .include benches/converter.spice
 
 * 50 mVpp square ripple with 1 ns edges, on vdd from 800 ns and on vss from

@@ -4,6 +4,7 @@
 * sine.sp                  SNDR and power at 61/128 of the clock
 * ---------------------------------------------------------------------------
 
+.param rst_release = 200n
 .include benches/converter.spice
 
 * -0.5 dBFS at 47.65625 MHz, started before the record so it is settled
