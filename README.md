@@ -98,6 +98,25 @@ ramp's end codes 1 and 62 lie between 0.91 and 1.36 LSB.
 The plots are written by doc/plots.py from the typical-corner runs of the
 sign-off run.
 
+### Power-up
+
+`make powerup` runs benches/powerup.sp at the three locked corners from
+corners/powerup.toml. The supply ramps from 0 to vdd in 1 us through the
+bench's 1 Ohm, rst_n is released 1 us after vdd reaches 1.62 V, and
+fold_logic runs its trim search. Sixteen conversions at the centre of code
+20 follow, 70 cycles after release, and sixteen at the centre of code 44.
+The figures come from the schematic netlists with fold_logic co-simulated.
+
+| Corner | Calibration after release | Bias current | Worst code error | Codes read | CPU minutes |
+|---|---|---|---|---|---|
+| tt | 54 cycles | 20.8 uA | 0 LSB | 20, 44 | 34.6 |
+| ss_cold | 54 cycles | 16.1 uA | 0 LSB | 20, 44 | 31.9 |
+| ff_hot | 54 cycles | 26.2 uA | 0 LSB | 20, 44 | 32.8 |
+
+The tt row is from `signoff sim corners/powerup.toml powerup --corner tt`,
+the other two from the script behind `make powerup`, one corner a run, on
+the design committed with this table.
+
 ### Crossed corners
 
 `make crossed` runs each block's shortest bench once at corners outside the
@@ -140,13 +159,19 @@ decks are not in the project yet.
 
 ## 3. Building and testing
 
-Two commands do all the set-up and work on a fresh machine with the tools
-listed below:
+`make` and `make test` do all the set-up and work on a fresh machine with
+the tools listed below. The other two targets are not part of CI.
 
 | Command | What it does |
 |---|---|
 | `make` | checks the tools, installs the Python packages, netlists every cell, draws fold_core, builds the co-simulated logic and its power figure, and runs the converter's sine bench at the typical corner, printing SNDR and power |
 | `make test` | builds everything from source, runs the pytest measurement tests, then `signoff run` on each configuration in signoff/ |
+| `make powerup` | runs the power-up bench at the three locked corners from corners/powerup.toml, two at a time, outside CI |
+| `make crossed` | runs the block benches at the crossed corners of corners/crossed.toml, two at a time, outside CI |
+
+Both run targets start every run even after a failure, print what each run
+printed with its CPU minutes (kept in build/powerup/summary.md and
+build/crossed/summary.md), and fail at the end if any run failed.
 
 `.ci/run` calls `make test` with a scratch HOME when HOME is empty or unset.
 
