@@ -45,7 +45,7 @@ def write_record(directory, cal_done_at=2.4364e-6, bias_ua=20.8, floating_cal_do
                "clk": clk, "rst_n": rst_n, "cal_done": cal_done}
     for bit, name in enumerate(fm.CODE_BITS):
         columns[name] = VDD * ((codes >> (5 - bit)) & 1)
-    columns["v.xdut.vbias_meter#branch"] = np.full_like(time, bias_ua * 1e-6)
+    columns["v.xdut.vbias_meter#branch"] = np.full_like(time, post.BIAS_UNITS * bias_ua * 1e-6)
     columns["vdd"] = vdd
 
     names = ["time"] + list(columns)
