@@ -114,8 +114,12 @@ The figures come from the schematic netlists with fold_logic co-simulated.
 | ff_hot | 54 cycles | 26.2 uA | 0 LSB | 20, 44 | 32.8 |
 
 The tt row is from `signoff sim corners/powerup.toml powerup --corner tt`,
-the other two from the script behind `make powerup`, one corner a run, on
-the design committed with this table.
+the other two from the script behind `make powerup`, one corner a run. All
+three ran on the design of commit 1e6c62f, before the bias reference of
+eight unit diodes, the comparator tail of 10.4 um, the encoder changes in
+fold_logic and the restored trtol were merged, and have not been run again
+since. The bias column is the reference's whole supply current, as the post
+script read it then.
 
 ### Crossed corners
 
@@ -125,37 +129,41 @@ locked three, from corners/crossed.toml. ss_cold_low_rc is ss at -40 C and
 1.62 V with them high, and sf and fs are at 27 C and 1.80 V with the kit's
 nominal resistors and capacitors. The figures come from the schematic
 netlists without mismatch, from one run of `make crossed` on the design
-committed with this table (22 runs, 8.3 CPU minutes). Figures outside a
-project row's bounds are marked with an asterisk.
+committed with this table (22 runs, none failed, 15.7 CPU minutes). Figures
+outside a project row's bounds are marked with an asterisk.
 
 | Figure | ss_cold_low_rc | ff_hot_low_vdd | sf | fs |
 |---|---|---|---|---|
 | Fine comparator raw offset (mV) | 0.06 | -0.01 | -0.04 | 0.04 |
-| Residual after the trim search (mV) | 4.56* (code 17) | 0.01 | -0.04 | 0.04 |
-| Trim step, 2.5 to 3.0 mV (mV) | 4.87* | 2.44* | 3.10* | 2.64 |
-| Trim range, 40 mV (mV) | 75.6 | 37.9* | 48.0 | 40.9 |
-| Coarse trip point (mV) | 0.15 | 0.22 | 0.71 | 0.15 |
-| Coarse hysteresis (mV) | 34.1 | 51.4 | 89.8 | 46.5 |
-| Coarse clock-to-q, 10 mV past the trip (ps) | 531 | 296 | 337 | 293 |
-| Coarse clock-to-q, 250 mV (ps) | 305 | 211 | 203 | 217 |
-| Bias settled after a 100 ns ramp, 1000 ns (ns) | 324 | 397 | | |
+| Residual after the trim search, +-1.5 mV (mV) | 3.69* (code 17) | 0.01 | -0.04 | 0.04 |
+| Trim step, 2.5 to 3.0 mV (mV) | 4.25* | 2.63 | 3.57* | 2.62 |
+| Trim range, 40 mV (mV) | 65.8 | 40.8 | 55.4 | 40.6 |
+| Coarse trip point (mV) | 0.17 | 0.15 | 0.59 | 0.22 |
+| Coarse hysteresis (mV) | 36.3 | 48.7 | 83.6 | 53.0 |
+| Coarse clock-to-q, 10 mV past the trip (ps) | 527 | 300 | 338 | 286 |
+| Coarse clock-to-q, 250 mV (ps) | 301 | 213 | 203 | 213 |
+| Bias settled after a 100 ns ramp, 1000 ns (ns) | 79 | 79 | | |
 | Bias settled after a 5 us ramp (ns) | 0 | 0 | | |
 | Bias settled after a 100 us ramp (ns) | 0 | 0 | | |
-| Front-end DC bench | failed, no deck | failed, no deck | | |
-| Fold bench | failed, no deck | failed, no deck | | |
+| Front end, largest transition error (LSB) | 0.21 | 0.38 | | |
+| Front end, coarse transition error (LSB) | 0.008 | 0.007 | | |
+| Front end, least fine slope (mV/LSB) | 25.7 | 26.5 | | |
+| Fold bench, end fold slope ratio, 0.9 | 0.998 | 0.997 | | |
+| Fold bench, largest transition error (LSB) | 1.72 | 3.80 | | |
+| Fold bench, delay spread and common delay (ps) | 45, 1173 | 72, 1634 | | |
 
 The offset and trim benches drive the comparator through 3.1 kOhm. The
 coarse comparator bench (benches/coarse.sp) drives the cell through the
 6 kOhm preamplifier load with 80 fF per side and loads it with 6 fF. It
 finds the trip point by bisection once after a 0 and once after a 1 held in
 its output latch, and prints their mean as the trip point and their
-difference as the hysteresis. The same bench gives 66 mV of hysteresis and
-301 ps at tt. The trim step follows the constant-gm bias current, which
-the crossed corners move further than the locked ones
+difference as the hysteresis. The trim step follows the constant-gm bias
+current, which the crossed corners move further than the locked ones
 (doc/failures/trim_crossed_corners.rst), and the hysteresis comes from the
 output latch's load on the StrongARM (doc/failures/coarse_hysteresis.rst).
-The front-end DC and fold benches are named in the configuration, but their
-decks are not in the project yet.
+The front-end and fold benches run with the schematic of fold_core. For
+comparison, the same benches at tt give 68 mV of coarse hysteresis and
+301 ps, and a largest front-end transition error of 0.32 LSB.
 
 ## 3. Building and testing
 
