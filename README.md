@@ -163,7 +163,10 @@ current, which the crossed corners move further than the locked ones
 output latch's load on the StrongARM (doc/failures/coarse_hysteresis.rst).
 The front-end and fold benches run with the schematic of fold_core. For
 comparison, the same benches at tt give 68 mV of coarse hysteresis and
-301 ps, and a largest front-end transition error of 0.32 LSB.
+301 ps, a largest front-end transition error of 0.32 LSB, and on the fold
+bench's fast triangle a largest transition error of 2.68 LSB with an end
+fold slope ratio of 0.998, so the fold bench's transition errors above
+bracket the typical one.
 
 ## 3. Building and testing
 
