@@ -15,7 +15,7 @@ LAYOUTS  := build/layout/fold_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 POWER    := build/logic/power.txt
 
-.PHONY: all setup views netlists logic layout test pytest signoff plots clean sndr-table
+.PHONY: all setup views netlists logic layout test pytest signoff plots clean sndr-table powerup crossed
 
 # ---------------------------------------------------------------------------
 # Main job: every view, then the converter's sine at typical
@@ -114,6 +114,17 @@ JOBS ?= 4
 # converter sine at each process and supply, -40, 27 and 85 C
 sndr-table: views
 	signoff sim corners/sndr.toml sine --at temp=-40,27,85 -j $(JOBS) --out build/sndr_table
+
+# Every power-up and crossed-corner run is started even when an earlier one
+# failed, so one command gives every figure, and the target fails at the end
+# if any run did.
+CORNER_JOBS ?= 2
+
+powerup: views
+	$(PYTHON) corners/corner_runs.py corners/powerup.toml corners/powerup.runs build/powerup -j $(CORNER_JOBS)
+
+crossed: views
+	$(PYTHON) corners/corner_runs.py corners/crossed.toml corners/crossed.runs build/crossed -j $(CORNER_JOBS)
 
 # datasheet curves from the last sign-off run, and the drawn core
 plots: doc/img/fold_core_layout.png
