@@ -18,9 +18,12 @@ mirror of folder 3 - j and the first and last folds have equal slopes.
 Sixteen StrongARM comparators, each with a 5-bit trim current DAC, give a
 circular thermometer code over two folds, and three coarse comparators give
 the fold index. fold_logic (SystemVerilog) trims the fine comparators at
-power-up with their inputs shorted to the fold common mode, then encodes the
-output code by bit synchronisation with a two-cycle latency. There is no
-track-and-hold.
+power-up with their inputs shorted to each other and to the fold common mode,
+then encodes the output code by bit synchronisation with a two-cycle latency.
+The fine comparators drive a NOR latch through an inverter on each output, so
+the latch's state does not load the decision. There is no track-and-hold.
+fold_core is drawn in Magic (layout/fold_core.tcl), and every converter bench
+simulates its extracted netlist.
 
 ```
  vinp,vinn -+-> 16 preamps -> fold_core: 4 symmetric folders -> 16 fine -> 16 comparators -+ fine[15:0]
@@ -46,57 +49,80 @@ The macro's ports are listed in the next table.
 
 ## 2. Results
 
-Every converter figure below comes from the schematic netlists of the cells
-in ngspice 45 with the kit's models, fold_logic
-co-simulated. The converter and start-up rows are from the sign-off run of
-2026-12-20 (`signoff run signoff/feldspar_fold.toml`) on the design committed
-with this table. The residual offset sigmas are from the `.ci/run` of the
-same day on a clean clone, after the offset bench's staircase was widened to
-+-25 mV. The worst corner is given.
+Every converter figure below comes from ngspice 45 with the kit's models and
+fold_logic co-simulated, the cells as schematics and fold_core as its
+extracted layout. They are from `signoff run signoff/feldspar_fold.toml` on
+commit 386eefb (the design of this table, whose later commits change only
+documents and benches outside CI), 30 mismatch samples a corner for the
+offset rows. The worst corner is given.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Missing codes, 288-cycle ramp | 0 | 0 | all | schematic, ramp | met |
-| Largest code error on the ramp | 1 LSB | 1 LSB | all | schematic, ramp | met |
-| Calibration after reset release | 128 cycles | 54 cycles | all | schematic, ramp | met |
-| Code error, 50 mVpp ripple on vdd, 1.62 V | 1 LSB | 0 LSB | all | schematic, ripple | met |
-| Code error, 50 mVpp ripple on vss, 1.62 V | 1 LSB | 0 LSB | all | schematic, ripple | met |
-| SNDR, 47.66 MHz, 128 samples | 33 dB | 34.0 dB | tt only | schematic, sine | met |
-| Power at 100 MS/s, logic included | 15 mW | 11.1 mW | tt only | schematic, sine (8.80 mW analog, 2.29 mW logic from OpenSTA) | met |
-| Bias settled after the supply ramp | 1000 ns | 0 ns | all | schematic, startup | met |
-| Residual offset sigma after trim | 4 mV | 8.80 mV | ff_hot | schematic, offset (tt 2.31, ss_cold 3.39) | pending |
-| Raw offset sigma | none | 7.44 mV | ff_hot | schematic, offset | reported |
-| Trim step (project row) | 2.5 to 3.0 mV | 2.74 to 2.78 mV | all | schematic, offset | met |
-| Trim range (project row) | 40 mV | 42.5 mV | ff_hot | schematic, offset | met |
-| Bias current (project rows) | 10 to 60 uA | 16.1 to 26.3 uA | ss_cold, ff_hot | schematic, converter benches | met |
+| Missing codes, 288-cycle ramp | 0 | 0 | all | extracted core, ramp | met |
+| Largest code error on the ramp | 1 LSB | 1 LSB | all | extracted core, ramp | met |
+| Calibration after reset release | 128 cycles | 54 cycles | all | extracted core, ramp | met |
+| Code error, 50 mVpp ripple on vdd, 1.62 V | 1 LSB | 0 LSB | all | extracted core, ripple | met |
+| Code error, 50 mVpp ripple on vss, 1.62 V | 1 LSB | 0 LSB | all | extracted core, ripple | met |
+| SNDR, 47.66 MHz, 128 samples | 33 dB | 32.95 dB | tt only | extracted core, sine | missed, pending |
+| Power at 100 MS/s, logic included | 15 mW | 10.08 mW | tt only | extracted core, sine (9.17 mW analog, 0.92 mW logic from OpenSTA) | met |
+| Bias settled after the supply ramp | 1000 ns | 178 ns | ff_hot | schematic, startup | met |
+| Residual offset sigma after trim | 4 mV | 3.27 mV | ss_cold | schematic, offset (tt 1.69, ff_hot 1.55) | met |
+| Raw offset sigma | none | 7.92 mV | ff_hot | schematic, offset | reported |
+| Residual mean over the samples (project row) | +-1.5 mV | +1.37 mV | ff_hot | schematic, offset (tt 0.85, ss_cold 0.36) | met |
+| Residual without mismatch, both source positions (project row) | +-1.5 mV | +2.24 mV | ss_cold | schematic, offset (tt and ff_hot 0.01) | missed, pending |
+| Trim step, both source positions (project row) | 2.5 to 3.0 mV | 2.62 to 3.23 mV | ff_hot, 3.1 kOhm | schematic, trim | missed, pending |
+| Trim range, both source positions (project row) | 40 mV | 40.6 mV | ss_cold, 1.6 kOhm | schematic, trim | met |
+| Bias current per unit diode (project rows) | 10 to 60 uA | 15.3 to 26.6 uA | ss_cold, ff_hot | converter benches | met |
 | Model SNDR, DNL and agreement | 33 dB, 0.5 LSB, 2 dB | not built | | model | pending |
 | Logic bench, reset test, slack, routing | | not built | | logic, flow | pending |
-| fold_core DRC (KLayout and Magic) and LVS | 0 markers, matched | 0, matched | | layout, fold_core | met |
-| End fold slope ratio, drawn fold_core | 0.9 | not run | | extracted layout, fold | pending |
 
-fold_core is the only cell drawn so far (doc/fold_core_layout.rst). Its
-layout covers 22,347 um2 and carries 920 fF of extracted wiring
-capacitance, from `signoff run signoff/fold_core.toml` on the layout of
-the same commit.
-
-The offset bench drives the comparator through 5 kOhm per side, more than
-the 1.3 to 3 kOhm that the fold network presents since its interpolation
-segments were cut to 1 kOhm. With 2 kOhm the step reads 2.08 mV and the range
-32 mV at ff_hot (8 samples), so the trim rows above are optimistic there.
-This is listed in signoff/pending and doc/failures.
+The same sine at tt with fold_core's schematic gives 35.38 dB (`signoff sim
+corners/sndr.toml sine --corner tt --schematic`, same commit), so the drawn
+core's parasitics cost 2.4 dB; the cause is not found yet (doc/failures/
+dynamic_accuracy.rst). The offset and trim benches drive the comparator
+through the converter's own impedances, 3.1 kOhm at the folder-direct
+positions and 1.6 kOhm at the interpolated ones, the mismatch runs at
+3.1 kOhm. The code widths of the ramp's end codes 1 and 62 lie between 0.68
+and 1.35 LSB.
 
 Power counts the supply and both reference sources over the sine record,
 plus the logic's power from OpenSTA on the Yosys netlist in sky130_fd_sc_hd
-at 100 MHz. Its activities are 0.5 on the comparator inputs and their
-capture registers and 0.1 on every other register. The code widths of the
-ramp's end codes 1 and 62 lie between 0.91 and 1.36 LSB.
+at 100 MHz, with activities of 0.5 on the comparator inputs, both capture
+stages and the code, and 0 on the search registers and their gated clock
+after calibration. flow/logic_power.sh also reports +1.21 ns of setup slack
+at sky130_fd_sc_hd__ss_n40C_1v60 (ideal clock, 10 ns, no repair). The
+encoder has the whole period from a rising-edge copy of the falling-edge
+capture, so the latency stays two cycles.
+
+fold_core is drawn by layout/fold_core.tcl (doc/fold_core_layout.rst). Its
+layout covers 22,347 um2 and carries 920 fF of extracted wiring
+capacitance. DRC shows no marker in the KLayout deck or in Magic's full
+rules, LVS matches, and the fold bench gives the end fold slope ratio below
+(`signoff run signoff/fold_core.toml` on the same commit, extracted layout,
+SIGNOFF PASS). The triangle's largest transition errors are the first
+three transitions out of saturation on each leg, which cross up to 300 ps
+early. The sine never reaches saturation.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| End fold slope ratio, at least 0.9 | 0.997 | 0.996 | 0.998 |
+| Largest transition error on the triangle (LSB) | 2.93 | 2.87 | 2.94 |
+| Spread of the 16 fine-signal delays (ps) | 90 | 104 | 74 |
 
 ![Spectrum of the sine bench](doc/img/sine_spectrum.png)
 
 ![Ramp codes and errors](doc/img/ramp_transfer.png)
 
-The plots are written by doc/plots.py from the typical-corner runs of the
-sign-off run.
+The plots are written by doc/plots.py from the typical-corner sine and ramp
+runs of the sign-off run above (extracted core).
+
+### SNDR over process and temperature
+
+`make sndr-table` runs the sine bench at each process and supply at -40, 27
+and 85 C from corners/sndr.toml (no mismatch, fold_core extracted). The
+first stage's design (5fef096, schematic) gave the second row of each cell.
+
+SNDR_TABLE
 
 ### Power-up
 
@@ -128,8 +154,8 @@ locked three, from corners/crossed.toml. ss_cold_low_rc is ss at -40 C and
 1.62 V with resistors and capacitors low, ff_hot_low_vdd is ff at 85 C and
 1.62 V with them high, and sf and fs are at 27 C and 1.80 V with the kit's
 nominal resistors and capacitors. The figures come from the schematic
-netlists without mismatch, from one run of `make crossed` on the design
-committed with this table (22 runs, none failed, 15.7 CPU minutes). Figures
+netlists without mismatch and fold_core's schematic, from one run of
+`make crossed` on the design of commit 386eefb (22 runs, none failed, 15.7 CPU minutes). Figures
 outside a project row's bounds are marked with an asterisk.
 
 | Figure | ss_cold_low_rc | ff_hot_low_vdd | sf | fs |
@@ -171,7 +197,7 @@ bracket the typical one.
 ## 3. Building and testing
 
 `make` and `make test` do all the set-up and work on a fresh machine with
-the tools listed below. The other two targets are not part of CI.
+the tools listed below. The other targets are not part of CI.
 
 | Command | What it does |
 |---|---|
@@ -179,6 +205,7 @@ the tools listed below. The other two targets are not part of CI.
 | `make test` | builds everything from source, runs the pytest measurement tests, then `signoff run` on each configuration in signoff/ |
 | `make powerup` | runs the power-up bench at the three locked corners from corners/powerup.toml, two at a time, outside CI |
 | `make crossed` | runs the block benches at the crossed corners of corners/crossed.toml, two at a time, outside CI |
+| `make sndr-table` | runs the converter's sine at each process and supply at -40, 27 and 85 C from corners/sndr.toml, outside CI |
 
 Both run targets start every run even after a failure, print what each run
 printed with its CPU minutes (kept in build/powerup/summary.md and
@@ -205,39 +232,48 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending with its reason. The
 converter's configuration is signoff/feldspar_fold.toml, and the drawn
 fold_core's is signoff/fold_core.toml. Each includes the locked limits file
-of its name.
+of its name. corners/ holds the configurations of the runs outside CI.
 
-The converter's verdict today is SIGNOFF OPEN. The pending rows are the
-residual offset at ff_hot, the model, the logic bench and flow, the logic
-fault and the model-moving circuit fault. The planted circuit fault
+fold_core's verdict is SIGNOFF PASS: DRC, LVS, extraction and the end fold
+slope at every corner pass, and the planted layout fault
+(tests/faults/input_drains_crossed.patch, the input units' drains wired
+A B A B) is caught by lvs.
+
+The converter's verdict is SIGNOFF OPEN. Besides the parts of the next
+stage (model, logic bench and flow, logic fault, model-moving circuit fault),
+signoff/pending lists the SNDR row on the extracted core (32.95 dB against
+33), the trim step's ceiling at ff_hot, the residual without mismatch at
+ss_cold, the unmet gate of the converter decks' trtol, the SNDR targets of
+this stage and the CI budget. The planted circuit fault
 (tests/faults/trim_steering_swapped.patch, the trim DAC steering swapped) is
 caught by the trim_range row.
 
-fold_core's verdict is SIGNOFF OPEN as well. DRC, LVS and extraction pass,
-and the planted layout fault (tests/faults/input_drains_crossed.patch, the
-input units' drains wired A B A B) is caught by lvs. The end_fold_slope row
-is pending until the fold bench is in the configuration.
-
 ## 5. Simulation time
 
-Each converter bench runs the whole macro, about 1,060 MOS, with tmax at
-0.2 ns and KLU. The table gives the run times of the sign-off run of
-2026-12-20, eight runs at once on eight cores. Each converter bench's minutes
-are set to twice its ss_cold time (the sine runs at tt only, so twice its tt
-time).
+Each converter bench runs the whole macro, about 1,220 MOS with the
+extracted fold_core, at tmax 0.2 ns, KLU and ngspice's usual trtol of 7
+(doc/failures/converter_cpu.rst). The offset and trim benches run one
+comparator at reltol 1e-4 and trtol 1. The table gives the sign-off run of
+commit 386eefb, all runs at once on eight cores, with other simulations
+sharing the machine. Core-minutes are each bench's share of the run's
+296 minutes of user CPU time, split by the wall time of its runs, so they
+are estimates.
 
-| Bench | Cycles | Slowest corner | Seconds a cycle | Core-minutes a run | minutes |
+| Bench | Runs | Cycles a run | Core-minutes a run | Core-minutes in all | minutes |
 |---|---|---|---|---|---|
-| ramp | 372 | tt | 5.1 | 31.4 | 60 |
-| ripple | 339 | tt | 4.7 | 26.7 | 52 |
-| sine | 211 | tt | 5.7 | 20.1 | 40 |
-| offset | 39 bisection runs of 5 cycles, then 162 cycles | ss_cold | | about 1 | 10 |
-| startup | 8 us transient | all | | under 0.1 | 5 |
+| ramp | 3 | 372 | about 34 | about 101 | 60 |
+| ripple | 3 | 339 | about 31 | about 93 | 52 |
+| sine | 1 | 211 | about 23 | about 23 | 40 |
+| offset | 96 (30 samples and 2 nominal at each corner) | about 120 | about 0.8 | about 76 | 10 |
+| trim | 6 | 46 | about 0.4 | about 2.5 | 10 |
+| startup | 3 | 8 us transient | under 0.1 | under 0.3 | 5 |
 
-The whole sign-off run took 35 minutes of wall time and 271 core-minutes,
-with the staircase of the offset bench at +-10 mV. `.ci/run` on a clean clone
-with an empty HOME, the +-25 mV staircase included, took 40.7 minutes of wall
-time and 298 core-minutes.
+The planted fault reran the trim row (6 runs) in 34 s. The fold_core
+configuration took 10.5 core-minutes (`signoff run signoff/fold_core.toml`),
+its fold bench 3 to 4 core-minutes a corner. With the build and the
+measurement tests, a whole `.ci/run` comes to about 310 core-minutes, over
+the 200 that a 2-core machine can run within CI's 120 minutes; this is
+listed in signoff/pending.
 
 ## 6. Documents
 
@@ -246,3 +282,4 @@ time and 298 core-minutes.
 | doc/design_review.rst | review findings of the plan, with their fixes and covering runs |
 | doc/fold_core_layout.rst | floorplan and results of the drawn fold_core |
 | doc/failures/ | one note for each design failure met, with its cause and fix |
+| doc/failures/data/ | the trip-point curves behind doc/img/trim_curves.png, with the runs that made them |
