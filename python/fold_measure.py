@@ -218,20 +218,3 @@ def read_figure(path, name):
         raise MeasureError(f"{path}: {error}") from error
     raise MeasureError(f"{path}: no {name}")
 
-
-def first_trip(inputs, decisions):
-    """Input at which a comparator on a rising staircase first decides 1,
-    taken halfway between the last 0 and the first 1."""
-    inputs = np.asarray(inputs, dtype=float)
-    decisions = np.asarray(decisions, dtype=bool)
-    if inputs.size < 2 or inputs.size != decisions.size:
-        raise MeasureError("staircase too short or decisions missing")
-    if np.any(np.diff(inputs) <= 0):
-        raise MeasureError("staircase does not rise")
-    if decisions[0]:
-        raise MeasureError("comparator already decides 1 at the bottom of the staircase")
-    ones = np.nonzero(decisions)[0]
-    if ones.size == 0:
-        raise MeasureError("comparator never decides 1 on the staircase")
-    first = ones[0]
-    return float((inputs[first - 1] + inputs[first]) / 2)

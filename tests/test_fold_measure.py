@@ -72,23 +72,6 @@ def test_input_follows_the_sign_and_span_of_the_pins():
     with pytest.raises(fm.MeasureError):
         fm.input_lsb(1.0, 1.0, 0.75, 1.25)
 
-
-def test_first_trip_of_a_staircase():
-    inputs = np.arange(-10, 10.25, 0.25) * 1e-3
-    decisions = inputs > 1.6e-3
-    assert fm.first_trip(inputs, decisions) == pytest.approx(1.625e-3)
-    with pytest.raises(fm.MeasureError):
-        fm.first_trip(inputs, np.ones_like(decisions))
-    with pytest.raises(fm.MeasureError):
-        fm.first_trip(inputs, np.zeros_like(decisions))
-    with pytest.raises(fm.MeasureError):
-        fm.first_trip(inputs[::-1], decisions)
-
-
-# ---------------------------------------------------------------------------
-# Front-end crossings
-# ---------------------------------------------------------------------------
-
 def plan_signals(x_lsb):
     """Ideal fine signals: sines of 32 LSB period through the signal plan,
     flat beyond +-31.5 LSB where the end folds saturate."""

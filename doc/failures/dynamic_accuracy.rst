@@ -72,8 +72,20 @@ Attempts
    +-31.1 LSB on the 1.05 x full-scale sweep and the +31 transition is not
    reached at ff_hot. Attempt 1 helps least for the most power.
 
+The drawn core
+   With the comparator and bias changes of this stage and fold_core's
+   schematic, the tt sine gives 35.38 dB (third harmonic -40.3 dBc). With
+   fold_core extracted it gives 32.95 dB (third harmonic -36.7 dBc, second
+   -55.7 dBc), both from commit 386eefb. The extraction adds 41 fF to each
+   folder output and 25.5 fF to f14p and f14n, which carry the wrap-around
+   return across the core's width, against 3.3 fF on the other taps. On the
+   fold bench's triangle f14 lags the mean crossing by 54 ps and the middle
+   taps f2, f6 and f10 by about 20 ps (tt, extracted). That explains a few
+   tenths of a dB, not 2.4 dB, so the cause is not found yet.
+
 Status
    The design keeps the first stage's front end. Reaching 35 dB at tt needs
-   a faster preamplifier without giving up gain or input resistance, for
-   example a cascoded load or a separate input buffer, and is listed in
-   signoff/pending with the recorded table in README.
+   the drawn core's loss found first, then a faster preamplifier without
+   giving up gain or input resistance, for example a cascoded load or a
+   separate input buffer. Both are listed in signoff/pending with the
+   recorded table in README.
