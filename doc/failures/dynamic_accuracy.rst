@@ -80,8 +80,11 @@ The drawn core
    folder output and 25.5 fF to f14p and f14n, which carry the wrap-around
    return across the core's width, against 3.3 fF on the other taps. On the
    fold bench's triangle f14 lags the mean crossing by 54 ps and the middle
-   taps f2, f6 and f10 by about 20 ps (tt, extracted). That explains a few
-   tenths of a dB, not 2.4 dB, so the cause is not found yet.
+   taps f2, f6 and f10 by about 20 ps (tt, extracted). Scaling the
+   extracted capacitance on f14p and f14n down to that of the other taps
+   raised the sine only to 33.10 dB (the run's own netlist edited, ngspice
+   run directly), so the wrap-around route costs 0.15 dB and the rest of the
+   loss is elsewhere in the extracted core. The cause is not found yet.
 
 Status
    The design keeps the first stage's front end. Reaching 35 dB at tt needs
