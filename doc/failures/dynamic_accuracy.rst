@@ -83,8 +83,10 @@ The drawn core
    taps f2, f6 and f10 by about 20 ps (tt, extracted). Scaling the
    extracted capacitance on f14p and f14n down to that of the other taps
    raised the sine only to 33.10 dB (the run's own netlist edited, ngspice
-   run directly), so the wrap-around route costs 0.15 dB and the rest of the
-   loss is elsewhere in the extracted core. The cause is not found yet.
+   run directly), so the wrap-around route costs 0.15 dB. Scaling the 41 fF
+   on each folder output down to a tenth gave 32.65 dB, so the folder
+   outputs' wiring is not the cause either. The loss is elsewhere in the
+   extracted core (its devices or its other nets), and is not found yet.
 
 Status
    The design keeps the first stage's front end. Reaching 35 dB at tt needs
