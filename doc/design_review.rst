@@ -193,13 +193,15 @@ both, numbered on from the tables above.
      - serious
      - The offset bench drives the comparator through the converter's own
        impedances. The residual's mean is held to +-1.5 mV, nominal at
-       both source positions and over the mismatch samples.
+       both source positions and over the mismatch samples at every corner.
      - residual_mean and residual_mean_mismatch
    * - 21
      - The SNDR budget has no margin, and 2 dB agreement is wider than it.
      - serious
      - The unaccounted error was traced to overdrive-dependent preamplifier
-       delay and reduced. The model agreement row comes with the model.
+       delay. The faster front ends tried lost the end transitions and were
+       not kept, and the drawn core costs a further 2.4 dB, so the targets
+       stay pending. The model agreement row comes with the model.
      - sndr_typical, the recorded sine table, the model rows later
    * - 22
      - With the inputs tied to vcm through small mismatched switches, the
