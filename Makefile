@@ -113,7 +113,7 @@ JOBS ?= 4
 
 # converter sine at each process and supply, -40, 27 and 85 C
 sndr-table: views
-	signoff sim corners/sndr.toml sine --at temp=-40,27,85 -j $(JOBS) --out build/sndr_table
+	signoff sim corners/converter.toml sine --at temp=-40,27,85 -j $(JOBS) --out build/sndr_table
 
 # Every power-up and crossed-corner run is started even when an earlier one
 # failed, so one command gives every figure, and the target fails at the end
@@ -121,7 +121,7 @@ sndr-table: views
 CORNER_JOBS ?= 2
 
 powerup: views
-	$(PYTHON) corners/corner_runs.py corners/powerup.toml corners/powerup.runs build/powerup -j $(CORNER_JOBS)
+	$(PYTHON) corners/corner_runs.py corners/converter.toml corners/powerup.runs build/powerup -j $(CORNER_JOBS)
 
 crossed: views
 	$(PYTHON) corners/corner_runs.py corners/crossed.toml corners/crossed.runs build/crossed -j $(CORNER_JOBS)

@@ -77,7 +77,8 @@ offset rows. The worst corner is given.
 | Logic bench, reset test, slack, routing | | not built | | logic, flow | pending |
 
 The same sine at tt with fold_core's schematic gives 35.38 dB (`signoff sim
-corners/sndr.toml sine --corner tt --schematic`, same commit), so the drawn
+corners/sndr.toml sine --corner tt --schematic`, same commit; that file's
+corners and cells are now in corners/converter.toml), so the drawn
 core's parasitics cost 2.4 dB; the cause is not found yet (doc/failures/
 dynamic_accuracy.rst). The offset and trim benches drive the comparator
 through the converter's own impedances, 3.1 kOhm at the folder-direct
@@ -119,7 +120,9 @@ runs of the sign-off run above (extracted core).
 ### SNDR over process and temperature
 
 `make sndr-table` runs the sine bench at each process and supply at -40, 27
-and 85 C from corners/sndr.toml (no mismatch, fold_core extracted).
+and 85 C from corners/converter.toml, at its three corners with the
+temperature swept (no mismatch, fold_core extracted). The table's runs were
+made from corners/sndr.toml, which held the same corners and cells.
 
 The next table gives the SNDR in dB, each cell this design (extracted core,
 `make sndr-table` on commit 386eefb's design, runs of 2026-12-21) over the
@@ -140,7 +143,7 @@ tt. This is listed in signoff/pending.
 ### Power-up
 
 `make powerup` runs benches/powerup.sp at the three locked corners from
-corners/powerup.toml. The supply ramps from 0 to vdd in 1 us through the
+corners/converter.toml. The supply ramps from 0 to vdd in 1 us through the
 bench's 1 Ohm, rst_n is released 1 us after vdd reaches 1.62 V, and
 fold_logic runs its trim search. Sixteen conversions at the centre of code
 20 follow, 70 cycles after release, and sixteen at the centre of code 44.
@@ -152,7 +155,7 @@ The figures come from the schematic netlists with fold_logic co-simulated.
 | ss_cold | 54 cycles | 16.1 uA | 0 LSB | 20, 44 | 31.9 |
 | ff_hot | 54 cycles | 26.2 uA | 0 LSB | 20, 44 | 32.8 |
 
-The tt row is from `signoff sim corners/powerup.toml powerup --corner tt`,
+The tt row is from `signoff sim corners/powerup.toml powerup --corner tt` (now corners/converter.toml),
 the other two from the script behind `make powerup`, one corner a run. All
 three ran on the design of commit 1e6c62f, before the bias reference of
 eight unit diodes, the comparator tail of 10.4 um, the encoder changes in
@@ -216,9 +219,9 @@ the tools listed below. The other targets are not part of CI.
 |---|---|
 | `make` | checks the tools, installs the Python packages, netlists every cell, draws fold_core, builds the co-simulated logic and its power figure, and runs the converter's sine bench at the typical corner, printing SNDR and power |
 | `make test` | builds everything from source, runs the pytest measurement tests, then `signoff run` on each configuration in signoff/ |
-| `make powerup` | runs the power-up bench at the three locked corners from corners/powerup.toml, two at a time, outside CI |
+| `make powerup` | runs the power-up bench at the three locked corners from corners/converter.toml, two at a time, outside CI |
 | `make crossed` | runs the block benches at the crossed corners of corners/crossed.toml, two at a time, outside CI |
-| `make sndr-table` | runs the converter's sine at each process and supply at -40, 27 and 85 C from corners/sndr.toml, outside CI |
+| `make sndr-table` | runs the converter's sine at each process and supply at -40, 27 and 85 C from corners/converter.toml, outside CI |
 
 Both run targets start every run even after a failure, print what each run
 printed with its CPU minutes (kept in build/powerup/summary.md and
