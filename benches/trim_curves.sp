@@ -12,29 +12,8 @@
 
 .param rsrc=3.1k vin=0 calon=0 b4=1 b3=0 b2=0 b1=0 b0=0
 
-vsup  vdd_s 0 {vdd}
-rsup  vdd_s vdd 1
-vgnd  vss   0 0
-vclk_src clk_s 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-rclk  clk_s clk 50
-
-xbias  nbias vdd vss bias
-xclock clk ck vdd vss clock_buffer
-cck    ck vss 400f
-xcmp   inp inn vcm ck cal t4 t3 t2 t1 t0 q nbias vdd vss comparator
-
-* fold network as in comparator_bench.spice
-xload  cm vdd vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
-xtail  cm nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25
-+ ad=7.54 as=7.54 pd=59.54 ps=59.54 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
-binp inp_s 0 v = v(cm) + {vin} / 2
-binn inn_s 0 v = v(cm) - {vin} / 2
-rinp inp_s inp {rsrc}
-rinn inn_s inn {rsrc}
-cinp inp   vss 20f
-cinn inn   vss 20f
-bvcm vcm_s 0 v = v(cm)
-rvcm vcm_s vcm 80k
+.include benches/comparator_load.spice
+vin_src vdiff 0 {vin}
 
 * trim code and cal, bench levels with real edges
 vcal cal 0 pwl(0 0 1n 0 1.05n {calon*vdd})
@@ -44,7 +23,6 @@ vt2  t2  0 pwl(0 0 1n 0 1.05n {b2*vdd})
 vt1  t1  0 pwl(0 0 1n 0 1.05n {b1*vdd})
 vt0  t0  0 pwl(0 0 1n 0 1.05n {b0*vdd})
 
-.option reltol=1e-4
 .save v(q)
 
 .control

@@ -22,7 +22,7 @@ Fix
    The offset and trim benches now drive the comparator through 3.1 kOhm
    (folder-direct positions) or 1.6 kOhm (interpolated positions), with vcm
    through its share of the common-mode network and the fold common mode
-   from a folder load at each corner (benches/comparator_bench.spice). The
+   from a folder load at each corner (benches/comparator_load.spice). The
    tail was raised to 10.4/0.15 so the trim covers 40 mV through 1.6 kOhm.
    What remains of the impedance dependence is in
    trim_step_source_impedance.rst, and the cause of the ff_hot miss in
