@@ -52,8 +52,9 @@ The macro's ports are listed in the next table.
 Every converter figure below comes from ngspice 45 with the kit's models and
 fold_logic co-simulated, the cells as schematics and fold_core as its
 extracted layout. They are from `signoff run signoff/feldspar_fold.toml` on
-commit 386eefb (the design of this table, whose later commits change only
-documents and benches outside CI), 30 mismatch samples a corner for the
+commit 386eefb (the design of this table; later commits change documents,
+runs outside CI, and split the offset and trim benches' surroundings into
+benches/comparator_load.spice, which gave the same nominal figures), 30 mismatch samples a corner for the
 offset rows. The worst corner is given.
 
 | Row | Limit | Result | Worst corner | Source | Status |
