@@ -69,9 +69,10 @@ set interp_row_h 11.0
 
 # input row tracks, from the row centre
 set out_p_track  [expr {$unit_w / 2.0 - 0.8}]
-set out_n_track  [expr {$out_p_track - 0.8}]
 set tail_track   [expr {1.2 - $unit_w / 2.0}]
-set riser_offset 9.0
+set out_n_track  [expr {($out_p_track + $tail_track) / 2.0}]
+set load_offset  1.5
+set riser_offset 6.0
 
 file mkdir build/layout
 cd build/layout
@@ -116,9 +117,22 @@ proc via {name x y} {
     paint $name
 }
 
+# metal 1 pad on a source or drain strip drawn without metal
+proc strip_via {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via via1 $x $y
+}
+
 proc stack {x y} {
     via via1 $x $y
     via via2 $x $y
+}
+
+# metal 3 pad between via2 and via3, large enough for the minimum area
+proc stack_m4 {x y} {
+    via via2 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via3 $x $y
 }
 
 proc ptap {x1 x2 y {height 0.6}} {
@@ -185,10 +199,10 @@ units internal
 # A generated MOS is centred on its outline, so one with gate contacts on a
 # single side has its diffusion 0.155 off the origin. place_mos takes the
 # diffusion centre.
-proc nfet {model w nf top bottom} {
+proc nfet {model w nf top bottom {metal 100}} {
     global length mos_shift
     set cell [magic::gencell_makecell sky130::$model w $w l $length nf $nf \
-        guard 0 topc $top botc $bottom]
+        guard 0 topc $top botc $bottom viasrc $metal viadrn $metal]
     set mos_shift($cell) [expr {0.155 * ($top - $bottom)}]
     return $cell
 }
@@ -202,10 +216,14 @@ proc resistor {model w l} {
     return [magic::gencell_makecell sky130::$model w $w l $l guard 0]
 }
 
-set unit_a   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 1 0]
-set unit_b   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 0 1]
+# Signal units and end pairs carry only local interconnect on their sources
+# and drains, with metal 1 where a via lands, so that the outputs' metal
+# does not run beside the tail strips over the whole finger.
+set unit_a   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 1 0 0]
+set unit_b   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 0 1 0]
+set dummy    [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 0 1]
 set tail     [nfet sky130_fd_pr__nfet_01v8 $tail_fw $tail_fingers 1 0]
-set end_pair [nfet sky130_fd_pr__nfet_01v8_lvt $end_fw $end_fingers 1 0]
+set end_pair [nfet sky130_fd_pr__nfet_01v8_lvt $end_fw $end_fingers 1 0 0]
 set end_tail [nfet sky130_fd_pr__nfet_01v8 $end_tail_fw $end_tail_fingers 1 0]
 
 set load     [resistor sky130_fd_pr__res_high_po_1p41 $load_w $load_l]
@@ -254,8 +272,12 @@ set folder_h [expr {$res_y + [res_height $vcm_l] + 0.8}]
 set yp [expr {$array_y + $out_p_track}]
 set yn [expr {$array_y + $out_n_track}]
 set yt [expr {$array_y + $tail_track}]
-hwire m2 1.4 [expr {$folder_w - 1.4}] $yp 0.13
-hwire m2 1.4 [expr {$folder_w - 1.4}] $yn 0.13
+# output tracks end at the outermost end-pair drain that each one serves
+set end_col [expr {$array_x0 / 2.0}]
+set yp_end  [expr {[stripe_x [expr {$end_col - $end_pitch / 2.0}] $end_fingers 1] - 0.2}]
+set yn_end  [expr {[stripe_x [expr {$end_col + $end_pitch / 2.0}] $end_fingers 1] - 0.2}]
+hwire m2 $yp_end [expr {$folder_w - $yp_end}] $yp 0.13
+hwire m2 $yn_end [expr {$folder_w - $yn_end}] $yn 0.13
 
 # tail row: sources down to the tap, drains up to a track, gates to nbias
 proc tail_device {cell cx w nf} {
@@ -293,8 +315,8 @@ foreach k {0 1 2 3} {
         set left  [expr {$cu - $finger_pitch / 2.0}]
         set right [expr {$cu + $finger_pitch / 2.0}]
         if {[lindex $drain_left $u]} { set d $left; set s $right } else { set d $right; set s $left }
-        via via1 $d $dy
-        via via1 $s $yt
+        strip_via $d $dy
+        strip_via $s $yt
     }
     set c0 [lindex $centers 0]
     set c3 [lindex $centers 3]
@@ -325,7 +347,7 @@ foreach k {0 1 2 3} {
 # dummies at the array ends, gate and both sides tied to the tap
 foreach cx [list [expr {$array_x0 + $unit_pitch / 2.0}] \
                  [expr {$array_x0 + $unit_pitch * 17.5}]] {
-    place_mos $unit_b $cx $array_y
+    place_mos $dummy $cx $array_y
     rect m1 [expr {$cx - 0.51}] [expr {$array_tap_y + 0.3}] \
         [expr {$cx + 0.51}] [expr {$array_y - $unit_w / 2.0 + 0.1}]
 }
@@ -339,7 +361,7 @@ foreach side {0 1} {
         place_mos $end_pair $cx $end_y
         if {$name eq "H"} { set dy $yp; set gy $tap15_y } else { set dy $yn; set gy $tap0_y }
         for {set i 0} {$i <= $end_fingers} {incr i} {
-            if {$i % 2 == 0} { via via1 [stripe_x $cx $end_fingers $i] $yt } else { via via1 [stripe_x $cx $end_fingers $i] $dy }
+            if {$i % 2 == 0} { strip_via [stripe_x $cx $end_fingers $i] $yt } else { strip_via [stripe_x $cx $end_fingers $i] $dy }
         }
         set sy [gate_strap $cx $end_y $end_fw $end_fingers]
         set jx [gate_x $cx $end_fingers [expr {$end_fingers / 2}]]
@@ -358,9 +380,8 @@ foreach side {0 1} {
 set bottom_y [expr {$res_y + 1.0}]
 set tap_top  [expr {$res_tap_y + 0.3}]
 foreach sign {-1 1} {
-    set load_x [expr {$xc + $sign * 1.5}]
+    set load_x [expr {$xc + $sign * $load_offset}]
     set vcm_x  [expr {$xc + $sign * 7.0}]
-    set rise_x [expr {$xc + $sign * $riser_offset}]
     place $load $load_x [expr {$res_y + [res_height $load_l] / 2.0}]
     place $vcm_res $vcm_x [expr {$res_y + [res_height $vcm_l] / 2.0}]
     res_dummy $load [expr {$xc + $sign * 4.5}] $res_y $load_l $tap_top
@@ -368,11 +389,14 @@ foreach sign {-1 1} {
     foreach x [list $load_x $vcm_x] { via via1 $x $bottom_y }
     via via1 $load_x $vdd_y
     via via1 $vcm_x $vcm_y
-    hwire m2 $rise_x $load_x $bottom_y 0.13
-    via via2 $rise_x $bottom_y
+    hwire m2 $load_x $vcm_x $bottom_y 0.13
+
+    # The output rises on metal 4 between the load dummy and the common-mode
+    # tap, 12 um from the other output, which keeps the pair's coupling low.
+    set rise_x [expr {$xc + $sign * $riser_offset}]
     if {$sign < 0} { set out_y $yp } else { set out_y $yn }
-    via via2 $rise_x $out_y
-    vwire m3 $rise_x $out_y $folder_h
+    foreach y [list $bottom_y $out_y] { stack_m4 $rise_x $y }
+    vwire m4 $rise_x $out_y $folder_h
 }
 
 # ---------------------------------------------------------------------------
@@ -416,15 +440,15 @@ pin vcm    m2 0.6 $vcm_y
 # Row P holds nodes f14n f15n f0p .. f13p f14p, row N the same with the
 # polarities swapped, so the wrap-around segments RI32 and RI33 sit at the
 # left end of the opposite row and the two returns of f14 run the full width
-# once each, crossing at the centre.
+# once each.
 
-set p $interp_pitch
-set row_p [expr {$folder_h + $interp_gap}]
-set row_n [expr {$row_p + $interp_row_h}]
-set seg_h [res_height $interp_l]
-set low  1.0
-set high [expr {$seg_h - 1.0}]
-set mid  [expr {$seg_h / 2.0}]
+set p            $interp_pitch
+set row_p        [expr {$folder_h + $interp_gap}]
+set row_n        [expr {$row_p + $interp_row_h}]
+set seg_h        [res_height $interp_l]
+set mid          [expr {$seg_h / 2.0}]
+set head         [expr {$seg_h / 2.0 - 1.0}]
+set dummy_offset [expr {$mid + 2.8}]
 
 proc node_name {row k} {
     set other [expr {$row eq "p" ? "n" : "p"}]
@@ -433,23 +457,24 @@ proc node_name {row k} {
     return f[expr {$k - 2}]$row
 }
 
+# Segments lie along the row, so that a node is one short metal 1 line
+# between two heads rather than a line past a whole segment. The end
+# dummies stay upright, since a lying one would pass the core's left edge.
 foreach row {p n} y0 [list $row_p $row_n] {
     ptap 0.5 [expr {$core_w - 0.5}] [expr {$y0 - 1.4}]
     for {set k 0} {$k < 16} {incr k} {
-        place $interp [expr {($k + 0.5) * $p}] [expr {$y0 + $seg_h / 2.0}]
+        place $interp [expr {($k + 0.5) * $p}] [expr {$y0 + $mid}] 90
     }
-    res_dummy $interp [expr {0.5 * $p - 3.5}] $y0 $interp_l [expr {$y0 - 1.1}]
-    res_dummy $interp [expr {15.5 * $p + 3.5}] $y0 $interp_l [expr {$y0 - 1.1}]
+    res_dummy $interp [expr {0.5 * $p - $dummy_offset}] $y0 $interp_l [expr {$y0 - 1.1}]
+    res_dummy $interp [expr {15.5 * $p + $dummy_offset}] $y0 $interp_l [expr {$y0 - 1.1}]
 
-    # node k joins segment k-1's upper head to segment k's lower head
+    # node k joins segment k-1's right head to segment k's left head
     for {set k 1} {$k < 16} {incr k} {
         set x [expr {$k * $p}]
-        hwire m1 [expr {($k - 0.5) * $p}] $x [expr {$y0 + $high}]
-        vwire m1 $x [expr {$y0 + $low - 0.15}] [expr {$y0 + $high + 0.15}]
-        hwire m1 $x [expr {($k + 0.5) * $p}] [expr {$y0 + $low}]
+        hwire m1 [expr {($k - 0.5) * $p + $head}] [expr {($k + 0.5) * $p - $head}] [expr {$y0 + $mid}]
         pin [node_name $row $k] m1 $x [expr {$y0 + $mid}]
     }
-    pin [node_name $row 16] m1 [expr {15.5 * $p}] [expr {$y0 + $high}]
+    pin [node_name $row 16] m1 [expr {15.5 * $p + $head}] [expr {$y0 + $mid}]
 }
 foreach x [list 0.35 [expr {$core_w - 0.35}]] {
     vwire m1 $x [expr {$res_tap_y + 0.1}] [expr {$row_n - 0.9}] 0.35
@@ -461,49 +486,35 @@ foreach j {0 1 2 3} {
     set side [expr {$j < 2 ? -1 : 1}]
     set px [expr {$cx + $side * $riser_offset}]
     set nx [expr {$cx - $side * $riser_offset}]
-    vwire m3 $px $folder_h [expr {$row_p + $mid}]
-    vwire m3 $nx $folder_h [expr {$row_n + $mid}]
-    foreach x $px y0 $row_p {
-        via via2 $x [expr {$y0 + $mid}]
-        hwire m2 $x $cx [expr {$y0 + $mid}] 0.13
-        via via1 $cx [expr {$y0 + $mid}]
-    }
-    foreach x $nx y0 $row_n {
-        via via2 $x [expr {$y0 + $mid}]
+    vwire m4 $px $folder_h [expr {$row_p + $mid}]
+    vwire m4 $nx $folder_h [expr {$row_n + $mid}]
+    foreach x [list $px $nx] y0 [list $row_p $row_n] {
+        stack_m4 $x [expr {$y0 + $mid}]
         hwire m2 $x $cx [expr {$y0 + $mid}] 0.13
         via via1 $cx [expr {$y0 + $mid}]
     }
 }
 
-# f14 returns: P row right end to N row left end, and N row right end to
-# P row left end, each half in metal 2 and half in metal 3
-set track2 [expr {$row_n + $seg_h + 1.5}]
-set track1 [expr {$track2 + 1.2}]
-set left   [expr {0.5 * $p}]
-set right  [expr {15.5 * $p}]
-set centre [expr {8 * $p}]
+# f14 returns: P row right end to N row left end on a track under row P,
+# and N row right end to P row left end on a track over row N. Both carry
+# the same wire, and the rows lie between them.
+set track_low  [expr {$row_p + $mid - 2.2}]
+set track_high [expr {$row_n + $mid + 2.2}]
+set left       [expr {0.5 * $p - $head}]
+set right      [expr {15.5 * $p + $head}]
 
-set xr [expr {$right + 0.35}]
-set xl [expr {$left + 0.35}]
-stack $xr [expr {$row_p + $high}]
-path m3 $xr [expr {$row_p + $high}] $xr $track1
-via via2 $xr $track1
-path m2 $xr $track1 $centre $track1
-via via2 $centre $track1
-path m3 $centre $track1 $centre $track2 $xl $track2 $xl [expr {$row_n + $low}]
-stack $xl [expr {$row_n + $low}]
-
-set xr [expr {$right - 0.35}]
-set xl [expr {$left - 0.35}]
-set xc1 [expr {$centre + 1.2}]
-set xc2 [expr {$centre - 1.2}]
-stack $xr [expr {$row_n + $high}]
-path m3 $xr [expr {$row_n + $high}] $xr $track2 $xc1 $track2
-via via2 $xc1 $track2
-path m2 $xc1 $track2 $xc2 $track2 $xc2 $track1 $xl $track1
-via via2 $xl $track1
-path m3 $xl $track1 $xl [expr {$row_p + $low}]
-stack $xl [expr {$row_p + $low}]
+foreach from_y [list $row_p $row_n] to_y [list $row_n $row_p] \
+        track [list $track_low $track_high] offset {0.35 -0.35} {
+    set xr [expr {$right + $offset}]
+    set xl [expr {$left + $offset}]
+    stack $xr [expr {$from_y + $mid}]
+    path m3 $xr [expr {$from_y + $mid}] $xr $track
+    via via2 $xr $track
+    path m2 $xr $track $xl $track
+    via via2 $xl $track
+    path m3 $xl $track $xl [expr {$to_y + $mid}]
+    stack $xl [expr {$to_y + $mid}]
+}
 
 # ---------------------------------------------------------------------------
 # Common-mode capacitor on the centre line, between folders 1 and 2
