@@ -198,10 +198,14 @@ both, numbered on from the tables above.
    * - 21
      - The SNDR budget has no margin, and 2 dB agreement is wider than it.
      - serious
-     - The unaccounted error was traced to overdrive-dependent preamplifier
-       delay. The faster front ends tried lost the end transitions and were
-       not kept, and the drawn core costs a further 2.4 dB, so the targets
-       stay pending. The model agreement row comes with the model.
+     - The unaccounted error was first traced to overdrive-dependent
+       preamplifier delay. The faster front ends tried lost the end
+       transitions and were not kept. The drawn core's loss was the wiring
+       capacitance of the folder outputs and of f14, and the layout was
+       redrawn for it. With the preamplifier's input pole compensated the
+       remaining error sits in the folders and fine lines, so the targets
+       of 34 and 35 dB stay pending. The model agreement row comes with the
+       model.
      - sndr_typical, the recorded sine table, the model rows later
    * - 22
      - With the inputs tied to vcm through small mismatched switches, the

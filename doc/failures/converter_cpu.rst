@@ -173,3 +173,59 @@ ss_cold, Newton iterations         699         500
 The ss_cold run with trtol 3 shared the machine with more simulations than
 the others and took 8.5 ms a Newton iteration against 7.1 ms. Per iteration
 it would come to about 4.7 s a cycle.
+
+Parallel runs
+-------------
+
+The CPU time of a run depends on how many simulations share the machine.
+A copy of the tt sine deck cut at 500 ns (50 cycles, extracted fold_core,
+commit 0490a39) was run alone and as several identical copies at once on
+the eight-core machine used here.
+
+========================  ================  ===========
+Copies running at once     User CPU, s       Against one
+========================  ================  ===========
+1                          251.7             1.00
+4                          333 to 352        1.37
+8                          388 to 396        1.56
+========================  ================  ===========
+
+Each ngspice process holds about 1 GB, most of it the kit's model tables,
+and the copies contend for the shared cache and memory. A sign-off run on
+eight cores therefore uses about 1.5 times the CPU of the same runs made one
+after another, and a two-core machine would see roughly the two-copy
+figure. The core-minutes in README were read on eight cores.
+
+Settings tried in this stage
+----------------------------
+
+All on the typical corner with the extracted core.
+
+==========================  =================================================
+Setting                      Finding
+==========================  =================================================
+``.option bypass=1``         21% less CPU on the 500 ns copy (187 s against
+                             238 s, three copies at once). On the whole ramp
+                             bench 5 of 288 codes moved by one code against
+                             the sign-off run of 386eefb, the sine read
+                             33.22 dB against 32.95 dB and the bias current
+                             20.39 uA against 20.29 uA. It fails the gate
+                             and is not used.
+``.option method=gear``      302 s against 238 s on the 500 ns copy; not used
+offset bench, xtrtol 2, 3    raw offset moved by up to 0.19 and 0.09 mV on
+                             three ff_hot samples, against a search step of
+                             23 uV; not used
+offset bench, bypass         the same three samples within one search step,
+                             about 8% less CPU; not used for so small a gain
+reset released at 40 ns      The record starts at 640 ns, 16 cycles earlier
+                             (about 5% of a converter run), with the same
+                             input at every sampling edge. One of
+                             the 288 ramp codes moved by one code (sample
+                             135, which bypass also moved), and 8 of the 128
+                             sine codes moved, 32.93 dB against 32.95 dB. It
+                             fails the gate and is not used.
+==========================  =================================================
+
+Every change tried moves the codes that lie within tens of microvolts of a
+trip point, so no cut of the converter's CPU passes the gate of identical
+codes, and the whole CI stays over its budget (signoff/pending, ci_budget).

@@ -85,12 +85,88 @@ The drawn core
    raised the sine only to 33.10 dB (the run's own netlist edited, ngspice
    run directly), so the wrap-around route costs 0.15 dB. Scaling the 41 fF
    on each folder output down to a tenth gave 32.65 dB, so the folder
-   outputs' wiring is not the cause either. The loss is elsewhere in the
-   extracted core (its devices or its other nets), and is not found yet.
+   outputs' wiring is not the cause either.
+
+   Further copies of the same tt sine deck (commit 0490a39, extracted core,
+   one change each, ngspice run on the run's own netlist) give:
+
+   ===================================================================  ========
+   Change to the extracted fold_core                                    SNDR, dB
+   ===================================================================  ========
+   none (rerun of the sign-off deck)                                    32.95
+   every extracted capacitor removed                                    34.51
+   capacitors between signal nets removed, those to vdd and vss kept    32.92
+   drain and source areas and perimeters of every device halved         32.69
+   ===================================================================  ========
+
+   A 128-sample record moves by up to 0.3 dB for any small change near a
+   decision (see the solver settings in converter_cpu.rst), so only the
+   first two rows differ clearly. A steadier figure comes from the front
+   end alone. The front-end transient (comparators held in reset as the
+   load) is sampled every 0.137 ns, each sample is decoded from the signs
+   of the fine signals through the ideal fold map, and the SINAD of the
+   result against a fitted sine is taken. With the transitions of the
+   front-end DC bench (tt, extracted, 0.13 LSB rms) the same ideal decoding
+   of a static sine gives 35.8 dB, and an ideal quantiser gives 37.0 dB.
+
+   ===============================================  ========  =========
+   Front end, 47.66 MHz, ideal sampling             tt, dB    ss_cold, dB
+   ===============================================  ========  =========
+   fold_core extracted                              33.54     33.06
+   fold_core schematic                              34.34     33.55
+   extracted, every capacitor removed               34.25     33.62
+   extracted, folder-output capacitors removed      33.77
+   extracted, f14 capacitors removed                33.72
+   extracted, interpolated-line capacitors removed  33.62
+   extracted, tail and end-pair sources removed     33.55
+   extracted, tap, vcm and nbias removed            33.58
+   ===============================================  ========  =========
+
+   The drawn core's loss is the wiring capacitance of the fine lines, most
+   of it on the four folder outputs and on the wrap-around pair f14. Both
+   views still lose 2 to 3 dB against the static figure, with a third
+   harmonic near -38 dBc at tt.
+
+   The layout was redrawn for it (commit 211084b, doc/fold_core_layout.rst).
+   The folder outputs fell from 41.5 to 25.6 fF and f14 from 25.5 to
+   22.5 fF of extracted capacitance, and the same figure at tt rose from
+   33.54 to 33.78 dB. What remains is spread over the interpolated lines,
+   the input lines and f14, about 0.1 dB each.
+
+Attempts at the preamplifier, drawn core
+   The preamplifier's two poles were tried again on the front end with the
+   extracted core, by the ideal-sampling figure. A capacitor across each
+   input resistor (vin to gate) compensates the input divider, so the gate
+   follows the input without the 5 kOhm pole while the input resistance and
+   gain stay as they are.
+
+   ===  ========================================================  ========  =========
+   No.  Change                                                    tt, dB    ss_cold, dB
+   ===  ========================================================  ========  =========
+   4    compensating capacitor 120 fF (ideal)                     33.95
+   5    compensating capacitor 130 fF (ideal)                     33.85     32.77
+   6    130 fF, load 4.5k, tail 160 uA                            33.90     32.82
+   7    130 fF, load 3k, tail 240 uA                              33.87     33.41
+   8    160 fF, load 4k, tail 180 uA, pair W = 36                 33.61     32.51
+   ===  ========================================================  ========  =========
+
+   The compensation removes the peak compression, so the fitted amplitude
+   rises from 28.1 to 29.0 LSB and the input-referred delay falls from
+   1.53 to 0.89 ns, but the SINAD does not move: the remaining error is
+   level and direction dependent with a period of two folds, which points
+   at the folders and the fine lines, not at the preamplifier. The whole
+   converter with attempts 4 and 5 gave 32.80 and 33.08 dB at tt. None was
+   kept, because none moves the error that limits the SNDR.
+
+   The decoding script and the diagnostic decks of this section are not
+   kept in the project.
 
 Status
-   The design keeps the first stage's front end. Reaching 35 dB at tt needs
-   the drawn core's loss found first, then a faster preamplifier without
-   giving up gain or input resistance, for example a cascoded load or a
-   separate input buffer. Both are listed in signoff/pending with the
-   recorded table in README.
+   With the redrawn core the tt sine gives 33.27 dB (make sndr-table on the
+   design of commit 211084b, extracted), so the specification's 33 dB is
+   met at tt. The 35 and 34 dB aimed at in this stage are not. The
+   compensated input and the faster preamplifier output were tried on the
+   drawn core and moved nothing, so the next step is a faster folder (a
+   lower load resistance at a higher tail current, with the end folds kept
+   symmetric) rather than the preamplifier. This is listed in
+   signoff/pending with the recorded table in README.

@@ -122,24 +122,26 @@ runs of the sign-off run above (extracted core).
 
 `make sndr-table` runs the sine bench at each process and supply at -40, 27
 and 85 C from corners/converter.toml, at its three corners with the
-temperature swept (no mismatch, fold_core extracted). The table's runs were
-made from corners/sndr.toml, which held the same corners and cells.
+temperature swept (no mismatch, fold_core extracted).
 
-The next table gives the SNDR in dB, each cell this design (extracted core,
-`make sndr-table` on commit 386eefb's design, runs of 2026-12-21) over the
-first stage's (commit 5fef096, schematic). The ss and ff rows ran on the
-same netlists as the tt row, with the other simulations sharing the machine.
+The next table gives the SNDR in dB from one `make sndr-table` on the
+design of commit 211084b (the redrawn fold_core), nine runs at once,
+10,125 CPU seconds in all. The figure in parentheses is the same cell on
+the design of commit 386eefb with the earlier layout.
 
 | Process, supply | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt, 1.80 V | 33.66 over 32.85 | 32.95 over 33.99 | 33.17 over 33.83 |
-| ss, 1.62 V, res and cap high | 31.16 over 31.80 | 33.39 over 33.15 | 33.97 over 33.52 |
-| ff, 1.98 V, res and cap low | 33.07 over 34.62 | 33.41, not run before | 35.77 over 34.12 |
+| tt, 1.80 V | 33.27 (33.66) | 33.27 (32.95) | 33.22 (33.17) |
+| ss, 1.62 V, res and cap high | 31.26 (31.16) | 32.98 (33.39) | 32.70 (33.97) |
+| ff, 1.98 V, res and cap low | 32.86 (33.07) | 34.05 (33.41) | 33.96 (35.77) |
 
-None of the cells reaches the 34 dB aimed at (35 dB at tt and 27 C) except
-ff at 85 C. The cold corners are the worst for the reason traced in
-doc/failures/dynamic_accuracy.rst, and the drawn core costs about 2.4 dB at
-tt. This is listed in signoff/pending.
+Only ff at 27 C reaches the 34 dB aimed at, and no cell reaches 35 dB at
+tt and 27 C. A 128-sample record moves by up to about 1 dB between two
+designs whose front ends differ little, because a few codes near trip
+points decide it, so single cells compare poorly across the two columns.
+The cause of the shortfall is traced in doc/failures/dynamic_accuracy.rst,
+and it is listed in signoff/pending. Power at ff and 85 C reads 14.31 mW
+(the power row is judged at tt).
 
 ### Power-up
 
@@ -148,21 +150,15 @@ corners/converter.toml. The supply ramps from 0 to vdd in 1 us through the
 bench's 1 Ohm, rst_n is released 1 us after vdd reaches 1.62 V, and
 fold_logic runs its trim search. Sixteen conversions at the centre of code
 20 follow, 70 cycles after release, and sixteen at the centre of code 44.
-The figures come from the schematic netlists with fold_logic co-simulated.
+The figures come from the cells' schematics with fold_core extracted and
+fold_logic co-simulated, from one `make powerup` on the design of commit
+211084b (three runs, none failed, 58.2 CPU minutes with the three at once).
 
-| Corner | Calibration after release | Bias current | Worst code error | Codes read | CPU minutes |
+| Corner | Calibration after release | Bias current per unit diode | Worst code error | Codes read | CPU minutes |
 |---|---|---|---|---|---|
-| tt | 54 cycles | 20.8 uA | 0 LSB | 20, 44 | 34.6 |
-| ss_cold | 54 cycles | 16.1 uA | 0 LSB | 20, 44 | 31.9 |
-| ff_hot | 54 cycles | 26.2 uA | 0 LSB | 20, 44 | 32.8 |
-
-The tt row is from `signoff sim corners/powerup.toml powerup --corner tt` (now corners/converter.toml),
-the other two from the script behind `make powerup`, one corner a run. All
-three ran on the design of commit 1e6c62f, before the bias reference of
-eight unit diodes, the comparator tail of 10.4 um, the encoder changes in
-fold_logic and the restored trtol were merged, and have not been run again
-since. The bias column is the reference's whole supply current, as the post
-script read it then.
+| tt | 54 cycles | 20.3 uA | 0 LSB | 20, 44 | 19.5 |
+| ss_cold | 54 cycles | 15.3 uA | 0 LSB | 20, 44 | 19.2 |
+| ff_hot | 54 cycles | 26.4 uA | 0 LSB | 20, 44 | 19.5 |
 
 ### Crossed corners
 
