@@ -50,7 +50,7 @@ def sine_spectrum():
     axes.set_xlim(0, 50)
     axes.grid(True, alpha=0.3)
     axes.set_title(f"128-point spectrum, 47.66 MHz, SNDR {fm.sndr_db(codes, 61):.1f} dB "
-                   "(schematic, tt)", fontsize=9)
+                   "(fold_core extracted, tt)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(IMAGES, "sine_spectrum.png"))
 
@@ -65,7 +65,7 @@ def ramp_transfer():
     upper.step(x_lsb, codes, where="post", color="tab:blue", linewidth=1)
     upper.set_ylabel("Code")
     upper.grid(True, alpha=0.3)
-    upper.set_title("288-cycle ramp, codes and error (schematic, tt)", fontsize=9)
+    upper.set_title("288-cycle ramp, codes and error (fold_core extracted, tt)", fontsize=9)
     lower.plot(x_lsb, error, ".", color="tab:red", markersize=3)
     lower.set_ylabel("Error (LSB)")
     lower.set_xlabel("Input (LSB from mid-scale)")

@@ -190,11 +190,11 @@ Copies running at once     User CPU, s       Against one
 8                          388 to 396        1.56
 ========================  ================  ===========
 
-Each ngspice process holds about 1 GB, most of it the kit's model tables,
-and the copies contend for the shared cache and memory. A sign-off run on
-eight cores therefore uses about 1.5 times the CPU of the same runs made one
-after another, and a two-core machine would see roughly the two-copy
-figure. The core-minutes in README were read on eight cores.
+Each ngspice process holds about 1 GB of memory, and the likely cause is
+contention for the shared cache and memory bandwidth, which was not
+measured. A sign-off run on eight cores therefore uses about 1.5 times the
+CPU of the same runs made one after another. Two copies at once were not
+run. The core-minutes in README were read on eight cores.
 
 Settings tried in this stage
 ----------------------------

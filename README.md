@@ -51,11 +51,10 @@ The macro's ports are listed in the next table.
 
 Every converter figure below comes from ngspice 45 with the kit's models and
 fold_logic co-simulated, the cells as schematics and fold_core as its
-extracted layout. They are from `signoff run signoff/feldspar_fold.toml` on
-commit 386eefb (the design of this table; later commits change documents,
-runs outside CI, and split the offset and trim benches' surroundings into
-benches/comparator_load.spice, which gave the same nominal figures), 30 mismatch samples a corner for the
-offset rows. The worst corner is given.
+extracted layout. They are from the `.ci/run` of commit ea7456b on a clean
+clone with an empty HOME (`signoff run signoff/feldspar_fold.toml` inside
+it), 30 mismatch samples a corner for the offset rows. The worst corner is
+given.
 
 | Row | Limit | Result | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -64,7 +63,7 @@ offset rows. The worst corner is given.
 | Calibration after reset release | 128 cycles | 54 cycles | all | extracted core, ramp | met |
 | Code error, 50 mVpp ripple on vdd, 1.62 V | 1 LSB | 0 LSB | all | extracted core, ripple | met |
 | Code error, 50 mVpp ripple on vss, 1.62 V | 1 LSB | 0 LSB | all | extracted core, ripple | met |
-| SNDR, 47.66 MHz, 128 samples | 33 dB | 32.95 dB | tt only | extracted core, sine | missed, pending |
+| SNDR, 47.66 MHz, 128 samples | 33 dB | 33.27 dB | tt only | extracted core, sine | met |
 | Power at 100 MS/s, logic included | 15 mW | 10.08 mW | tt only | extracted core, sine (9.17 mW analog, 0.92 mW logic from OpenSTA) | met |
 | Bias settled after the supply ramp | 1000 ns | 178 ns | ff_hot | schematic, startup | met |
 | Residual offset sigma after trim | 4 mV | 3.27 mV | ss_cold | schematic, offset (tt 1.69, ff_hot 1.55) | met |
@@ -78,10 +77,10 @@ offset rows. The worst corner is given.
 | Logic bench, reset test, slack, routing | | not built | | logic, flow | pending |
 
 The same sine at tt with fold_core's schematic gives 35.38 dB (`signoff sim
-corners/sndr.toml sine --corner tt --schematic`, same commit; that file's
-corners and cells are now in corners/converter.toml), so the drawn
-core's parasitics cost 2.4 dB; the cause is not found yet (doc/failures/
-dynamic_accuracy.rst). The offset and trim benches drive the comparator
+signoff/feldspar_fold.toml sine --corner tt --schematic` on commit 0490a39). The
+earlier layout gave 32.95 dB, and the loss was traced to the wiring
+capacitance of the folder outputs and of f14, which the redrawn core cuts
+by 40% and 12% (doc/failures/dynamic_accuracy.rst). The offset and trim benches drive the comparator
 through the converter's own impedances, 3.1 kOhm at the folder-direct
 positions and 1.6 kOhm at the interpolated ones, the mismatch runs at
 3.1 kOhm. The code widths of the ramp's end codes 1 and 62 lie between 0.68
@@ -97,26 +96,26 @@ encoder has the whole period from a rising-edge copy of the falling-edge
 capture, so the latency stays two cycles.
 
 fold_core is drawn by layout/fold_core.tcl (doc/fold_core_layout.rst). Its
-layout covers 22,347 um2 and carries 920 fF of extracted wiring
+layout covers 21,714 um2 and carries 748 fF of extracted wiring
 capacitance. DRC shows no marker in the KLayout deck or in Magic's full
 rules, LVS matches, and the fold bench gives the end fold slope ratio below
-(`signoff run signoff/fold_core.toml` on the same commit, extracted layout,
-SIGNOFF PASS). The triangle's largest transition errors are the first
+(`signoff run signoff/fold_core.toml` in the same `.ci/run`, extracted
+layout, SIGNOFF PASS). The triangle's largest transition errors are the first
 three transitions out of saturation on each leg, which cross up to 300 ps
 early. The sine never reaches saturation.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| End fold slope ratio, at least 0.9 | 0.997 | 0.996 | 0.998 |
-| Largest transition error on the triangle (LSB) | 2.93 | 2.87 | 2.94 |
-| Spread of the 16 fine-signal delays (ps) | 90 | 104 | 74 |
+| End fold slope ratio, at least 0.9 | 0.994 | 0.994 | 0.995 |
+| Largest transition error on the triangle (LSB) | 2.85 | 2.78 | 2.88 |
+| Spread of the 16 fine-signal delays (ps) | 81 | 95 | 67 |
 
 ![Spectrum of the sine bench](doc/img/sine_spectrum.png)
 
 ![Ramp codes and errors](doc/img/ramp_transfer.png)
 
 The plots are written by doc/plots.py from the typical-corner sine and ramp
-runs of the sign-off run above (extracted core).
+runs of the `.ci/run` above (fold_core extracted).
 
 ### SNDR over process and temperature
 
@@ -254,10 +253,10 @@ A B A B) is caught by lvs.
 
 The converter's verdict is SIGNOFF OPEN. Besides the parts of the next
 stage (model, logic bench and flow, logic fault, model-moving circuit fault),
-signoff/pending lists the SNDR row on the extracted core (32.95 dB against
-33), the trim step's ceiling at ff_hot, the residual without mismatch at
-ss_cold, the unmet gate of the converter decks' trtol, the SNDR targets of
-this stage and the CI budget. The planted circuit fault
+signoff/pending lists the trim step's ceiling at ff_hot, the residual
+without mismatch at ss_cold, the unmet gate of the converter decks' trtol,
+the SNDR targets of this stage, the coarse comparator's hysteresis, the
+crossed-corner trim and the CI budget. The planted circuit fault
 (tests/faults/trim_steering_swapped.patch, the trim DAC steering swapped) is
 caught by the trim_range row.
 
@@ -266,27 +265,32 @@ caught by the trim_range row.
 Each converter bench runs the whole macro, about 1,220 MOS with the
 extracted fold_core, at tmax 0.2 ns, KLU and ngspice's usual trtol of 7
 (doc/failures/converter_cpu.rst). The offset and trim benches run one
-comparator at reltol 1e-4 and trtol 1. The table gives the sign-off run of
-commit 386eefb, all runs at once on eight cores, with other simulations
-sharing the machine. Core-minutes are each bench's share of the run's
-296 minutes of user CPU time, split by the wall time of its runs, so they
-are estimates.
+comparator at reltol 1e-4 and trtol 1. The next table gives the CPU time of
+each bench in the `.ci/run` of commit ea7456b on a clean clone with an empty
+HOME, read per ngspice process from /proc every 2 s while it ran, on an
+eight-core machine with no other simulation running.
 
-| Bench | Runs | Cycles a run | Core-minutes a run | Core-minutes in all | minutes |
+| Bench | Runs | Cycles a run | Core-minutes a run | Core-minutes in all | Time-out, minutes |
 |---|---|---|---|---|---|
-| ramp | 3 | 372 | about 34 | about 101 | 60 |
-| ripple | 3 | 339 | about 31 | about 93 | 52 |
-| sine | 1 | 211 | about 23 | about 23 | 40 |
-| offset | 96 (30 samples and 2 nominal at each corner) | about 120 | about 0.8 | about 76 | 10 |
-| trim | 6 | 46 | about 0.4 | about 2.5 | 10 |
-| startup | 3 | 8 us transient | under 0.1 | under 0.3 | 5 |
+| ramp | 3 | 372 | 28.6 to 30.2 | 88.9 | 60 |
+| ripple | 3 | 339 | 26.4 to 27.2 | 80.5 | 52 |
+| offset | 96 (30 samples and 2 nominal at each corner) | 90 | 0.63 on average | 60.4 | 10 |
+| sine | 1 | 211 | 18.6 | 18.6 | 40 |
+| fold (fold_core) | 3 | DC sweep and triangle | 2.1 to 2.6 | 7.4 | |
+| trim | 12 (6 and 6 for the planted fault) | 46 | 0.2 to 0.3 | 2.9 | 10 |
+| startup | 3 | 8 us transient | under 0.1 | 0.1 | 5 |
+| build, tests, extraction, DRC, LVS | | | | about 3 | |
 
-The planted fault reran the trim row (6 runs) in 34 s. The fold_core
-configuration took 10.5 core-minutes (`signoff run signoff/fold_core.toml`),
-its fold bench 3 to 4 core-minutes a corner. With the build and the
-measurement tests, a whole `.ci/run` comes to about 310 core-minutes, over
-the 200 that a 2-core machine can run within CI's 120 minutes; this is
-listed in signoff/pending.
+The whole `.ci/run` took 36.2 minutes of wall time and 262.2 minutes of
+user CPU time (1.3 of system time), with the slowest bench the ramp at tt,
+30.2 core-minutes. This is over the 200 core-minutes that a two-core
+machine may use, and it is listed in signoff/pending. Part of it is the
+machine: on eight cores every simulation runs about 1.5 times slower in CPU
+time than alone (doc/failures/converter_cpu.rst). Two copies at once were
+not measured, so what a two-core machine would use is not known from this
+machine. Every cut of the converter's CPU
+tried so far moves ramp codes that lie within tens of microvolts of a trip
+point and so fails the gate of identical codes.
 
 ## 6. Documents
 
