@@ -185,16 +185,23 @@ the eight-core machine used here.
 ========================  ================  ===========
 Copies running at once     User CPU, s       Against one
 ========================  ================  ===========
-1                          251.7             1.00
-4                          333 to 352        1.37
-8                          388 to 396        1.56
+1                          240.4             1.00
+2                          237.2 to 238.8    0.99
+4                          333 to 352        1.42
+8                          388 to 396        1.63
 ========================  ================  ===========
+
+The single and double runs had the machine to themselves. The runs of four
+and eight copies shared it with up to two other simulations, and an earlier
+single run under that load took 251.7 s.
 
 Each ngspice process holds about 1 GB of memory, and the likely cause is
 contention for the shared cache and memory bandwidth, which was not
 measured. A sign-off run on eight cores therefore uses about 1.5 times the
-CPU of the same runs made one after another. Two copies at once were not
-run. The core-minutes in README were read on eight cores.
+CPU of the same runs made one after another, while two at once cost no
+more than one. The core-minutes in README were read on eight cores. On a
+two-core machine the same .ci/run would be expected near 262 / 1.5, about
+175 core-minutes, but that was not measured.
 
 Settings tried in this stage
 ----------------------------

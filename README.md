@@ -286,9 +286,10 @@ user CPU time (1.3 of system time), with the slowest bench the ramp at tt,
 30.2 core-minutes. This is over the 200 core-minutes that a two-core
 machine may use, and it is listed in signoff/pending. Part of it is the
 machine: on eight cores every simulation runs about 1.5 times slower in CPU
-time than alone (doc/failures/converter_cpu.rst). Two copies at once were
-not measured, so what a two-core machine would use is not known from this
-machine. Every cut of the converter's CPU
+time than alone, while two at once cost no more than one
+(doc/failures/converter_cpu.rst). On a two-core machine the same run would
+be expected near 175 core-minutes, but no run on two cores was made, so
+the budget stays listed as unmet. Every cut of the converter's CPU
 tried so far moves ramp codes that lie within tens of microvolts of a trip
 point and so fails the gate of identical codes.
 
