@@ -287,9 +287,10 @@ user CPU time (1.3 of system time), with the slowest bench the ramp at tt,
 machine may use, and it is listed in signoff/pending. Part of it is the
 machine: on eight cores every simulation runs about 1.5 times slower in CPU
 time than alone, while two at once cost no more than one
-(doc/failures/converter_cpu.rst). On a two-core machine the same run would
-be expected near 175 core-minutes, but no run on two cores was made, so
-the budget stays listed as unmet. Every cut of the converter's CPU
+(doc/failures/converter_cpu.rst). The offset bench barely depends on it
+(56.8 core-minutes two at a time). On a two-core machine the same run would
+be expected near 190 core-minutes, but no whole run on two cores was made,
+so the budget stays listed as unmet. Every cut of the converter's CPU
 tried so far moves ramp codes that lie within tens of microvolts of a trip
 point and so fails the gate of identical codes.
 
