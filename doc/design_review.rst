@@ -202,8 +202,9 @@ both, numbered on from the tables above.
        preamplifier delay. The faster front ends tried lost the end
        transitions and were not kept. The drawn core's loss was the wiring
        capacitance of the folder outputs and of f14, and the layout was
-       redrawn for it. With the preamplifier's input pole compensated the
-       remaining error sits in the folders and fine lines, so the targets
+       redrawn for it. Trial copies with the preamplifier's input pole
+       compensated showed that the remaining error sits in the folders and
+       fine lines, so the targets
        of 34 and 35 dB stay pending. The model agreement row comes with the
        model.
      - sndr_typical, the recorded sine table, the model rows later

@@ -197,9 +197,9 @@ single run under that load took 251.7 s.
 
 Each ngspice process holds about 1 GB of memory, and the likely cause is
 contention for the shared cache and memory bandwidth, which was not
-measured. A sign-off run on eight cores therefore uses about 1.5 times the
-CPU of the same runs made one after another, while two at once cost no
-more than one. The one-comparator offset bench hardly changes: its 96 runs
+measured. On eight cores the converter runs of a sign-off therefore use
+about 1.5 times the CPU of the same runs made one after another, while two
+at once cost no more than one. The one-comparator offset bench hardly changes: its 96 runs
 took 56.8 core-minutes two at a time (``signoff sim
 signoff/feldspar_fold.toml offset -j 2`` on commit c3b78bd) against 60.4 in
 the eight-core CI run. The core-minutes in README were read on eight cores.

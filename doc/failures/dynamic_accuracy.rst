@@ -135,7 +135,8 @@ The drawn core
 
 Attempts at the preamplifier, drawn core
    The preamplifier's two poles were tried again on the front end with the
-   extracted core, by the ideal-sampling figure. A capacitor across each
+   extracted core of the earlier layout (commit 0490a39), by the
+   ideal-sampling figure. A capacitor across each
    input resistor (vin to gate) compensates the input divider, so the gate
    follows the input without the 5 kOhm pole while the input resistance and
    gain stay as they are.
@@ -152,10 +153,11 @@ Attempts at the preamplifier, drawn core
 
    The compensation removes the peak compression, so the fitted amplitude
    rises from 28.1 to 29.0 LSB and the input-referred delay falls from
-   1.53 to 0.89 ns, but the SINAD does not move: the remaining error is
+   1.53 to 0.89 ns, but the SINAD gains at most 0.4 dB: the remaining error is
    level and direction dependent with a period of two folds, which points
    at the folders and the fine lines, not at the preamplifier. The whole
-   converter with attempts 4 and 5 gave 32.80 and 33.08 dB at tt. None was
+   converter on that layout with attempts 4 and 5 gave 32.80 and 33.08 dB
+   at tt, against 32.95 dB without. None was
    kept, because none moves the error that limits the SNDR.
 
    The decoding script and the diagnostic decks of this section are not

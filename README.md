@@ -80,7 +80,7 @@ The same sine at tt with fold_core's schematic gives 35.38 dB (`signoff sim
 signoff/feldspar_fold.toml sine --corner tt --schematic` on commit 0490a39). The
 earlier layout gave 32.95 dB, and the loss was traced to the wiring
 capacitance of the folder outputs and of f14, which the redrawn core cuts
-by 40% and 12% (doc/failures/dynamic_accuracy.rst). The offset and trim benches drive the comparator
+by 38% and 12% (doc/failures/dynamic_accuracy.rst). The offset and trim benches drive the comparator
 through the converter's own impedances, 3.1 kOhm at the folder-direct
 positions and 1.6 kOhm at the interpolated ones, the mismatch runs at
 3.1 kOhm. The code widths of the ramp's end codes 1 and 62 lie between 0.68
@@ -285,8 +285,8 @@ The whole `.ci/run` took 36.2 minutes of wall time and 262.2 minutes of
 user CPU time (1.3 of system time), with the slowest bench the ramp at tt,
 30.2 core-minutes. This is over the 200 core-minutes that a two-core
 machine may use, and it is listed in signoff/pending. Part of it is the
-machine: on eight cores every simulation runs about 1.5 times slower in CPU
-time than alone, while two at once cost no more than one
+machine: on eight cores each converter simulation uses about 1.5 times the
+CPU time it uses alone, while two at once cost no more than one
 (doc/failures/converter_cpu.rst). The offset bench barely depends on it
 (56.8 core-minutes two at a time). On a two-core machine the same run would
 be expected near 190 core-minutes, but no whole run on two cores was made,
