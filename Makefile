@@ -15,7 +15,7 @@ LAYOUTS  := build/layout/fold_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 POWER    := build/logic/power.txt
 
-.PHONY: all setup views netlists logic layout test pytest signoff plots clean sndr-table powerup crossed
+.PHONY: all setup views netlists logic layout symbols test pytest signoff plots clean sndr-table powerup crossed
 
 # ---------------------------------------------------------------------------
 # Main job: every view, then the converter's sine at typical
@@ -125,6 +125,10 @@ powerup: views
 
 crossed: views
 	$(PYTHON) corners/corner_runs.py corners/crossed.toml corners/crossed.runs build/crossed -j $(CORNER_JOBS)
+
+# xschem symbols of the leaf cells and the macro, from their port lists
+symbols: netlists
+	$(PYTHON) xschem/symbols.py
 
 # datasheet curves from the last sign-off run, and the drawn core
 plots: doc/img/fold_core_layout.png

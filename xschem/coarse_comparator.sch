@@ -80,52 +80,76 @@ C {lab_pin.sym} 1020 120 0 0 {name=l42 lab=clk}
 C {lab_pin.sym} 1060 90 0 1 {name=l43 lab=vdd}
 C {lab_pin.sym} 1060 120 0 1 {name=l44 lab=vdd}
 T {precharge of inner nodes} 1100 160 0 0 0.2 0.2 {}
-T {NAND SR latch} 160 430 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 540 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l45 lab=q}
-C {lab_pin.sym} 180 540 0 0 {name=l46 lab=outn}
-C {lab_pin.sym} 220 510 0 1 {name=l47 lab=vdd}
-C {lab_pin.sym} 220 540 0 1 {name=l48 lab=vdd}
-T {minimum pull-up} 260 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 540 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 570 0 1 {name=l49 lab=q}
-C {lab_pin.sym} 600 540 0 0 {name=l50 lab=qb}
-C {lab_pin.sym} 640 510 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 640 540 0 1 {name=l52 lab=vdd}
-T {minimum pull-up} 680 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 540 0 0 {name=M14 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 510 0 1 {name=l53 lab=q}
-C {lab_pin.sym} 1020 540 0 0 {name=l54 lab=outn}
-C {lab_pin.sym} 1060 570 0 1 {name=l55 lab=sq}
-C {lab_pin.sym} 1060 540 0 1 {name=l56 lab=vss}
-T {series pull-down, twice minimum} 1100 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 540 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 510 0 1 {name=l57 lab=sq}
-C {lab_pin.sym} 1440 540 0 0 {name=l58 lab=qb}
-C {lab_pin.sym} 1480 570 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1480 540 0 1 {name=l60 lab=vss}
-T {series pull-down, twice minimum} 1520 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 830 0 1 {name=l61 lab=qb}
-C {lab_pin.sym} 180 800 0 0 {name=l62 lab=outp}
-C {lab_pin.sym} 220 770 0 1 {name=l63 lab=vdd}
-C {lab_pin.sym} 220 800 0 1 {name=l64 lab=vdd}
-T {minimum pull-up} 260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 830 0 1 {name=l65 lab=qb}
-C {lab_pin.sym} 600 800 0 0 {name=l66 lab=q}
-C {lab_pin.sym} 640 770 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 640 800 0 1 {name=l68 lab=vdd}
-T {minimum pull-up} 680 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M18 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 770 0 1 {name=l69 lab=qb}
-C {lab_pin.sym} 1020 800 0 0 {name=l70 lab=outp}
-C {lab_pin.sym} 1060 830 0 1 {name=l71 lab=sqb}
-C {lab_pin.sym} 1060 800 0 1 {name=l72 lab=vss}
-T {series pull-down, twice minimum} 1100 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=M19 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 770 0 1 {name=l73 lab=sqb}
-C {lab_pin.sym} 1440 800 0 0 {name=l74 lab=q}
-C {lab_pin.sym} 1480 830 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1480 800 0 1 {name=l76 lab=vss}
-T {series pull-down, twice minimum} 1520 840 0 0 0.2 0.2 {}
+T {Output buffers and NOR SR latch} 160 430 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 540 0 0 {name=M12 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l1000 lab=pq}
+C {lab_pin.sym} 180 540 0 0 {name=l1001 lab=rn}
+C {lab_pin.sym} 220 510 0 1 {name=l1002 lab=vdd}
+C {lab_pin.sym} 220 540 0 1 {name=l1003 lab=vdd}
+T {NOR pull-up, series pair} 260 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 540 0 0 {name=M13 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 570 0 1 {name=l1004 lab=q}
+C {lab_pin.sym} 600 540 0 0 {name=l1005 lab=qb}
+C {lab_pin.sym} 640 510 0 1 {name=l1006 lab=pq}
+C {lab_pin.sym} 640 540 0 1 {name=l1007 lab=vdd}
+T {NOR pull-up, series pair} 680 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 540 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 510 0 1 {name=l1008 lab=q}
+C {lab_pin.sym} 1020 540 0 0 {name=l1009 lab=rn}
+C {lab_pin.sym} 1060 570 0 1 {name=l1010 lab=vss}
+C {lab_pin.sym} 1060 540 0 1 {name=l1011 lab=vss}
+T {minimum pull-down} 1100 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 540 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 510 0 1 {name=l1012 lab=q}
+C {lab_pin.sym} 1440 540 0 0 {name=l1013 lab=qb}
+C {lab_pin.sym} 1480 570 0 1 {name=l1014 lab=vss}
+C {lab_pin.sym} 1480 540 0 1 {name=l1015 lab=vss}
+T {minimum pull-down} 1520 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 830 0 1 {name=l1016 lab=pqb}
+C {lab_pin.sym} 180 800 0 0 {name=l1017 lab=sn}
+C {lab_pin.sym} 220 770 0 1 {name=l1018 lab=vdd}
+C {lab_pin.sym} 220 800 0 1 {name=l1019 lab=vdd}
+T {NOR pull-up, series pair} 260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 800 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 830 0 1 {name=l1020 lab=qb}
+C {lab_pin.sym} 600 800 0 0 {name=l1021 lab=q}
+C {lab_pin.sym} 640 770 0 1 {name=l1022 lab=pqb}
+C {lab_pin.sym} 640 800 0 1 {name=l1023 lab=vdd}
+T {NOR pull-up, series pair} 680 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l1024 lab=qb}
+C {lab_pin.sym} 1020 800 0 0 {name=l1025 lab=sn}
+C {lab_pin.sym} 1060 830 0 1 {name=l1026 lab=vss}
+C {lab_pin.sym} 1060 800 0 1 {name=l1027 lab=vss}
+T {minimum pull-down} 1100 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 770 0 1 {name=l1028 lab=qb}
+C {lab_pin.sym} 1440 800 0 0 {name=l1029 lab=q}
+C {lab_pin.sym} 1480 830 0 1 {name=l1030 lab=vss}
+C {lab_pin.sym} 1480 800 0 1 {name=l1031 lab=vss}
+T {minimum pull-down} 1520 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 960 0 0 {name=M20 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 990 0 1 {name=l1032 lab=sn}
+C {lab_pin.sym} 180 960 0 0 {name=l1033 lab=outn}
+C {lab_pin.sym} 220 930 0 1 {name=l1034 lab=vdd}
+C {lab_pin.sym} 220 960 0 1 {name=l1035 lab=vdd}
+T {buffer, same load on outp and outn} 260 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 960 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 930 0 1 {name=l1036 lab=sn}
+C {lab_pin.sym} 600 960 0 0 {name=l1037 lab=outn}
+C {lab_pin.sym} 640 990 0 1 {name=l1038 lab=vss}
+C {lab_pin.sym} 640 960 0 1 {name=l1039 lab=vss}
+T {buffer, same load on outp and outn} 680 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 960 0 0 {name=M22 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 990 0 1 {name=l1040 lab=rn}
+C {lab_pin.sym} 1020 960 0 0 {name=l1041 lab=outp}
+C {lab_pin.sym} 1060 930 0 1 {name=l1042 lab=vdd}
+C {lab_pin.sym} 1060 960 0 1 {name=l1043 lab=vdd}
+T {buffer, same load on outp and outn} 1100 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 960 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 930 0 1 {name=l1044 lab=rn}
+C {lab_pin.sym} 1440 960 0 0 {name=l1045 lab=outp}
+C {lab_pin.sym} 1480 990 0 1 {name=l1046 lab=vss}
+C {lab_pin.sym} 1480 960 0 1 {name=l1047 lab=vss}
+T {buffer, same load on outp and outn} 1520 1000 0 0 0.2 0.2 {}

@@ -23,7 +23,11 @@ Cause
    before the eight-diode bias reference, not committed).
 
 Fix
-   Not made yet. Buffering outp and outn with equal inverters before the
-   latch, as the fine comparator does, removes the state-dependent load. At the preamplifier gain of 3 the
-   present band is about +-1 LSB at the converter input around each fold
-   boundary, which the bit synchronisation has to absorb.
+   The NAND latch is replaced by the fine comparator's output stage: equal
+   inverters buffer outp and outn, and a NOR SR latch holds the decision,
+   so both StrongARM outputs carry the same load whatever the state. The
+   coarse bench then gives 0.05 mV of hysteresis, the bisection's
+   resolution, at ss_cold_low_rc, ff_hot_low_vdd, sf and fs, with the trip
+   point within that resolution of zero. Clock-to-q 10 mV past the trip is
+   636 ps at ss_cold_low_rc and 367 to 386 ps at the others (``signoff sim
+   corners/crossed.toml coarse`` at each crossed corner, schematic).

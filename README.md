@@ -176,10 +176,11 @@ outside a project row's bounds are marked with an asterisk.
 | Residual after the trim search, +-1.5 mV (mV) | 3.69* (code 17) | 0.01 | -0.04 | 0.04 |
 | Trim step, 2.5 to 3.0 mV (mV) | 4.25* | 2.63 | 3.57* | 2.62 |
 | Trim range, 40 mV (mV) | 65.8 | 40.8 | 55.4 | 40.6 |
-| Coarse trip point (mV) | 0.17 | 0.15 | 0.59 | 0.22 |
-| Coarse hysteresis (mV) | 36.3 | 48.7 | 83.6 | 53.0 |
-| Coarse clock-to-q, 10 mV past the trip (ps) | 527 | 300 | 338 | 286 |
-| Coarse clock-to-q, 250 mV (ps) | 301 | 213 | 203 | 213 |
+| Coarse trip point, NOR latch (mV) | 0.00 | 0.00 | 0.00 | 0.00 |
+| Coarse hysteresis, NOR latch (mV) | 0.05 | 0.05 | 0.05 | 0.05 |
+| Coarse clock-to-q, 10 mV past the trip, NOR latch (ps) | 636 | 370 | 386 | 367 |
+| Coarse clock-to-q, 250 mV, NOR latch (ps) | 246 | 181 | 159 | 194 |
+| Coarse hysteresis, earlier NAND latch (mV) | 36.3 | 48.7 | 83.6 | 53.0 |
 | Bias settled after a 100 ns ramp, 1000 ns (ns) | 79 | 79 | | |
 | Bias settled after a 5 us ramp (ns) | 0 | 0 | | |
 | Bias settled after a 100 us ramp (ns) | 0 | 0 | | |
@@ -197,11 +198,16 @@ finds the trip point by bisection once after a 0 and once after a 1 held in
 its output latch, and prints their mean as the trip point and their
 difference as the hysteresis. The trim step follows the constant-gm bias
 current, which the crossed corners move further than the locked ones
-(doc/failures/trim_crossed_corners.rst), and the hysteresis comes from the
-output latch's load on the StrongARM (doc/failures/coarse_hysteresis.rst).
+(doc/failures/trim_crossed_corners.rst). The coarse comparator now has the
+fine comparator's buffered NOR latch, and its rows come from `signoff sim
+corners/crossed.toml coarse` at the four crossed corners on that design
+(4 runs, under 1 CPU minute in all). The hysteresis of 0.05 mV is the
+bisection's resolution. The NAND latch it replaced loaded the StrongARM by
+state and gave the hysteresis of the last row
+(doc/failures/coarse_hysteresis.rst).
 The front-end and fold benches run with the schematic of fold_core. For
-comparison, the same benches at tt give 68 mV of coarse hysteresis and
-301 ps, a largest front-end transition error of 0.32 LSB, and on the fold
+comparison, the same benches at tt gave 68 mV of coarse hysteresis and
+301 ps with the NAND latch, a largest front-end transition error of 0.32 LSB, and on the fold
 bench's fast triangle a largest transition error of 2.68 LSB with an end
 fold slope ratio of 0.998, so the fold bench's transition errors above
 bracket the typical one.
@@ -255,7 +261,7 @@ The converter's verdict is SIGNOFF OPEN. Besides the parts of the next
 stage (model, logic bench and flow, logic fault, model-moving circuit fault),
 signoff/pending lists the trim step's ceiling at ff_hot, the residual
 without mismatch at ss_cold, the unmet gate of the converter decks' trtol,
-the SNDR targets of this stage, the coarse comparator's hysteresis, the
+the SNDR targets of this stage, the
 crossed-corner trim and the CI budget. The planted circuit fault
 (tests/faults/trim_steering_swapped.patch, the trim DAC steering swapped) is
 caught by the trim_range row.
