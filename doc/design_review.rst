@@ -236,3 +236,20 @@ both, numbered on from the tables above.
      - Tail current raised so the range covers 40 mV at every corner and
        position. The step's 3.0 mV ceiling is missed at ff_hot and 3.1 kOhm.
      - trim_step and trim_range at both positions; listed in signoff/pending
+   * - 26
+     - The coarse comparator's NAND SR latch loaded its StrongARM by state,
+       36 to 84 mV of hysteresis at the crossed corners, about +-1 LSB at
+       the converter input around each fold boundary.
+     - minor
+     - The fine comparator's inverters and NOR SR latch, 0.05 mV of
+       hysteresis at every crossed corner.
+     - coarse bench at the crossed corners (make crossed)
+   * - 27
+     - The whole .ci/run takes about 262 core-minutes on eight cores and
+       about 235 on two, against 200. Whole converter runs cost 5 to 20%
+       more CPU when eight share the machine, not the 50% that short copies
+       suggested.
+     - serious
+     - trtol restored to 7 on the converter decks. No further cut keeps every
+       ramp code, so the budget stays unmet and listed.
+     - core-minutes of each bench in README, ci_budget in signoff/pending

@@ -197,15 +197,19 @@ single run under that load took 251.7 s.
 
 Each ngspice process holds about 1 GB of memory, and the likely cause is
 contention for the shared cache and memory bandwidth, which was not
-measured. On eight cores the converter runs of a sign-off therefore use
-about 1.5 times the CPU of the same runs made one after another, while two
-at once cost no more than one. The one-comparator offset bench hardly changes: its 96 runs
+measured. The short copies overstate the effect on whole runs. The whole
+sine and ramp benches at tt (extracted core, commit 09b4fb7) were run two at
+a time on an otherwise quiet machine with ``signoff sim``: the sine used
+17.6 CPU minutes (1059 s under /usr/bin/time, netlisting included) against
+18.6 in the eight-core CI run of ea7456b, and the ramp about 24.8 (its
+ngspice ran 1490 s at full load on one core) against 30.2. Whole converter
+runs therefore cost about 5 to 20% more CPU when eight share the machine,
+not 50%. The one-comparator offset bench hardly changes: its 96 runs
 took 56.8 core-minutes two at a time (``signoff sim
 signoff/feldspar_fold.toml offset -j 2`` on commit c3b78bd) against 60.4 in
-the eight-core CI run. The core-minutes in README were read on eight cores.
-On a two-core machine the same .ci/run would be expected near 190
-core-minutes (the converter runs' 188 divided by about 1.5, the rest as
-measured), but that was not measured.
+the eight-core CI run. A two-core machine would therefore need about
+165 core-minutes for the converter runs and about 235 for the whole
+.ci/run, still over the budget.
 
 Settings tried in this stage
 ----------------------------
