@@ -136,15 +136,19 @@ module fold_model (
 
     task automatic store(input string name);
         int expected;
-        case (name)
-            "preamp_crossing", "preamp_gain", "preamp_swing", "fine_delay",
-            "comparator_offset", "path_offset", "comparator_noise", "trim_step": expected = 16;
-            "folder_gain", "folder_saturation", "folder_pole":                    expected = 4;
-            "coarse_crossing", "coarse_delay":                                    expected = 3;
-            "fine_crossing":                                                      expected = TRANSITIONS;
-            "noise_seed":                                                         expected = 1;
-            default: $fatal(1, "fold_model: unknown parameter %s", name);
-        endcase
+        if (name == "preamp_crossing" || name == "preamp_gain" || name == "preamp_swing" || name == "fine_delay"
+            || name == "comparator_offset" || name == "path_offset" || name == "comparator_noise" || name == "trim_step")
+            expected = 16;
+        else if (name == "folder_gain" || name == "folder_saturation" || name == "folder_pole")
+            expected = 4;
+        else if (name == "coarse_crossing" || name == "coarse_delay")
+            expected = 3;
+        else if (name == "fine_crossing")
+            expected = TRANSITIONS;
+        else if (name == "noise_seed")
+            expected = 1;
+        else
+            $fatal(1, "fold_model: unknown parameter %s", name);
         if (count != expected)
             $fatal(1, "fold_model: %s has %0d values, not %0d", name, count, expected);
         foreach (loaded[n])
@@ -152,24 +156,24 @@ module fold_model (
                 $fatal(1, "fold_model: %s given twice", name);
         loaded.push_back(name);
 
-        for (int n = 0; n < count; n++)
-            case (name)
-                "preamp_crossing":   preamp_crossing[n]   = values[n];
-                "preamp_gain":       preamp_gain[n]       = values[n];
-                "preamp_swing":      preamp_swing[n]      = values[n];
-                "fine_delay":        fine_delay[n]        = values[n] * 1e9;
-                "comparator_offset": comparator_offset[n] = values[n];
-                "path_offset":       path_offset[n]       = values[n];
-                "comparator_noise":  comparator_noise[n]  = values[n];
-                "trim_step":         trim_step[n]         = values[n];
-                "folder_gain":       folder_gain[n]       = values[n];
-                "folder_saturation": folder_saturation[n] = values[n];
-                "folder_pole":       folder_pole[n]       = values[n] * 1e9;
-                "coarse_crossing":   coarse_crossing[n]   = values[n];
-                "coarse_delay":      coarse_delay[n]      = values[n] * 1e9;
-                "fine_crossing":     fine_crossing[n]     = values[n];
-                "noise_seed":        noise_seed           = $rtoi(values[n]);
-            endcase
+        // times are given in seconds and kept in ns
+        for (int n = 0; n < count; n++) begin
+            if (name == "preamp_crossing")        preamp_crossing[n]   = values[n];
+            else if (name == "preamp_gain")       preamp_gain[n]       = values[n];
+            else if (name == "preamp_swing")      preamp_swing[n]      = values[n];
+            else if (name == "fine_delay")        fine_delay[n]        = values[n] * 1e9;
+            else if (name == "comparator_offset") comparator_offset[n] = values[n];
+            else if (name == "path_offset")       path_offset[n]       = values[n];
+            else if (name == "comparator_noise")  comparator_noise[n]  = values[n];
+            else if (name == "trim_step")         trim_step[n]         = values[n];
+            else if (name == "folder_gain")       folder_gain[n]       = values[n];
+            else if (name == "folder_saturation") folder_saturation[n] = values[n];
+            else if (name == "folder_pole")       folder_pole[n]       = values[n] * 1e9;
+            else if (name == "coarse_crossing")   coarse_crossing[n]   = values[n];
+            else if (name == "coarse_delay")      coarse_delay[n]      = values[n] * 1e9;
+            else if (name == "fine_crossing")     fine_crossing[n]     = values[n];
+            else                                  noise_seed           = $rtoi(values[n]);
+        end
     endtask
 
     function automatic bit is_number(input string token);

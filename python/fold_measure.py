@@ -194,6 +194,21 @@ def sndr_db(codes, signal_bin):
     return float(10 * np.log10(signal / rest))
 
 
+def dnl_lsb(codes, per_lsb):
+    """Largest DNL of codes 1 to 62 from a code-density record of a uniform
+    ramp that passes both end codes. Each width is taken against the mean
+    width of the inner codes, and a missing code reads -1."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < CODES * per_lsb // 2 or per_lsb <= 0:
+        raise MeasureError("code-density record too short")
+    if np.any((codes < 0) | (codes >= CODES)):
+        raise MeasureError("code outside 0 to 63 in the record")
+    if np.count_nonzero(codes == 0) == 0 or np.count_nonzero(codes == CODES - 1) == 0:
+        raise MeasureError("the ramp does not reach both end codes")
+    counts = np.bincount(codes, minlength=CODES)[1:CODES - 1].astype(float)
+    return float(np.max(np.abs(counts / counts.mean() - 1)))
+
+
 def average_power_mw(time, pairs, start, stop):
     """Mean power delivered by sources, each a (volts, amps into the circuit)
     pair of arrays, over [start, stop]."""
