@@ -18,8 +18,8 @@ module fold_model (
     localparam int  MID_CODE    = 16;
     localparam int  HISTORY     = 1024;
     localparam int  GRID        = 200;
-    localparam real GRID_STEP   = 0.05;     // ns
-    localparam real MEMORY      = 5.0;      // pole time constants kept
+    localparam real GRID_STEP   = 0.1;      // ns
+    localparam real MEMORY      = 4.0;      // pole time constants kept
 
     // -----------------------------------------------------------------------
     // Parameters, SI units in the file, ns inside
@@ -43,6 +43,7 @@ module fold_model (
 
     real    fine_correction   [TRANSITIONS];
     integer grid_points;
+    real    lead;
 
     // -----------------------------------------------------------------------
     // Signal chain
@@ -227,19 +228,24 @@ module fold_model (
         for (int t = -31; t <= 31; t++)
             fine_correction[t + 31] = -static_fine(transition_signal(t), fine_crossing[t + 31]);
 
+        // The grid ends at the shortest fine delay before the edge, since no
+        // comparator looks at a later point.
+        lead = fine_delay[0];
+        foreach (fine_delay[i]) begin
+            if (fine_delay[i] < 0.0)
+                $fatal(1, "fold_model: fine_delay %0d is negative", i);
+            if (fine_delay[i] < lead)
+                lead = fine_delay[i];
+        end
         longest = 0.0;
         foreach (folder_pole[j])
             if (MEMORY * folder_pole[j] > longest)
                 longest = MEMORY * folder_pole[j];
-        foreach (fine_delay[i])
-            if (fine_delay[i] < 0.0)
-                $fatal(1, "fold_model: fine_delay %0d is negative", i);
         grid_points = 1;
-        if (longest > 0.0)
-            grid_points = $rtoi(longest / GRID_STEP) + 2;
         foreach (fine_delay[i])
-            if ($rtoi((longest + fine_delay[i]) / GRID_STEP) + 2 > grid_points)
-                grid_points = $rtoi((longest + fine_delay[i]) / GRID_STEP) + 2;
+            if (longest > 0.0 || fine_delay[i] > lead)
+                if ($rtoi((longest + fine_delay[i] - lead) / GRID_STEP) + 2 > grid_points)
+                    grid_points = $rtoi((longest + fine_delay[i] - lead) / GRID_STEP) + 2;
         if (grid_points > GRID)
             $fatal(1, "fold_model: pole and delays need %0d grid points, more than %0d", grid_points, GRID);
 
@@ -298,10 +304,10 @@ module fold_model (
         integer earlier, later;
         real    at;
         earlier = newest;
-        for (int n = 1; n < recorded && history_time[earlier] > instant - (grid_points - 1) * GRID_STEP; n++)
+        for (int n = 1; n < recorded && history_time[earlier] > instant - lead - (grid_points - 1) * GRID_STEP; n++)
             earlier = (newest - n + HISTORY) % HISTORY;
         for (int n = 0; n < grid_points; n++) begin
-            at    = instant - (grid_points - 1 - n) * GRID_STEP;
+            at    = instant - lead - (grid_points - 1 - n) * GRID_STEP;
             later = (earlier + 1) % HISTORY;
             while (earlier != newest && history_time[later] <= at) begin
                 earlier = later;
@@ -339,7 +345,7 @@ module fold_model (
     function automatic real folded_at(input int j, input real delay);
         real    place, part;
         integer below;
-        place = (grid_points - 1) - delay / GRID_STEP;
+        place = (grid_points - 1) - (delay - lead) / GRID_STEP;
         below = $rtoi(place);
         if (below >= grid_points - 1)
             return folded[j][grid_points - 1];

@@ -9,7 +9,8 @@ module fold_model_tb;
     localparam real PERIOD     = 10.0;
     localparam real FIRST_EDGE = 5.0;
     localparam real READ_DELAY = 25.0;
-    localparam real INPUT_STEP = 0.05;
+    localparam real INPUT_STEP = 0.1;
+    localparam real WINDOW     = 5.0;
 
     real    vin = 0.0;
     logic   clk = 1'b0;
@@ -70,18 +71,20 @@ module fold_model_tb;
         #(release_time) rst_n = 1'b1;
     end
 
-    // The sine is written every 50 ps and the model interpolates between.
-    // The ramp moves once a cycle, on the falling edge, so each sample sees
-    // a steady input.
+    // The sine is written every 100 ps over the 5 ns before each rising edge,
+    // which holds the model's memory of its poles and delays, and the model
+    // interpolates between. The ramp moves once a cycle, on the falling
+    // edge, so each sample sees a steady input.
     localparam real PI = 3.14159265358979;
     initial begin
         #1;
         if (shape == "sine") begin
-            forever begin
-                vin = ($realtime < start_time) ? 0.0
-                      : amplitude * $sin(2.0 * PI * frequency * ($realtime - start_time) * 1e-9);
-                #(INPUT_STEP);
-            end
+            forever @(negedge clk)
+                repeat ($rtoi(WINDOW / INPUT_STEP) + 1) begin
+                    vin = ($realtime < start_time) ? 0.0
+                          : amplitude * $sin(2.0 * PI * frequency * ($realtime - start_time) * 1e-9);
+                    #(INPUT_STEP);
+                end
         end else begin
             vin = ramp_low;
             forever @(negedge clk)
