@@ -17,6 +17,11 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "sine.sp")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "python"))
+
+import fold_measure as fm  # noqa: E402
+import model_bench  # noqa: E402
 
 # the same start-up settings as signoff's own ngspice runs
 SPICEINIT = """set num_threads=1
@@ -113,8 +118,13 @@ def main():
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         sys.stdout.flush()
-    except BenchError as error:
+
+        # the model from block simulations at this corner, same input
+        model = model_bench.model_sine_gap(os.path.join(directory, "model"), header, netlist)
+    except (BenchError, model_bench.BenchError, fm.MeasureError) as error:
         sys.exit(f"sine_run: {error}")
+    print(f"model_sndr_db = {model:.6g}")
+    print(f"sndr_gap_db = {model - figures['sndr_db']:.6g}")
 
 
 if __name__ == "__main__":
