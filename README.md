@@ -74,7 +74,9 @@ given.
 | Trim range, both source positions (project row) | 40 mV | 40.6 mV | ss_cold, 1.6 kOhm | schematic, trim | met |
 | Bias current per unit diode (project rows) | 10 to 60 uA | 15.3 to 26.6 uA | ss_cold, ff_hot | converter benches | met |
 | Model SNDR, DNL and agreement | 33 dB, 0.5 LSB, 2 dB | not built | | model | pending |
-| Logic bench, reset test, slack, routing | | not built | | logic, flow | pending |
+| Logic bench failures (ramp, sine, bubbles, coarse error, clamp, search) | 0 | 0 | tt only | Icarus, model front end without mismatch | met |
+| Outputs unknown after reset | 0 | 0 | tt only | Icarus reset test | met |
+| Logic slack and routing | | not built | | flow | pending |
 
 The same sine at tt with fold_core's schematic gives 35.38 dB (`signoff sim
 signoff/feldspar_fold.toml sine --corner tt --schematic` on commit 0490a39). The
@@ -85,6 +87,20 @@ through the converter's own impedances, 3.1 kOhm at the folder-direct
 positions and 1.6 kOhm at the interpolated ones, the mismatch runs at
 3.1 kOhm. The code widths of the ramp's end codes 1 and 62 lie between 0.68
 and 1.35 LSB.
+
+The logic bench (benches/logic_bench.sv) runs fold_logic in Icarus behind
+the real-number model's front end without mismatch (model/fold_model.sv with
+no parameter file), with XOR masks on the fine and coarse decisions. It
+checks a ramp over 1.25 times full scale, a 1024-sample sine at 509/1024 of
+the clock and the clamp out to twice full scale, every code against the
+ideal quantiser with the two-cycle latency. It also checks every single
+bubble at every code (at most 1 LSB), a common coarse error from -9 to
++7 LSB (exact), and a trim search against 16 known targets with inverted
+decisions. Calibration ends 54 cycles after reset release. The reset test
+(benches/logic_reset.sv) holds the inputs unknown or random through three
+resets and finds no unknown output bit. The figures come from `signoff sim
+signoff/feldspar_fold.toml logic --corner tt` (11,346 bench checks and 897
+reset checks, under 5 CPU seconds).
 
 Power counts the supply and both reference sources over the sine record,
 plus the logic's power from OpenSTA on the Yosys netlist in sky130_fd_sc_hd
@@ -264,7 +280,10 @@ without mismatch at ss_cold, the unmet gate of the converter decks' trtol,
 the SNDR targets of this stage, the
 crossed-corner trim and the CI budget. The planted circuit fault
 (tests/faults/trim_steering_swapped.patch, the trim DAC steering swapped) is
-caught by the trim_range row.
+caught by the trim_range row. The planted logic fault
+(tests/faults/majority_wrap_uninverted.patch, comparator 0 taken
+uninverted in the circular majority's wrap) is caught by logic_bench with
+907 failures.
 
 ## 5. Simulation time
 
