@@ -15,7 +15,7 @@ LAYOUTS  := build/layout/fold_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 POWER    := build/logic/power.txt
 
-.PHONY: all setup views netlists logic layout test pytest signoff plots clean sndr-table powerup crossed
+.PHONY: all setup views netlists logic layout test pytest signoff plots clean sndr-table powerup crossed flow
 
 # ---------------------------------------------------------------------------
 # Main job: every view, then the converter's sine at typical
@@ -36,7 +36,7 @@ layout: $(LAYOUTS)
 # Set-up
 # ---------------------------------------------------------------------------
 
-TOOLS := xschem ngspice iverilog verilator yosys sta magic signoff
+TOOLS := xschem ngspice iverilog verilator yosys sta openroad magic signoff
 
 setup: build/.setup
 
@@ -87,6 +87,11 @@ build/layout/%.gds: layout/%.tcl
 
 $(POWER): rtl/fold_logic.sv flow/logic_power.sh flow/logic_power.tcl
 	sh flow/logic_power.sh build/logic
+
+# fold_logic placed and routed into build/flow; VCD and VCD_SCOPE give it
+# the logic bench's activity for the power figure
+flow:
+	sh flow/run_flow.sh $(VCD) $(VCD_SCOPE)
 
 # ---------------------------------------------------------------------------
 # Tests
