@@ -9,8 +9,8 @@ The first run of the stock OpenROAD flow on fold_logic (flow/config.mk
 without the adder setting, routed, RCX parasitics, 5% derate, propagated
 clock) left -0.45 ns of setup slack at sky130_fd_sc_hd__ss_n40C_1v60 on the
 path from fine_sync[2] through the majority, the 15:4 counter and the bit
-synchronisation into code[0]. Repair after placement and after global
-routing resized seven cells and could not close it.
+synchronisation into code[0]. Timing repair after the clock tree and after
+global routing resized 4 and 7 cells and could not close it.
 
 Cause
    The flow's synthesis extracts full and half adders and maps them to the
@@ -21,5 +21,5 @@ Cause
 
 Fix
    flow/config.mk clears ADDER_MAP_FILE, so ABC maps the counter from
-   gates. The same flow then gave +1.32 ns of setup slack on the same path
-   group with no other change, and 724 cells after synthesis against 809.
+   gates. The same flow then gave +1.32 ns of worst setup slack with no
+   other change, and 724 cells after synthesis against 809.
