@@ -100,6 +100,8 @@ delay of 2 ns for the route and the reader outside the macro.
 The next table gives the figures of one ``signoff sim
 signoff/feldspar_fold.toml flow --corner tt`` on the RTL of commit 09b4fb7
 (extracted layout, RCX). Slack is the worse of the slow and fast corners.
+The slack of the comparator inputs was read from the same routed design
+with report_checks.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +136,9 @@ signoff/feldspar_fold.toml flow --corner tt`` on the RTL of commit 09b4fb7
      - 1.43 mW
      - assumed activity after calibration (section 4)
    * - CPU
-     - 567 s
-     - user time of the whole run, 593 s of wall time
+     - 454 to 567 s
+     - user time of the whole run in two runs with equal figures, 468 to
+       593 s of wall time
 
 The comparator inputs reach their falling-edge capture with 2.31 ns of
 clock insertion delay at the slow corner. Without that delay their setup
