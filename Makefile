@@ -13,7 +13,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGIC    := build/logic/fold_logic_cosim.so build/logic/offset_harness.so
 LAYOUTS  := build/layout/fold_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-POWER    := build/logic/power.txt
+POWER    := build/flow/figures.txt
+ACTIVITY := build/logic/activity.vcd
 
 .PHONY: all setup views netlists logic layout symbols test pytest signoff plots clean sndr-table powerup crossed flow
 
@@ -36,7 +37,7 @@ layout: $(LAYOUTS)
 # Set-up
 # ---------------------------------------------------------------------------
 
-TOOLS := xschem ngspice iverilog verilator yosys sta openroad magic signoff
+TOOLS := xschem ngspice iverilog verilator yosys openroad magic signoff
 
 setup: build/.setup
 
@@ -85,13 +86,16 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
 	@test -f $@ || { echo "no layout written, see $(@D)/$*.log"; exit 1; }
 
-$(POWER): rtl/fold_logic.sv flow/logic_power.sh flow/logic_power.tcl
-	sh flow/logic_power.sh build/logic
+# The logic bench's sine record after calibration sets the activity of the
+# routed fold_logic, whose power the converter benches add to power_mw.
+$(ACTIVITY): rtl/fold_logic.sv model/fold_model.sv benches/logic_bench.sv benches/logic_run.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/logic_run.py --vcd $@
 
-# fold_logic placed and routed into build/flow; VCD and VCD_SCOPE give it
-# the logic bench's activity for the power figure
-flow:
-	sh flow/run_flow.sh $(VCD) $(VCD_SCOPE)
+$(POWER): $(ACTIVITY) rtl/fold_logic.sv flow/run_flow.sh flow/config.mk flow/fold_logic.sdc flow/fold_logic_report.tcl
+	sh flow/run_flow.sh $(ACTIVITY) logic_bench.logic_core
+
+flow: $(POWER)
 
 # ---------------------------------------------------------------------------
 # Tests

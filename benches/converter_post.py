@@ -13,7 +13,7 @@ import fold_measure as fm  # noqa: E402
 
 PERIOD = 10e-9
 READ_DELAY = 25e-9          # code valid two cycles after its edge, read mid-cycle
-LOGIC_POWER = "build/logic/power.txt"
+LOGIC_POWER = "build/flow/figures.txt"  # routed fold_logic, logic bench activity
 POWERUP_FIRST = (700e-9, 860e-9)    # after reset release, code 20
 POWERUP_SECOND = (880e-9, 1040e-9)  # code 44
 BIAS_DEAD_UA = 5

@@ -2,8 +2,7 @@
 # routed_activity.tcl      fold_logic activity after calibration, routed
 # ---------------------------------------------------------------------------
 
-# The assumptions of flow/logic_power.tcl, carried to the routed netlist.
-# Activities are transitions per clock cycle: 0.5 on the comparator inputs,
+# Without a VCD the activities are transitions per clock cycle: 0.5 on the comparator inputs,
 # both capture stages and the code register, 0 on the search registers, the
 # gate's latch and the stopped search clock, and rst_n held.
 set_power_activity -input_ports [get_ports {fine[*] coarse[*]}] -activity 0.5

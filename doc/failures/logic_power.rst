@@ -24,3 +24,12 @@ Fix
    code register, 0 on the stopped registers and on search_clk. The same
    script gives 0.92 mW, of which the clock gate saves 0.34 mW (1.26 mW
    with the registers still and the clock running).
+
+Later
+   The converter benches now add the routed fold_logic's power instead of
+   the synthesised figure. ``make flow`` places and routes fold_logic with
+   the stock OpenROAD flow and reads the activity of the logic bench's
+   1024-sample sine after calibration from a VCD: 0.72 mW at 100 MHz. The
+   same routed netlist with the activities above reads 1.43 mW, of which
+   the clock tree, the port buffers and the wiring are the part that the
+   synthesised 0.92 mW left out (doc/logic_flow.rst).

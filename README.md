@@ -76,7 +76,9 @@ given.
 | Model SNDR, DNL and agreement | 33 dB, 0.5 LSB, 2 dB | not built | | model | pending |
 | Logic bench failures (ramp, sine, bubbles, coarse error, clamp, search) | 0 | 0 | tt only | Icarus, model front end without mismatch | met |
 | Outputs unknown after reset | 0 | 0 | tt only | Icarus reset test | met |
-| Logic slack and routing | | not built | | flow | pending |
+| Setup slack, slow and fast, 5% derate | 0 ns | +1.226 ns | slow | routed fold_logic, flow | met |
+| Hold slack, slow and fast, 5% derate | 0 ns | +0.190 ns | fast | routed fold_logic, flow | met |
+| Violations after detailed routing | 0 | 0 | | routed fold_logic, flow | met |
 
 The same sine at tt with fold_core's schematic gives 35.38 dB (`signoff sim
 signoff/feldspar_fold.toml sine --corner tt --schematic` on commit 0490a39). The
@@ -103,13 +105,16 @@ signoff/feldspar_fold.toml logic --corner tt` (11,346 bench checks and 897
 reset checks, under 5 CPU seconds).
 
 Power counts the supply and both reference sources over the sine record,
-plus the logic's power from OpenSTA on the Yosys netlist in sky130_fd_sc_hd
-at 100 MHz, with activities of 0.5 on the comparator inputs, both capture
-stages and the code, and 0 on the search registers and their gated clock
-after calibration. flow/logic_power.sh also reports +1.21 ns of setup slack
-at sky130_fd_sc_hd__ss_n40C_1v60 (ideal clock, 10 ns, no repair). The
-encoder has the whole period from a rising-edge copy of the falling-edge
-capture, so the latency stays two cycles.
+plus the routed fold_logic's power at 100 MHz from OpenROAD (`make flow`,
+stock flow on sky130_fd_sc_hd, typical corner), with the activity of the
+logic bench's 1024-sample sine after calibration read from a VCD: 0.72 mW.
+The flow bench (flow/run_flow.sh, doc/logic_flow.rst) times the routed
+design at the ss_n40C_1v60 and ff_n40C_1v95 libraries with a 5% derate.
+The comparators' simulated clock-to-q delays from the clk pin are the input
+delays of fine and coarse against the rising edge that launches them (fine
+3.58 ns, coarse 1.34 ns at most). The encoder has the whole period from a
+rising-edge copy of the falling-edge capture, so the latency stays two
+cycles. The routed block has 878 cells on 21,559 um2.
 
 fold_core is drawn by layout/fold_core.tcl (doc/fold_core_layout.rst). Its
 layout covers 21,714 um2 and carries 748 fF of extracted wiring
@@ -239,6 +244,8 @@ the tools listed below. The other targets are not part of CI.
 | `make test` | builds everything from source, runs the pytest measurement tests, then `signoff run` on each configuration in signoff/ |
 | `make powerup` | runs the power-up bench at the three locked corners from corners/converter.toml, two at a time, outside CI |
 | `make crossed` | runs the block benches at the crossed corners of corners/crossed.toml, two at a time, outside CI |
+| `make flow` | places and routes fold_logic with the stock OpenROAD flow into build/flow, with the logic bench's activity, and prints slack, routing violations, power, die area and cell count |
+| `make symbols` | writes the xschem symbols of the leaf cells and the macro from their port lists |
 | `make sndr-table` | runs the converter's sine at each process and supply at -40, 27 and 85 C from corners/converter.toml, outside CI |
 
 Both run targets start every run even after a failure, print what each run
@@ -248,7 +255,8 @@ build/crossed/summary.md), and fail at the end if any run failed.
 `.ci/run` calls `make test` with a scratch HOME when HOME is empty or unset.
 
 Required tools: xschem, ngspice 45 with XSPICE and its vlnggen script,
-Verilator, Icarus Verilog, Yosys with read_slang, OpenSTA (sta), Magic,
+Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with the stock
+flow in $FLOW_HOME, Magic,
 Python 3 with the klayout module, and `signoff`. `make setup` installs
 numpy, pytest and matplotlib from PyPI. `make layout` draws fold_core, and
 `make plots` redraws the datasheet curves in doc/img from the last sign-off
@@ -324,6 +332,8 @@ point and so fails the gate of identical codes.
 | Document | Content |
 |---|---|
 | doc/design_review.rst | review findings of the plan, with their fixes and covering runs |
+| doc/datasheet.rst | the macro's datasheet |
 | doc/fold_core_layout.rst | floorplan and results of the drawn fold_core |
+| doc/logic_flow.rst | constraints, comparator delays and results of the routed fold_logic |
 | doc/failures/ | one note for each design failure met, with its cause and fix |
 | doc/failures/data/ | the trip-point curves behind doc/img/trim_curves.png, with the runs that made them |
