@@ -2,13 +2,13 @@
 # Makefile                 feldspar_fold views, benches and tests
 # ---------------------------------------------------------------------------
 
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
-PYTHON   ?= python3
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CONFIGS  := $(wildcard signoff/*.toml)
-CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON    ?= python3
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 CELLS    := ladder preamp fold_core comparator coarse_comparator bias clock_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
