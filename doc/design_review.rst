@@ -49,7 +49,7 @@ The first review of the plan gave the findings in the next table.
      - serious
      - Three-input circular majority before the ones count, parity from
        the corrected comparator 15.
-     - ripple bench; the logic bench is not built yet
+     - ripple bench; logic bench (every single bubble at every code)
    * - 4
      - A converter cycle costs 6 to 7 s, so the ramp runs into the default
        30-minute bench limit.
@@ -88,12 +88,12 @@ The first review of the plan gave the findings in the next table.
      - The bit-sync margin is +7 to -9 LSB, not +-8 LSB.
      - minor
      - Coarse-to-fine skew budgeted against 7 LSB (0.73 ns).
-     - the logic bench, not built yet
+     - logic bench (common coarse error from -9 to +7 LSB)
    * - 10
      - The SNDR budget left out pair offsets and took 0 dBFS.
      - minor
      - Budget restated at -0.5 dBFS, nominal and with mismatch.
-     - the model, not built yet
+     - model bench (sndr_model at every corner and temperature)
    * - 11
      - An NMOS-only calibration switch cannot pass the 1.3 V fold common
        mode at 1.62 V.
@@ -127,7 +127,7 @@ A second reading of the plan gave the findings in the next table.
        3.3 ns at ss_cold (schematic, short deck of one comparator), ahead
        of that edge. The flow must constrain these
        inputs with the comparator's simulated minimum and maximum delays.
-     - converter benches; the flow is not built yet
+     - flow bench, logic_setup and logic_hold
    * - 14
      - Ripple at exactly 12.5 MHz puts every edge at one point of the clock
        period, which may miss the comparator decision.
@@ -150,7 +150,7 @@ A second reading of the plan gave the findings in the next table.
      - The model must take fixed-seed raw comparator offsets and pair
        offsets from the mismatch runs at its corner, and trim the
        comparators through fold_logic before its record.
-     - the model, not built yet
+     - model bench; its comparator terms are listed in signoff/pending
 
 The plan for the second and third stages was reviewed in the same way, and
 the second stage's own runs added cases of their own. The next table holds
@@ -207,7 +207,7 @@ both, numbered on from the tables above.
        fine lines, so the targets
        of 34 and 35 dB stay pending. The model agreement row comes with the
        model.
-     - sndr_typical, the recorded sine table, the model rows later
+     - sndr_typical, the recorded sine table, model_agreement on the sine bench
    * - 22
      - With the inputs tied to vcm through small mismatched switches, the
        clock kick became a differential error of up to 22 mV that the trim
