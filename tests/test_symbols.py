@@ -22,7 +22,7 @@ def write(tmp_path, text):
 
 def test_ports_follow_the_subckt_line_and_pininfo(tmp_path):
     path = write(tmp_path, ".subckt cell a b\n+ q vdd vss\n*.PININFO a:I b:B q:O vdd:B vss:B\nR1 a b 1k\n.ends\n")
-    assert symbols.ports(path, "cell") == [("a", "in"), ("b", "in"), ("q", "out"), ("vdd", "inout"), ("vss", "inout")]
+    assert symbols.ports(path, "cell") == [("a", "in"), ("b", "inout"), ("q", "out"), ("vdd", "supply"), ("vss", "supply")]
 
 
 def test_pin_order_is_kept_in_the_symbol(tmp_path):

@@ -62,14 +62,14 @@ def ports(path, name):
 
 
 def direction(cell, port, senses):
-    """Supplies go at the bottom; a bidirectional reference pin is drawn as
-    an input."""
+    """Supplies go at the bottom and other pins keep the direction of the
+    schematic's pin, which xschem compares with the symbol's."""
     if port in SUPPLIES:
-        return "inout"
+        return "supply"
     if senses:
         if port not in senses:
             raise ValueError(f"{cell}: port {port} has no *.PININFO direction")
-        return "in" if senses[port] == "inout" else senses[port]
+        return senses[port]
     return "out" if re.search(MACRO_OUTPUTS, port) else "in"
 
 
@@ -80,9 +80,10 @@ def direction(cell, port, senses):
 def symbol(pins, model=None):
     """Text of a box symbol with the given pins in netlist order."""
     names = [port for port, _ in pins]
-    left = [port for port, sense in pins if sense == "in"]
+    left = [port for port, sense in pins if sense in ("in", "inout")]
     right = [port for port, sense in pins if sense == "out"]
-    bottom = [port for port, sense in pins if sense == "inout"]
+    bottom = [port for port, sense in pins if sense == "supply"]
+    senses = dict(pins)
     rows = max(len(left), len(right), 1)
     width = max(160, 40 * len(bottom) + 40)
     top = -PITCH * (rows + 1)
@@ -102,18 +103,18 @@ def symbol(pins, model=None):
     # pins, in netlist order
     position = {}
     for row, port in enumerate(left):
-        position[port] = (-half - 20, top + PITCH * (row + 1), "in")
+        position[port] = (-half - 20, top + PITCH * (row + 1), "left", senses[port])
     for row, port in enumerate(right):
-        position[port] = (half + 20, top + PITCH * (row + 1), "out")
+        position[port] = (half + 20, top + PITCH * (row + 1), "right", "out")
     for column, port in enumerate(bottom):
-        position[port] = (-half + 40 * (column + 1), top + height + 20, "inout")
+        position[port] = (-half + 40 * (column + 1), top + height + 20, "bottom", "inout")
     for port in names:
-        x, y, sense = position[port]
+        x, y, side, sense = position[port]
         text.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={sense}}}")
-        if sense == "in":
+        if side == "left":
             text.append(f"L 4 {x} {y} {-half} {y} {{}}")
             text.append(f"T {{{port}}} {-half + 5} {y - 6} 0 0 0.15 0.15 {{}}")
-        elif sense == "out":
+        elif side == "right":
             text.append(f"L 4 {half} {y} {x} {y} {{}}")
             text.append(f"T {{{port}}} {half - 5} {y - 6} 0 1 0.15 0.15 {{}}")
         else:
