@@ -48,8 +48,10 @@ figures come from benches/clock_to_q.sp, one fine comparator at trim code
 6 kOhm, both on the clock buffer and loaded with 10 fF. The overdrive is
 counted from each comparator's trip point, found by bisection from each
 latch state. The delays below (ps) are from ``signoff sim
-corners/converter.toml clock_to_q --corner CORNER`` on the design of
-commit 09b4fb7, schematics.
+corners/converter.toml clock_to_q --corner CORNER``, schematics: the fine
+comparator on the design of commit 09b4fb7 and the coarse comparator, with
+the NOR latch it now shares with the fine one, on the design of commit
+3331071 (the CPU column is that of the first runs).
 
 .. list-table::
    :header-rows: 1
@@ -65,29 +67,29 @@ commit 09b4fb7, schematics.
    * - tt
      - 1893
      - 1277
-     - 673
-     - 483
+     - 745
+     - 457
      - 258
      - 30.1
    * - ss_cold
      - 3577
      - 2216
-     - 1335
-     - 667
+     - 1412
+     - 620
      - 341
      - 32.5
    * - ff_hot
      - 1257
      - 904
-     - 532
-     - 388
+     - 566
+     - 371
      - 215
      - 31.1
 
 Delays count from the macro's clk pin. The maximum input delays are the
-slowest of these (3.58 ns fine, 1.34 ns coarse). fold_logic takes its
+slowest of these (3.58 ns fine, 1.42 ns coarse). fold_logic takes its
 clock from ck, as the comparators do, so the minimum input delays are the
-fastest less the clock buffer's delay at ff_hot (0.68 ns fine, 0.17 ns
+fastest less the clock buffer's delay at ff_hot (0.68 ns fine, 0.15 ns
 coarse). A decision nearer than 1 mV to the trip point resolves later than
 the maximum.
 
@@ -151,9 +153,12 @@ after ck at ss_cold.
 Power is OpenSTA's report_power at sky130_fd_sc_hd__tt_025C_1v80 on the
 routed netlist and its parasitics. ``flow/run_flow.sh VCD SCOPE`` reads the
 activity from a VCD of fold_logic (SCOPE is its instance path in the VCD).
-Without one, flow/routed_activity.tcl sets the activities of
-flow/logic_power.tcl after calibration: 0.5 transitions per cycle on the
-comparator inputs, both capture stages and code, 0 on the search registers,
-the latch and every buffer of the stopped search clock. The figure above
-uses these assumptions. sine.power_mw still adds the synthesised figure of
-flow/logic_power.sh (0.92 mW), which has no clock tree and no wiring.
+``make flow``, which ``make views`` runs, gives it the logic bench's
+1024-sample sine after calibration (build/logic/activity.vcd, written by
+``benches/logic_run.py --vcd``) and reads 0.72 mW, the figure that the sine
+bench adds to power_mw. Without a VCD, as in the flow bench,
+flow/routed_activity.tcl sets 0.5 transitions per cycle on the comparator
+inputs, both capture stages and code, and 0 on the search registers, the
+latch and every buffer of the stopped search clock, which gives the
+1.43 mW of the table above. The synthesised netlist without clock tree or
+wiring gave 0.92 mW under the same assumptions.

@@ -15,13 +15,14 @@ set_timing_derate -late  1.05
 # Comparator outputs
 # ---------------------------------------------------------------------------
 # Decision delays from benches/clock_to_q.sp, schematic, `signoff sim
-# corners/converter.toml clock_to_q` at tt, ss_cold and ff_hot on the
-# design of 09b4fb7 (ps):
+# corners/converter.toml clock_to_q` at tt, ss_cold and ff_hot, the fine
+# comparator on the design of 09b4fb7 and the coarse one with its NOR latch
+# on the design of 3331071 (ps):
 #
 #   corner    fine 1 mV   fine 250 mV   coarse 1 mV   coarse 250 mV   clk to ck
-#   tt        1893        1277          673           483             258
-#   ss_cold   3577        2216          1335          667             341
-#   ff_hot    1257         904          532           388             215
+#   tt        1893        1277           745           457            258
+#   ss_cold   3577        2216          1412           620            341
+#   ff_hot    1257         904           566           371            215
 #
 # The comparators decide on the rising edge and fine_held and coarse_held
 # capture on the next falling one, so the delays are set against the rising
@@ -30,8 +31,8 @@ set_timing_derate -late  1.05
 # minima count from ck (ff_hot, 250 mV, less the buffer's 215 ps).
 set fine_max   3.58
 set fine_min   0.68
-set coarse_max 1.34
-set coarse_min 0.17
+set coarse_max 1.42
+set coarse_min 0.15
 
 set_input_delay -clock clk -max $fine_max   [get_ports {fine[*]}]
 set_input_delay -clock clk -min $fine_min   [get_ports {fine[*]}]

@@ -112,7 +112,7 @@ The flow bench (flow/run_flow.sh, doc/logic_flow.rst) times the routed
 design at the ss_n40C_1v60 and ff_n40C_1v95 libraries with a 5% derate.
 The comparators' simulated clock-to-q delays from the clk pin are the input
 delays of fine and coarse against the rising edge that launches them (fine
-3.58 ns, coarse 1.34 ns at most). The encoder has the whole period from a
+3.58 ns, coarse 1.42 ns at most). The encoder has the whole period from a
 rising-edge copy of the falling-edge capture, so the latency stays two
 cycles. The routed block has 878 cells on 21,559 um2.
 
