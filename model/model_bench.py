@@ -14,9 +14,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "python"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import comparators  # noqa: E402
 import fold_measure as fm  # noqa: E402
 import frontend_post  # noqa: E402
-import offset_post  # noqa: E402
 
 LSB = 0.5 / 32
 PERIOD = 10e-9
@@ -40,10 +40,9 @@ TRANSISTOR_SINE = {"amplitude": 0.472, "frequency": 47.65625e6, "start": 700e-9,
 TRIANGLE_AMPLITUDE = 0.65625
 TRIANGLE_LEG = 9.2866e-9
 TRIANGLE_HOLD = 2e-9
+TRIANGLE_STEP = "1p"
+TRIANGLE_TMAX = "10p"
 
-# comparator source impedance at the folder-direct and interpolated positions
-POSITIONS = {"folder_direct": "3.1k", "interpolated": "1.6k"}
-FOLDER_DIRECT = (0, 4, 8, 12)
 
 
 class BenchError(Exception):
@@ -124,6 +123,7 @@ vrefn_src vrefn_s 0 0.75
 rrefp     vrefp_s vrefp 1
 rrefn     vrefn_s vrefn 1
 
+{load}
 vdiff diff 0 pwl({stimulus})
 vcm_src cm 0 1.0
 einp vinp_s cm diff 0  0.5
@@ -151,11 +151,25 @@ PREAMP_NODES = tuple(f"c{k // 4 - 1}" if k in (4, 8, 12) else f"xfront.a{k}" for
 PREAMPS = tuple(f"{node}{side}" for node in PREAMP_NODES if node.startswith("xfront") for side in "pn")
 SLOW_VECTORS = PINS + FINE + COARSE + FOLDS + PREAMPS
 FAST_VECTORS = PINS + FINE + COARSE + FOLDS
+GATES = tuple(f"g{i}{side}" for i in range(16) for side in "pn")
 
 
-def front_end_deck(what, header, netlist, stimulus, step, stop, tmax, data, vectors):
+def front_end_deck(what, header, netlist, stimulus, step, stop, tmax, data, vectors, load=None):
     return FRONT_END.format(what=what, header=header, netlist=netlist, root=ROOT, stimulus=stimulus, step=step,
-                            stop=stop, tmax=tmax, data=data, vectors=" ".join(f"v({name})" for name in vectors))
+                            stop=stop, tmax=tmax, data=data, vectors=" ".join(f"v({name})" for name in vectors),
+                            load=input_networks(load))
+
+
+def input_networks(load):
+    """Each fine line's comparator input, as a series switch resistance
+    and the gate capacitance behind it."""
+    if load is None:
+        return "* fine lines unloaded"
+    lines = ["* comparator inputs on the fine lines"]
+    for node in FINE:
+        lines.append(f"rsw_{node} {node} g{node[1:]} {load['r']:.6g}")
+        lines.append(f"cgate_{node} g{node[1:]} vss {load['c']:.6g}")
+    return "\n".join(lines)
 
 
 def slow_ramp(name, header, netlist, folder):
@@ -168,15 +182,17 @@ def slow_ramp(name, header, netlist, folder):
     return columns
 
 
-def triangle(name, header, netlist, folder):
+def triangle(name, header, netlist, folder, load):
+    """Down and up once from a hold at the top, so both legs are read."""
     a, leg, hold = TRIANGLE_AMPLITUDE, TRIANGLE_LEG, TRIANGLE_HOLD
-    times = [0, hold, hold + leg, hold + 2 * leg, hold + 3 * leg]
-    levels = [-a, -a, a, -a, a]
+    times = [0, hold, hold + leg, hold + 2 * leg]
+    levels = [a, a, -a, a]
     stimulus = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, levels))
-    stop = hold + 3 * leg + 3e-9
-    spice(name, front_end_deck("fast triangle", header, netlist, stimulus, "1p", f"{stop:.6g}", "10p",
-                               f"{name}.dat", FAST_VECTORS), folder)
-    columns = fm.read_wrdata(os.path.join(folder, f"{name}.dat"), FAST_VECTORS)
+    stop = hold + 2 * leg + 3e-9
+    vectors = FAST_VECTORS + GATES
+    spice(name, front_end_deck("fast triangle", header, netlist, stimulus, TRIANGLE_STEP, f"{stop:.6g}",
+                               TRIANGLE_TMAX, f"{name}.dat", vectors, load), folder)
+    columns = fm.read_wrdata(os.path.join(folder, f"{name}.dat"), vectors)
     columns["x"] = 0.5 * fm.input_lsb(*(columns[pin] for pin in PINS)) / 32
     return columns
 
@@ -188,6 +204,63 @@ def pair(columns, node):
 def rising_leg(columns):
     keep = (columns["time"] >= 20e-9) & (columns["time"] <= 1020e-9)
     return {name: value[keep] for name, value in columns.items()}
+
+
+# ---------------------------------------------------------------------------
+# Comparator input network
+# ---------------------------------------------------------------------------
+
+INPUT_FREQUENCY = 100e6
+
+COMPARATOR_INPUT = """* feldspar_fold fine comparator input admittance for the model
+.include {header}
+.include {netlist}
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+xbias nbias vdd vss bias
+xload cm vdd vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xtail cm nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25
++ ad=7.54 as=7.54 pd=59.54 ps=59.54 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
+bvcm vcm 0 v = v(cm)
+bp inp_s 0 v = v(cm)
+bn inn_s 0 v = v(cm)
+vp inp inp_s dc 0 ac 0.5
+vn inn inn_s dc 0 ac -0.5
+vclk ck 0 0
+vcal cal 0 0
+vmid tmid 0 {{vdd}}
+xcmp inp inn vcm ck cal tmid vss vss vss vss q nbias vdd vss comparator
+.ic v(q)=0
+.control
+ac lin 1 {frequency:.6g} {frequency:.6g}
+set wr_singlescale
+wrdata {data} real(i(vp)) imag(i(vp))
+.endc
+.end
+"""
+
+
+def comparator_input(name, header, netlist, folder):
+    """Series resistance and capacitance of one comparator input, from its
+    admittance at 100 MHz with the clock low (reset), the state in which
+    the fine lines settle before each sampling edge."""
+    data = f"{name}.dat"
+    spice(name, COMPARATOR_INPUT.format(header=header, netlist=netlist, frequency=INPUT_FREQUENCY, data=data),
+          folder)
+    try:
+        values = np.loadtxt(os.path.join(folder, data), ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{data}: {error}") from error
+    if values.shape != (1, 3) or not np.all(np.isfinite(values)):
+        raise BenchError(f"{data}: not one frequency with the real and imaginary current")
+    current = complex(values[0, 1], values[0, 2])
+    if abs(current) == 0:
+        raise BenchError(f"{data}: no current into the comparator input")
+    impedance = -0.5 / current
+    omega = 2 * np.pi * INPUT_FREQUENCY
+    if impedance.real <= 0 or impedance.imag >= 0:
+        raise BenchError(f"{data}: the input is not a resistance and a capacitance ({impedance:.4g} Ohm)")
+    return {"r": impedance.real, "c": -1 / (omega * impedance.imag)}
 
 
 # ---------------------------------------------------------------------------
@@ -332,7 +405,7 @@ def dynamic_parameters(slow, fast, fine_crossing, coarse_crossing):
     order = np.argsort(leg["x"])
     grid = np.linspace(fast["time"][0], fast["time"][-1], int(round((fast["time"][-1] - fast["time"][0]) / 10e-12)) + 1)
     x = np.interp(grid, fast["time"], fast["x"])
-    read = grid >= TRIANGLE_HOLD + TRIANGLE_LEG
+    read = grid >= TRIANGLE_HOLD
 
     # The preamplifiers' input pole comes before the folding and acts as a
     # common delay, which each fit takes from the crossings and which the
@@ -358,7 +431,7 @@ def dynamic_parameters(slow, fast, fine_crossing, coarse_crossing):
         j, m = divmod(i, 4)
         predicted = ((4 - m) * filtered[j] + m * filtered[j + 1]) / 4
         model_times = fm.zero_crossings(grid[read], predicted[read])
-        measured_times = fm.zero_crossings(fast["time"], pair(fast, f"f{i}"))
+        measured_times = fm.zero_crossings(fast["time"], pair(fast, f"g{i}"))
         found = lags(*model_times, *measured_times, 1.7e-9)
         if found.size == 0:
             raise BenchError(f"no crossing of fine signal {i} on the triangle answers the model")
@@ -378,23 +451,101 @@ def dynamic_parameters(slow, fast, fine_crossing, coarse_crossing):
 # Comparator
 # ---------------------------------------------------------------------------
 
-def comparator_trim(name, header, netlist, folder, rsrc):
-    """Trip points of one fine comparator at trim codes 16, 0 and 31 through
-    the given source impedance, from the trim bench's deck and harness."""
-    def body(path):
-        with open(os.path.join(ROOT, path)) as handle:
-            return handle.read().replace("$ROOT", ROOT)
+def comparator_nominal(name, header, netlist, folder):
+    """Raw offset, trim step, search code and path offset of a nominal
+    comparator at each source position, one comparator a run."""
+    runs = {}
+    for i in comparators.NOMINAL:
+        run_name = f"{name}_{comparators.position(i)}"
+        spice(run_name, comparators.deck("nominal", header, netlist, f"{run_name}.dat", (i,)), folder)
+        runs[i] = fm.read_wrdata(os.path.join(folder, f"{run_name}.dat"), (f"s{i}", f"k{i}"))
+    try:
+        return comparators.nominal(runs)
+    except comparators.SearchError as error:
+        raise BenchError(f"{name}: {error}") from error
 
-    load = body("benches/comparator_load.spice")
-    bench = body("benches/comparator_bench.spice").replace(".include benches/comparator_load.spice", load)
-    bench = re.sub(r"(?m)^\.param rsrc=.*$", f".param rsrc={rsrc}", bench)
-    control = body("benches/trim.sp")
-    control = control[control.index(".save"):]
-    deck = f"* fine comparator trim for the model\n.include {header}\n.include {netlist}\n.param ends=1\n{bench}\n{control}"
-    spice(name, deck.replace("trim.dat", f"{name}.dat"), folder)
-    columns = fm.read_wrdata(os.path.join(folder, f"{name}.dat"), ("vdiff", "valid", "clk"))
-    trips, _, _ = offset_post.trip_points(columns, offset_post.STEPS["trim"])
-    return {"step": (trips["zero"] - trips["full"]) / 31, "raw": -trips["reset"]}
+
+def comparator_offsets(name, header, netlist, folder):
+    """Raw offset of each of the sixteen comparators, four to a run, each
+    run a fixed-seed mismatch sample of its own. A run of all sixteen costs
+    about three times as much, since every decision near a trip point
+    shortens the time step of the whole circuit."""
+    raw = np.zeros(16)
+    for group in range(4):
+        members = tuple(range(4 * group, 4 * group + 4))
+        sample = mismatch_header(header, folder, MISMATCH_SEED + 1 + group)
+        run_name = f"{name}{group}"
+        spice(run_name, comparators.deck(f"mismatch sample {MISMATCH_SEED + 1 + group}", sample, netlist,
+                                         f"{run_name}.dat", members, raw_only=True), folder)
+        columns = fm.read_wrdata(os.path.join(folder, f"{run_name}.dat"), tuple(f"s{i}" for i in members))
+        try:
+            for i, value in comparators.raw_offsets(columns, members).items():
+                raw[i] = value
+        except comparators.SearchError as error:
+            raise BenchError(f"{run_name}: {error}") from error
+    return raw
+
+
+NOISE = """* feldspar_fold fine comparator input noise for the model
+.include {header}
+.include {netlist}
+vsup vdd 0 {{vdd}}
+vgnd vss 0 0
+xbias nbias vdd vss bias
+xload cm vdd vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xtail cm nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25
++ ad=7.54 as=7.54 pd=59.54 ps=59.54 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
+bvcm vcm 0 v = v(cm)
+vdm dm 0 dc 0 ac 1
+bp inp_s 0 v = v(cm) + v(dm) / 2
+bn inn_s 0 v = v(cm) - v(dm) / 2
+xsrcp inp_s inp vss sky130_fd_pr__res_high_po W=1.41 L={length:.4g} mult=1 m=1
+xsrcn inn_s inn vss sky130_fd_pr__res_high_po W=1.41 L={length:.4g} mult=1 m=1
+cinp inp vss 20f
+cinn inn vss 20f
+vclk ck 0 0
+vcal cal 0 0
+vmid tmid 0 {{vdd}}
+xcmp inp inn vcm ck cal tmid vss vss vss vss q nbias vdd vss comparator
+.ic v(q)=0
+.control
+noise v(xcmp.gp, xcmp.gn) vdm dec 10 1meg 100g 1
+setplot noise2
+let poly = onoise_total_r.xsrcp.rbody^2 + onoise_total_r.xsrcp.rhead^2
++ + onoise_total_r.xsrcn.rbody^2 + onoise_total_r.xsrcn.rhead^2
+let share = poly / onoise_total^2
+echo noise_rms = $&onoise_total
+echo poly_share = $&share
+.endc
+.end
+"""
+
+
+def comparator_noise(name, header, netlist, folder, rsrc):
+    """Noise at the input pair's gates through one source impedance, and
+    the kit poly resistors' share of its power.
+
+    This is an estimate from .noise: ngspice has no periodic noise
+    analysis, and the StrongARM's integration has no operating point, so
+    the noise is taken with the clock low, where the gates follow the fold
+    network through the input switches, integrated over the whole band. It
+    holds the source's kit poly resistors and the switches, not the input
+    pair's channel noise during the decision."""
+    # a 2 kOhm res_high_po is 7.48 um long at 1.41 um wide
+    deck = NOISE.format(header=header, netlist=netlist, length=7.48 * rsrc / 2e3)
+    spice(name, deck, folder)
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        text = handle.read()
+    found = {key: re.findall(rf"(?m)^{key} = (\S+)$", text) for key in ("noise_rms", "poly_share")}
+    if any(len(values) != 1 for values in found.values()):
+        raise BenchError(f"{name}: no single noise figure in the log")
+    try:
+        rms, share = (float(found[key][0]) for key in ("noise_rms", "poly_share"))
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from error
+    if not (0 < rms < 0.01 and 0 < share <= 1):
+        raise BenchError(f"{name}: noise {rms:.3g} V with a poly share of {share:.3g}")
+    return rms, share
 
 
 # ---------------------------------------------------------------------------
@@ -416,39 +567,53 @@ def write_parameters(path, params, source):
 
 def block_parameters(header, netlist, folder, mismatch):
     """Every model parameter from the block simulations at one corner. With
-    mismatch the front end is a fixed-seed sample, and its pair offsets move
-    the crossings."""
-    slow = slow_ramp("frontend_slow", header, netlist, folder)
-    fast = triangle("frontend_triangle", header, netlist, folder)
+    mismatch the front end and the sixteen comparators are fixed-seed
+    samples, and the pair offsets move the crossings."""
+    sample = mismatch_header(header, folder, MISMATCH_SEED) if mismatch else header
+    load = comparator_input("comparator_input", header, netlist, folder)
+    slow = slow_ramp("frontend_slow", sample, netlist, folder)
+    fast = triangle("frontend_triangle", sample, netlist, folder, load)
     params, fit_error = static_parameters(slow)
     fine_crossing, coarse_crossing = crossings(slow, folder)
     poles, delays, coarse_delays = dynamic_parameters(slow, fast, fine_crossing, coarse_crossing)
 
+    found = comparator_nominal("comparator_nominal", header, netlist, folder)
+    noise = {where: comparator_noise(f"noise_{where}", header, netlist, folder, comparators.SOURCE[where])
+             for where in comparators.SOURCE}
+    where = [comparators.position(i) for i in range(16)]
     if mismatch:
-        sample = mismatch_header(header, folder, MISMATCH_SEED)
-        slow = slow_ramp("frontend_mismatch", sample, netlist, folder)
-        params, fit_error = static_parameters(slow)
-        fine_crossing, coarse_crossing = crossings(slow, folder)
+        raw = comparator_offsets("comparator_mismatch", header, netlist, folder)
+    else:
+        raw = np.array([found[w]["raw"] for w in where])
 
-    trims = {position: comparator_trim(f"trim_{position}", header, netlist, folder, rsrc)
-             for position, rsrc in POSITIONS.items()}
-    where = ["folder_direct" if i in FOLDER_DIRECT else "interpolated" for i in range(16)]
-
-    # A negative delay means the pole alone is late there. The model takes
-    # no delay below zero, so the pole's share is kept and the rest dropped.
+    # The model's comparator offset is that of the cal path, and the path
+    # offset is added on the conversion path alone.
+    path = np.array([found[w]["path"] for w in where])
     params.update({
         "folder_pole":       poles,
         "fine_crossing":     fine_crossing,
         "fine_delay":        np.clip(delays, 0.0, None),
         "coarse_crossing":   coarse_crossing,
         "coarse_delay":      np.clip(coarse_delays, 0.0, None),
-        "comparator_offset": np.array([trims[w]["raw"] for w in where]),
-        "path_offset":       np.zeros(16),
-        "comparator_noise":  np.zeros(16),
-        "trim_step":         np.array([trims[w]["step"] for w in where]),
+        "comparator_offset": raw - path,
+        "path_offset":       path,
+        "comparator_noise":  np.array([noise[w][0] for w in where]),
+        "trim_step":         np.array([found[w]["step"] for w in where]),
         "noise_seed":        1,
     })
-    quality = {"fit_error_mv": 1e3 * float(np.max(fit_error)), "negative_delay_ps": 1e12 * float(-min(0.0, delays.min()))}
+
+    # A negative delay means the pole alone is late there. The model takes
+    # no delay below zero, so the pole's share is kept and the rest dropped.
+    quality = {"fit_error_mv": 1e3 * float(np.max(fit_error)),
+               "negative_delay_ps": 1e12 * float(-min(0.0, delays.min())),
+               "input_r_kohm": 1e-3 * load["r"], "input_c_ff": 1e15 * load["c"],
+               "raw_sigma_mv": 1e3 * float(np.std(raw))}
+    for w in comparators.SOURCE:
+        quality.update({f"raw_nominal_{w}_mv": 1e3 * found[w]["raw"], f"trim_step_{w}_mv": 1e3 * found[w]["step"],
+                        f"trim_reach_{w}_mv": 1e3 * comparators.MID_CODE * found[w]["step"],
+                        f"search_code_{w}": found[w]["code"], f"path_offset_{w}_mv": 1e3 * found[w]["path"],
+                        f"residual_nominal_{w}_mv": 1e3 * found[w]["residual"],
+                        f"noise_estimate_{w}_mv": 1e3 * noise[w][0], f"noise_poly_share_{w}": noise[w][1]})
     return params, quality
 
 
@@ -553,7 +718,6 @@ def main():
             if not line.startswith("#"):
                 print("parameter " + line.rstrip())
     figures.update(quality)
-    figures["trim_range_mv"] = 1e3 * 15.5 * float(np.min(params["trim_step"]))
     for name, seconds in CPU.items():
         figures[f"cpu_{name}_s"] = seconds
     figures["cpu_total_s"] = sum(CPU.values())
