@@ -18,7 +18,7 @@ module fold_model (
     localparam int  MID_CODE    = 16;
     localparam int  HISTORY     = 1024;
     localparam int  GRID        = 200;
-    localparam real GRID_STEP   = 0.1;      // ns
+    localparam real GRID_STEP   = 0.2;      // ns
     localparam real MEMORY      = 4.0;      // pole time constants kept
 
     // -----------------------------------------------------------------------

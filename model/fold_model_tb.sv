@@ -9,7 +9,7 @@ module fold_model_tb;
     localparam real PERIOD     = 10.0;
     localparam real FIRST_EDGE = 5.0;
     localparam real READ_DELAY = 25.0;
-    localparam real INPUT_STEP = 0.1;
+    localparam real INPUT_STEP = 0.2;
     localparam real WINDOW     = 5.0;
 
     real    vin = 0.0;
@@ -71,7 +71,7 @@ module fold_model_tb;
         #(release_time) rst_n = 1'b1;
     end
 
-    // The sine is written every 100 ps over the 5 ns before each rising edge,
+    // The sine is written every 200 ps over the 5 ns before each rising edge,
     // which holds the model's memory of its poles and delays, and the model
     // interpolates between. The ramp moves once a cycle, on the falling
     // edge, so each sample sees a steady input.
