@@ -28,6 +28,7 @@ module fold_model (
     real    preamp_crossing   [16];
     real    preamp_gain       [16];
     real    preamp_swing      [16];
+    real    preamp_pole;
     real    folder_gain       [4];
     real    folder_saturation [4];
     real    folder_pole       [4];
@@ -113,6 +114,7 @@ module fold_model (
             comparator_noise[k]  = 0.0;
             trim_step[k]         = 2.5e-3;
         end
+        preamp_pole = 0.0;
         for (int j = 0; j < 4; j++) begin
             folder_gain[j]       = 1.0;
             folder_saturation[j] = -4.0 * 3 * LSB;
@@ -146,7 +148,7 @@ module fold_model (
             expected = 3;
         else if (name == "fine_crossing")
             expected = TRANSITIONS;
-        else if (name == "noise_seed")
+        else if (name == "noise_seed" || name == "preamp_pole")
             expected = 1;
         else
             $fatal(1, "fold_model: unknown parameter %s", name);
@@ -172,6 +174,7 @@ module fold_model (
             else if (name == "folder_pole")       folder_pole[n]       = values[n] * 1e9;
             else if (name == "coarse_crossing")   coarse_crossing[n]   = values[n];
             else if (name == "coarse_delay")      coarse_delay[n]      = values[n] * 1e9;
+            else if (name == "preamp_pole")       preamp_pole          = values[n] * 1e9;
             else if (name == "fine_crossing")     fine_crossing[n]     = values[n];
             else                                  noise_seed           = $rtoi(values[n]);
         end
@@ -209,8 +212,8 @@ module fold_model (
         if (name != "")
             store(name);
         $fclose(file);
-        if (loaded.size() != 15)
-            $fatal(1, "fold_model: %s gives %0d of the 15 parameters", path, loaded.size());
+        if (loaded.size() != 16)
+            $fatal(1, "fold_model: %s gives %0d of the 16 parameters", path, loaded.size());
     endtask
 
     // -----------------------------------------------------------------------
@@ -241,6 +244,7 @@ module fold_model (
         foreach (folder_pole[j])
             if (MEMORY * folder_pole[j] > longest)
                 longest = MEMORY * folder_pole[j];
+        longest = longest + MEMORY * preamp_pole;
         grid_points = 1;
         foreach (fine_delay[i])
             if (longest > 0.0 || fine_delay[i] > lead)
@@ -325,11 +329,22 @@ module fold_model (
 
     // exact response of each pole to a folder output linear between points
     task automatic fold_history(input real instant);
-        real decay, slope;
+        real decay, slope, earlier, filtered;
         sample_input(instant);
-        for (int n = 0; n < grid_points; n++)
+
+        // preamplifier pole on the input, ahead of the limiting
+        decay    = (preamp_pole > 0.0) ? $exp(-GRID_STEP / preamp_pole) : 0.0;
+        earlier  = input_grid[0];
+        filtered = input_grid[0];
+        for (int n = 0; n < grid_points; n++) begin
+            if (n > 0) begin
+                slope    = (input_grid[n] - earlier) / GRID_STEP;
+                filtered = decay * (filtered - earlier) + input_grid[n] - slope * preamp_pole * (1.0 - decay);
+                earlier  = input_grid[n];
+            end
             for (int j = 0; j < 4; j++)
-                raw[j][n] = folder(j, input_grid[n]);
+                raw[j][n] = folder(j, filtered);
+        end
 
         for (int j = 0; j < 4; j++) begin
             decay = (folder_pole[j] > 0.0) ? $exp(-GRID_STEP / folder_pole[j]) : 0.0;
@@ -379,7 +394,7 @@ module fold_model (
             end else begin
                 signal = interpolate(i, folded_at(0, fine_delay[i]), folded_at(1, fine_delay[i]),
                                      folded_at(2, fine_delay[i]), folded_at(3, fine_delay[i]));
-                lag    = fine_delay[i] + folder_pole[i / 4];
+                lag    = fine_delay[i] + folder_pole[i / 4] + preamp_pole;
                 signal = signal + correction(i, input_at(instant - lag)) + path_offset[i];
             end
             fine[i] <= signal + comparator_offset[i] + trim_voltage(i) + comparator_noise[i] * gaussian() > 0.0;

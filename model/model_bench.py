@@ -189,7 +189,7 @@ def triangle(name, header, netlist, folder, load):
     levels = [a, a, -a, a]
     stimulus = " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, levels))
     stop = hold + 2 * leg + 3e-9
-    vectors = FAST_VECTORS + GATES
+    vectors = FAST_VECTORS + GATES + PREAMPS
     spice(name, front_end_deck("fast triangle", header, netlist, stimulus, TRIANGLE_STEP, f"{stop:.6g}",
                                TRIANGLE_TMAX, f"{name}.dat", vectors, load), folder)
     columns = fm.read_wrdata(os.path.join(folder, f"{name}.dat"), vectors)
@@ -398,22 +398,42 @@ def golden(cost, low, high, steps=40):
     return (a + b) / 2
 
 
-def dynamic_parameters(slow, fast, fine_crossing, coarse_crossing):
+def preamp_pole(fast, crossing):
+    """The preamplifier's delay on the triangle, from each preamplifier
+    output's zero crossings to those of the input at its crossing, taken as
+    one pole that attenuates a sine as much.
+
+    The delay comes from two poles of about equal size, the resistive input
+    summing into the gates and the output load, and one pole of 1/sqrt(2)
+    of their sum gives the same loss at the sine's frequency. On the
+    triangle every pole ahead of the limiting reads as a delay alone."""
+    found = []
+    for k, node in enumerate(PREAMP_NODES):
+        measured = fm.zero_crossings(fast["time"], pair(fast, node))
+        reference = fm.zero_crossings(fast["time"], fast["x"] - crossing[k])
+        found.extend(lags(*reference, *measured, 1.7e-9))
+    if len(found) < 16:
+        raise BenchError(f"{len(found)} preamplifier crossings answer the input on the triangle")
+    return float(np.median(found)) / np.sqrt(2)
+
+
+def dynamic_parameters(slow, fast, fine_crossing, coarse_crossing, pre_pole):
     """Folder poles fitted to the folder outputs on the fast triangle, then
-    each fine signal's delay beyond its pole and each coarse path's delay."""
+    each fine signal's delay beyond its poles and each coarse path's delay."""
     leg = rising_leg(slow)
     order = np.argsort(leg["x"])
     grid = np.linspace(fast["time"][0], fast["time"][-1], int(round((fast["time"][-1] - fast["time"][0]) / 10e-12)) + 1)
     x = np.interp(grid, fast["time"], fast["x"])
+    ahead = first_order(grid, x, pre_pole)
     read = grid >= TRIANGLE_HOLD
 
-    # The preamplifiers' input pole comes before the folding and acts as a
-    # common delay, which each fit takes from the crossings and which the
-    # fine delays then hold.
+    # What is left of the delay ahead of the folding after the preamplifier
+    # pole is common to the folders, so each fit takes it from the
+    # crossings and the fine delays then hold it.
     static, poles = [], np.zeros(4)
     for j in range(4):
         table = pair(leg, f"xfront.fold{4 * j}")[order]
-        static.append(np.interp(x, leg["x"][order], table))
+        static.append(np.interp(ahead, leg["x"][order], table))
         measured = np.interp(grid, fast["time"], pair(fast, f"xfront.fold{4 * j}"))
         measured_times = fm.zero_crossings(grid[read], measured[read])
 
@@ -552,7 +572,7 @@ def comparator_noise(name, header, netlist, folder, rsrc):
 # Parameter file
 # ---------------------------------------------------------------------------
 
-ORDER = ("preamp_crossing", "preamp_gain", "preamp_swing", "folder_gain", "folder_saturation", "folder_pole",
+ORDER = ("preamp_crossing", "preamp_gain", "preamp_swing", "preamp_pole", "folder_gain", "folder_saturation", "folder_pole",
          "fine_crossing", "fine_delay", "coarse_crossing", "coarse_delay", "comparator_offset", "path_offset",
          "comparator_noise", "trim_step", "noise_seed")
 
@@ -575,7 +595,8 @@ def block_parameters(header, netlist, folder, mismatch):
     fast = triangle("frontend_triangle", sample, netlist, folder, load)
     params, fit_error = static_parameters(slow)
     fine_crossing, coarse_crossing = crossings(slow, folder)
-    poles, delays, coarse_delays = dynamic_parameters(slow, fast, fine_crossing, coarse_crossing)
+    pre_pole = preamp_pole(fast, params["preamp_crossing"])
+    poles, delays, coarse_delays = dynamic_parameters(slow, fast, fine_crossing, coarse_crossing, pre_pole)
 
     found = comparator_nominal("comparator_nominal", header, netlist, folder)
     noise = {where: comparator_noise(f"noise_{where}", header, netlist, folder, comparators.SOURCE[where])
@@ -590,6 +611,7 @@ def block_parameters(header, netlist, folder, mismatch):
     # offset is added on the conversion path alone.
     path = np.array([found[w]["path"] for w in where])
     params.update({
+        "preamp_pole":       pre_pole,
         "folder_pole":       poles,
         "fine_crossing":     fine_crossing,
         "fine_delay":        np.clip(delays, 0.0, None),
