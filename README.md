@@ -212,6 +212,77 @@ bench's fast triangle a largest transition error of 2.68 LSB with an end
 fold slope ratio of 0.998, so the fold bench's transition errors above
 bracket the typical one.
 
+### Real-number model
+
+The model is fold_model (model/fold_model.sv), a SystemVerilog real-number
+view of the ladder, preamplifiers, folders, interpolation and comparators,
+run in Icarus with fold_logic itself, so the trim search and the encoder
+are the RTL's. The input passes one preamplifier pole, sixteen tanh
+preamplifiers and the four folders' sums, one pole per folder and one delay
+per fine signal, and each comparator adds its own offset, trim DAC and
+noise. The trim search runs with the inputs shorted, and the conversion
+path adds a path offset that the cal path does not see. The model bench
+(`model`, model/model_bench.py) takes every parameter from block
+simulations at its corner and temperature through the corner's header and
+the cells of the run, then records 4096 samples at 1951/4096 of the clock
+for the SNDR and a 16-samples-a-code ramp for the DNL. The mismatch draws
+use fixed seeds (7 for the front end, 8 to 11 for the comparators).
+
+The parameters come from the block runs in the next table.
+
+| Parameters | Block run |
+|---|---|
+| preamplifier crossings, gains and swings, folder gains and saturation, the 63 fine and 3 coarse crossings | slow ramp of the front end, mismatch sample |
+| comparator input network on the fine lines (series R and C) | AC run of one comparator, clock low |
+| preamplifier pole, folder poles, fine and coarse delays | fast triangle of the front end with that network on its fine lines, mismatch sample |
+| raw offset of each of the sixteen comparators | four runs of four comparators, each a mismatch sample, input searched at trim code 16 |
+| trim step, the code of the search with shorted inputs and the path offset, each source position | one nominal comparator a position, searched at codes 16 and 0, then the trim search with shorted inputs |
+| comparator noise | .noise of one comparator's input with its source impedance in kit poly resistors |
+
+Noise is an estimate from .noise, because ngspice has no periodic noise
+analysis. It is taken at the input pair's gates with the clock low,
+integrated over the band, and it leaves out the pair's channel noise during
+the decision. The kit poly resistors carry 29% (folder-direct) and 23%
+(interpolated) of its power at tt.
+
+The next table gives the model's figures at tt and 27 C from `signoff sim
+signoff/feldspar_fold.toml model --corner tt` on this design (schematic
+cells, fold_core extracted).
+
+| Figure | tt, 27 C |
+|---|---|
+| SNDR, 4096 samples (model) | 33.53 dB |
+| Largest DNL (model) | 0.26 LSB |
+| Raw offset sigma of the sixteen comparators | 7.49 mV |
+| Trim step, folder-direct and interpolated (lower half of the DAC) | 2.90 and 2.51 mV |
+| Residual of a nominal comparator after the search, both positions | -0.31 mV (code 16) |
+| Path offset, folder-direct and interpolated | 1.14 and 0.94 mV |
+| Comparator noise estimate, both positions | 0.65 mV rms |
+| Comparator input network | 2.97 kOhm, 22.2 fF |
+| Preamplifier pole, folder pole | 747 ps, 505 ps |
+
+The next table gives the model's SNDR in dB over the corners and
+temperatures of the sndr_model row from the same command at each corner.
+
+| Corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 33.26 | 33.53 | 33.75 |
+| ss_cold | 32.70 | 33.64 | 33.63 |
+| ff_hot | 33.06 | 33.33 | 33.48 |
+
+On the sine bench's own 128 samples at tt the model without mismatch reads
+35.25 dB against 33.27 dB from the transistors, a gap of +1.99 dB
+(doc/failures/model_agreement.rst). One model run at tt and 27 C cost
+80.0 CPU seconds alone on this machine, of which the block simulations
+took 63.3 s (the four mismatch runs of the comparators 28.3 s, the two
+nominal comparators 19.9 s, the front end 13.9 s) and the two Icarus
+records 16.7 s. The 4096-sample record takes 3.1 ms of CPU a sample in
+Icarus (13.0 s for 4196 cycles), against 5.0 s a cycle for the transistor
+converter (1,059 user seconds for the 211 cycles of the sine bench at tt
+on this machine), about 1,600 times as long. CPU time on this machine
+moves by up to a factor of two with the load of other jobs, and the
+nine-run table above took 1,732 CPU seconds for its twelve runs.
+
 ## 3. Building and testing
 
 `make` and `make test` do all the set-up and work on a fresh machine with
