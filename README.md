@@ -246,8 +246,10 @@ the decision. The kit poly resistors carry 29% (folder-direct) and 23%
 (interpolated) of its power at tt.
 
 The next table gives the model's figures at tt and 27 C from `signoff sim
-signoff/feldspar_fold.toml model --corner tt` on this design (schematic
-cells, fold_core extracted).
+signoff/feldspar_fold.toml model --corner tt,ss_cold,ff_hot` on commit
+f8bc650 (schematic cells, fold_core extracted). This design only raises the
+triangle's step limit from 10 to 20 ps, which moves the SNDR at tt and 27 C
+to 33.54 dB and no parameter by more than 1 ps.
 
 | Figure | tt, 27 C |
 |---|---|
@@ -262,7 +264,7 @@ cells, fold_core extracted).
 | Preamplifier pole, folder pole | 747 ps, 505 ps |
 
 The next table gives the model's SNDR in dB over the corners and
-temperatures of the sndr_model row from the same command at each corner.
+temperatures of the sndr_model row from the same run.
 
 | Corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
