@@ -135,10 +135,9 @@ BIT = "bt{b}_{i} t{b}_{i}_s 0 v = {{vdd}} * (floor((v(k{i}) + 0.5) / {w}) - 2 * 
 def deck(what, header, netlist, data, members, raw_only=False):
     """Searches of the given comparators. Without raw_only each is then
     searched at its DAC end and runs the trim search with its inputs
-    shorted, which needs the offset bench's reltol, since the cal offset of
-    a nominal comparator lies within a millivolt of a code boundary. The
-    raw offsets alone are taken at the usual reltol, which moves them by up
-    to about 1.5 mV."""
+    shorted. That needs the offset bench's reltol, because at the usual one
+    a nominal comparator's trip point moved by up to 1.7 mV and its search
+    by one code. The raw offsets alone are taken at the usual reltol."""
     window = WINDOW[1] - WINDOW[0]
     step = {n: RAW_SPAN / 2 ** (k + 1) / window for k, n in enumerate(RAW_EDGES)}
     step.update({n: END_SPAN / 2 ** (k + 1) / window for k, n in enumerate(END_EDGES)})
