@@ -4,7 +4,10 @@
 
 PDK_ROOT  ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
-export FLOW_HOME
+
+# Magic's and xschem's start-up files find the kit through the environment
+export PDK_ROOT FLOW_HOME
+
 PYTHON    ?= python3
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS   := $(wildcard signoff/*.toml)
@@ -18,7 +21,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 POWER    := build/flow/figures.txt
 ACTIVITY := build/logic/activity.vcd
 
-.PHONY: all setup views netlists logic layout symbols test pytest signoff plots clean sndr-table powerup crossed flow
+.PHONY: all setup views netlists logic layout symbols test pytest signoff plots clean sndr-table powerup crossed flow model-sines
 
 # ---------------------------------------------------------------------------
 # Main job: every view, then the converter's sine at typical
@@ -125,6 +128,10 @@ JOBS ?= 4
 # converter sine at each process and supply, -40, 27 and 85 C
 sndr-table: views
 	signoff sim corners/converter.toml sine --at temp=-40,27,85 -j $(JOBS) --out build/sndr_table
+
+# the model on the sine bench's input at the slow and fast corners
+model-sines: views
+	signoff sim corners/converter.toml model_sine --corner ss_cold,ff_hot -j 2 --out build/model_sines
 
 # Every power-up and crossed-corner run is started even when an earlier one
 # failed, so one command gives every figure, and the target fails at the end

@@ -319,6 +319,7 @@ the tools listed below. The other targets are not part of CI.
 | `make crossed` | runs the block benches at the crossed corners of corners/crossed.toml, two at a time, outside CI |
 | `make flow` | places and routes fold_logic with the stock OpenROAD flow into build/flow, with the logic bench's activity, and prints slack, routing violations, power, die area and cell count |
 | `make symbols` | writes the xschem symbols of the leaf cells and the macro from their port lists |
+| `make model-sines` | runs the model on the sine bench's 128-sample input at ss_cold and ff_hot, outside CI, beside the recorded transistor sines |
 | `make sndr-table` | runs the converter's sine at each process and supply at -40, 27 and 85 C from corners/converter.toml, outside CI |
 
 Both run targets start every run even after a failure, print what each run
