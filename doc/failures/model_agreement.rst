@@ -56,3 +56,14 @@ What is left
    mid-scale, and the comparators' own dynamics (kickback into the fine
    lines, clock skew between comparators, the coarse-to-fine skew) are
    not in the model. They were not examined.
+
+Slow and fast corners
+   ``make model-sines`` runs the nominal model on the sine bench's input at
+   ss_cold and ff_hot (commit d0bc1fe): 34.34 and 35.24 dB, against 31.26
+   and 33.96 dB from the transistor sines recorded at the same conditions
+   (``make sndr-table`` on commit 211084b). The gaps of +3.08 and +1.28 dB
+   miss the 1 dB aimed at. At ss_cold the model leaves out most of the
+   converter's cold loss, which doc/failures/dynamic_accuracy.rst traces
+   to the preamplifiers' overdrive-dependent crossing delay. The model's
+   single preamplifier pole ahead of a memoryless tanh delays every
+   crossing alike and cannot follow it.
