@@ -212,26 +212,32 @@ def rising_leg(columns):
 
 INPUT_FREQUENCY = 100e6
 
-COMPARATOR_INPUT = """* feldspar_fold fine comparator input admittance for the model
-.include {header}
-.include {netlist}
-vsup vdd 0 {{vdd}}
+# A fine comparator held in reset with its inputs at the fold common mode,
+# which half a folder's load and tail set at each corner. Both decks below
+# start from it.
+COMMON_MODE = """vsup vdd 0 {{vdd}}
 vgnd vss 0 0
 xbias nbias vdd vss bias
 xload cm vdd vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
 xtail cm nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25
 + ad=7.54 as=7.54 pd=59.54 ps=59.54 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
 bvcm vcm 0 v = v(cm)
-bp inp_s 0 v = v(cm)
-bn inn_s 0 v = v(cm)
-vp inp inp_s dc 0 ac 0.5
-vn inn inn_s dc 0 ac -0.5
-vclk ck 0 0
+"""
+HELD_COMPARATOR = """vclk ck 0 0
 vcal cal 0 0
 vmid tmid 0 {{vdd}}
 xcmp inp inn vcm ck cal tmid vss vss vss vss q nbias vdd vss comparator
 .ic v(q)=0
-.control
+"""
+
+COMPARATOR_INPUT = """* feldspar_fold fine comparator input admittance for the model
+.include {header}
+.include {netlist}
+""" + COMMON_MODE + """bp inp_s 0 v = v(cm)
+bn inn_s 0 v = v(cm)
+vp inp inp_s dc 0 ac 0.5
+vn inn inn_s dc 0 ac -0.5
+""" + HELD_COMPARATOR + """.control
 ac lin 1 {frequency:.6g} {frequency:.6g}
 set wr_singlescale
 wrdata {data} real(i(vp)) imag(i(vp))
@@ -509,26 +515,14 @@ def comparator_offsets(name, header, netlist, folder):
 NOISE = """* feldspar_fold fine comparator input noise for the model
 .include {header}
 .include {netlist}
-vsup vdd 0 {{vdd}}
-vgnd vss 0 0
-xbias nbias vdd vss bias
-xload cm vdd vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
-xtail cm nbias vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=50 nf=25
-+ ad=7.54 as=7.54 pd=59.54 ps=59.54 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0 mult=1 m=1
-bvcm vcm 0 v = v(cm)
-vdm dm 0 dc 0 ac 1
+""" + COMMON_MODE + """vdm dm 0 dc 0 ac 1
 bp inp_s 0 v = v(cm) + v(dm) / 2
 bn inn_s 0 v = v(cm) - v(dm) / 2
 xsrcp inp_s inp vss sky130_fd_pr__res_high_po W=1.41 L={length:.4g} mult=1 m=1
 xsrcn inn_s inn vss sky130_fd_pr__res_high_po W=1.41 L={length:.4g} mult=1 m=1
 cinp inp vss 20f
 cinn inn vss 20f
-vclk ck 0 0
-vcal cal 0 0
-vmid tmid 0 {{vdd}}
-xcmp inp inn vcm ck cal tmid vss vss vss vss q nbias vdd vss comparator
-.ic v(q)=0
-.control
+""" + HELD_COMPARATOR + """.control
 noise v(xcmp.gp, xcmp.gn) vdm dec 10 1meg 100g 1
 setplot noise2
 let poly = onoise_total_r.xsrcp.rbody^2 + onoise_total_r.xsrcp.rhead^2

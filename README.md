@@ -23,7 +23,7 @@ then encodes the output code by bit synchronisation with a two-cycle latency.
 The fine comparators drive a NOR latch through an inverter on each output, so
 the latch's state does not load the decision. There is no track-and-hold.
 fold_core is drawn in Magic (layout/fold_core.tcl), and every converter bench
-simulates its extracted netlist.
+simulates its extracted netlist. The macro's datasheet is doc/datasheet.rst.
 
 ```
  vinp,vinn -+-> 16 preamps -> fold_core: 4 symmetric folders -> 16 fine -> 16 comparators -+ fine[15:0]
