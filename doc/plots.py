@@ -32,8 +32,8 @@ RUNS = os.path.join(ROOT, "build", "signoff", "feldspar_fold", "spec")
 IMAGES = os.path.join(ROOT, "doc", "img")
 
 
-def run_folder(bench):
-    folder = os.path.join(RUNS, bench, "tt")
+def run_folder(bench, where="tt"):
+    folder = os.path.join(RUNS, bench, where)
     if not os.path.isdir(folder):
         sys.exit(f"plots: no typical-corner {bench} run in {folder}")
     os.environ["SIGNOFF_DIR"] = folder
@@ -167,7 +167,7 @@ def model_spectra():
 
 def model_linearity():
     """DNL and INL of the model's code-density ramp at tt."""
-    folder = os.path.join(RUNS, "model", "tt_temp_27")
+    folder = os.path.join(RUNS, "model", "tt")
     _, codes = model_codes(os.path.join(folder, "model_ramp.txt"))
     counts = np.bincount(codes, minlength=64)[1:63].astype(float)
     if counts.sum() == 0 or np.any(counts == 0):
@@ -181,7 +181,7 @@ def model_linearity():
     upper.bar(code, dnl, width=0.8, color="tab:blue")
     upper.set_ylabel("DNL (LSB)")
     upper.grid(True, alpha=0.3)
-    upper.set_title("Code density after trim, model from block simulations, tt, 27 C", fontsize=9)
+    upper.set_title("Code density after trim, model from block simulations with mismatch, tt", fontsize=9)
     lower.plot(code, inl, ".-", color="tab:red", linewidth=1, markersize=3)
     lower.set_ylabel("INL (LSB)")
     lower.set_xlabel("Code")
@@ -218,8 +218,8 @@ def sndr_conditions():
                  for temp in temperatures]
         measured = [transistor[(corner, temp)] for temp in temperatures]
         process = corner.split("_")[0]
-        axes.plot(temperatures, measured, "o-", color=colour, label=f"{process}, transistors, 128 samples")
-        axes.plot(temperatures, model, "s--", color=colour, label=f"{process}, model, 4096 samples")
+        axes.plot(temperatures, measured, "o-", color=colour, label=f"{process}, transistors, nominal, 128 samples")
+        axes.plot(temperatures, model, "s--", color=colour, label=f"{process}, model with mismatch, 4096 samples")
     axes.axhline(33, color="black", linewidth=0.8)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("SNDR (dB)")
@@ -235,7 +235,7 @@ def sndr_conditions():
 # ---------------------------------------------------------------------------
 
 def ripple_record():
-    run_folder("ripple")
+    run_folder("ripple", "tt_vdd_1.62")
     columns, edges, threshold = post.load("ripple")
     figure, axes = plt.subplots(figsize=(6, 3.0), dpi=100)
     for name, start, stop, colour in (("ripple on vdd", 800e-9, 2080e-9, "tab:blue"),
@@ -265,9 +265,9 @@ def offset_histograms():
             values = np.array([item[key] for item in figures])
             axes.hist(values, bins=12, histtype="step", color=colour,
                       label=f"{corner}, sigma {np.std(values, ddof=1):.2f} mV")
-    for axes, title in zip(panels, ("Raw offset", "Residual after trim")):
+    for axes, title in zip(panels, ("Raw offset, 30 samples a corner", "Residual after trim")):
         axes.set_xlabel("Offset at the comparator input (mV)")
-        axes.set_title(f"{title}, 30 samples a corner (schematic)", fontsize=9)
+        axes.set_title(f"{title} (schematic)", fontsize=9)
         axes.grid(True, alpha=0.3)
         axes.legend(fontsize=6)
     panels[0].set_ylabel("Samples")

@@ -207,9 +207,11 @@ runs therefore cost about 5 to 20% more CPU when eight share the machine,
 not 50%. The one-comparator offset bench hardly changes: its 96 runs
 took 56.8 core-minutes two at a time (``signoff sim
 signoff/feldspar_fold.toml offset -j 2`` on commit c3b78bd) against 60.4 in
-the eight-core CI run. A two-core machine would therefore need about
-165 core-minutes for the converter runs and about 235 for the whole
-.ci/run, still over the budget.
+the eight-core CI run. In the eight-core .ci/run of d0bc1fe the seven
+converter runs took 178 core-minutes and the whole run 322, with the model
+bench, its planted fault and the logic flow added. A two-core machine
+would therefore need about 155 core-minutes for the converter runs and
+about 290 for the whole .ci/run, still over the budget.
 
 Settings tried in this stage
 ----------------------------

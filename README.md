@@ -51,9 +51,11 @@ The macro's ports are listed in the next table.
 
 Every converter figure below comes from ngspice 45 with the kit's models and
 fold_logic co-simulated, the cells as schematics and fold_core as its
-extracted layout. They are from the `.ci/run` of commit ea7456b on a clean
-clone with an empty HOME (`signoff run signoff/feldspar_fold.toml` inside
-it), 30 mismatch samples a corner for the offset rows. The worst corner is
+extracted layout. They are from the `.ci/run` of commit d0bc1fe on a clean
+clone with an empty HOME and a bare environment (`signoff run
+signoff/feldspar_fold.toml` inside it), 30 mismatch samples a corner for
+the offset rows. The model figures come from the real-number model with
+its parameters from block simulations in the same run. The worst corner is
 given.
 
 | Row | Limit | Result | Worst corner | Source | Status |
@@ -63,17 +65,20 @@ given.
 | Calibration after reset release | 128 cycles | 54 cycles | all | extracted core, ramp | met |
 | Code error, 50 mVpp ripple on vdd, 1.62 V | 1 LSB | 0 LSB | all | extracted core, ripple | met |
 | Code error, 50 mVpp ripple on vss, 1.62 V | 1 LSB | 0 LSB | all | extracted core, ripple | met |
-| SNDR, 47.66 MHz, 128 samples | 33 dB | 33.27 dB | tt only | extracted core, sine | met |
-| Power at 100 MS/s, logic included | 15 mW | 10.08 mW | tt only | extracted core, sine (9.17 mW analog, 0.92 mW logic from OpenSTA) | met |
+| SNDR, 47.66 MHz, 128 samples | 33 dB | 33.43 dB | tt only | extracted core, sine | met |
+| Power at 100 MS/s, logic included | 15 mW | 9.90 mW | tt only | extracted core, sine (9.17 mW analog, 0.72 mW routed logic) | met |
 | Bias settled after the supply ramp | 1000 ns | 178 ns | ff_hot | schematic, startup | met |
 | Residual offset sigma after trim | 4 mV | 3.27 mV | ss_cold | schematic, offset (tt 1.69, ff_hot 1.55) | met |
-| Raw offset sigma | none | 7.92 mV | ff_hot | schematic, offset | reported |
+| Raw offset sigma | none | 7.92 mV | ff_hot | schematic, offset (tt 7.42, ss_cold 7.45) | reported |
 | Residual mean over the samples (project row) | +-1.5 mV | +1.37 mV | ff_hot | schematic, offset (tt 0.85, ss_cold 0.36) | met |
 | Residual without mismatch, both source positions (project row) | +-1.5 mV | +2.24 mV | ss_cold | schematic, offset (tt and ff_hot 0.01) | missed, pending |
 | Trim step, both source positions (project row) | 2.5 to 3.0 mV | 2.62 to 3.23 mV | ff_hot, 3.1 kOhm | schematic, trim | missed, pending |
 | Trim range, both source positions (project row) | 40 mV | 40.6 mV | ss_cold, 1.6 kOhm | schematic, trim | met |
 | Bias current per unit diode (project rows) | 10 to 60 uA | 15.3 to 26.6 uA | ss_cold, ff_hot | converter benches | met |
-| Model SNDR, DNL and agreement | 33 dB, 0.5 LSB, 2 dB | not built | | model | pending |
+| Model SNDR, 4096 samples, every corner at -40, 27 and 85 C | 33 dB | 32.71 dB | ss_cold, -40 C | model with mismatch (tt 33.24 to 33.74) | missed, pending |
+| Model DNL after trim (stretch) | 0.5 LSB | 0.41 LSB | ff_hot | model with mismatch | met |
+| Model against transistors, same 128-sample sine | 2 dB | +1.82 dB | tt only | model 35.25 dB, extracted core 33.43 dB | met |
+| Model against transistors, nominal (project row) | +-0.5 dB | +1.82 dB | tt only | sine | missed, pending |
 | Logic bench failures (ramp, sine, bubbles, coarse error, clamp, search) | 0 | 0 | tt only | Icarus, model front end without mismatch | met |
 | Outputs unknown after reset | 0 | 0 | tt only | Icarus reset test | met |
 | Setup slack, slow and fast, 5% derate | 0 ns | +1.226 ns | slow | routed fold_logic, flow | met |
@@ -135,8 +140,12 @@ early. The sine never reaches saturation.
 
 ![Ramp codes and errors](doc/img/ramp_transfer.png)
 
+![Transistor and model spectra on the same input](doc/img/model_spectra.png)
+
 The plots are written by doc/plots.py from the typical-corner sine and ramp
-runs of the `.ci/run` above (fold_core extracted).
+runs of the `.ci/run` above (fold_core extracted). doc/datasheet.rst shows
+the rest: the ripple record, the offset histograms, the model's DNL and INL
+and the SNDR over corner and temperature.
 
 ### SNDR over process and temperature
 
@@ -266,15 +275,13 @@ integrated over the band, and it leaves out the pair's channel noise during
 the decision. The kit poly resistors carry 29% (folder-direct) and 23%
 (interpolated) of its power at tt.
 
-The next table gives the model's figures at tt and 27 C from `signoff sim
-signoff/feldspar_fold.toml model --corner tt,ss_cold,ff_hot` on commit
-f8bc650 (schematic cells, fold_core extracted). This design only raises the
-triangle's step limit from 10 to 20 ps, which moves the SNDR at tt and 27 C
-to 33.54 dB and no parameter by more than 1 ps.
+The next table gives the model's figures at tt from the model bench's run
+at tt and 27 C in the `.ci/run` of commit d0bc1fe (schematic cells,
+fold_core extracted), where its parameter file is printed.
 
 | Figure | tt, 27 C |
 |---|---|
-| SNDR, 4096 samples (model) | 33.53 dB |
+| SNDR, 4096 samples (model) | 33.54 dB |
 | Largest DNL (model) | 0.26 LSB |
 | Raw offset sigma of the sixteen comparators | 7.49 mV |
 | Trim step, folder-direct and interpolated (lower half of the DAC) | 2.90 and 2.51 mV |
@@ -285,17 +292,38 @@ to 33.54 dB and no parameter by more than 1 ps.
 | Preamplifier pole, folder pole | 747 ps, 505 ps |
 
 The next table gives the model's SNDR in dB over the corners and
-temperatures of the sndr_model row from the same run.
+temperatures of the sndr_model row from the same `.ci/run`.
 
 | Corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 33.26 | 33.53 | 33.75 |
-| ss_cold | 32.70 | 33.64 | 33.63 |
+| tt | 33.24 | 33.54 | 33.74 |
+| ss_cold | 32.71 | 33.65 | 33.63 |
 | ff_hot | 33.06 | 33.33 | 33.48 |
 
+The 32.71 dB at ss_cold and -40 C misses the 33 dB of sndr_model, as the
+transistor sine misses its 34 dB aim there (31.26 dB), and it is listed in
+signoff/pending. The largest DNL after trim is 0.26, 0.38 and 0.41 LSB at
+tt, ss_cold and ff_hot. The planted circuit fault of the model
+(tests/faults/ladder_segment_half_units.patch, one ladder segment drawn
+with 6 units instead of 12) drops the model's SNDR to 28.9 to 29.4 dB at
+tt in a patched copy, but sndr_model already misses at ss_cold without it,
+so signoff cannot count the fault as caught, and it stands in
+signoff/pending until the row passes.
+
 On the sine bench's own 128 samples at tt the model without mismatch reads
-35.25 dB against 33.27 dB from the transistors, a gap of +1.99 dB
-(doc/failures/model_agreement.rst). One model run at tt and 27 C cost
+35.25 dB against 33.43 dB from the transistors, a gap of +1.82 dB, within
+the specification's 2 dB and outside the project's 0.5 dB
+(doc/failures/model_agreement.rst). Outside CI, `make model-sines` on
+commit d0bc1fe gives the nominal model 34.34 dB at ss_cold and 35.24 dB at
+ff_hot on the same input, against 31.26 and 33.96 dB from the transistor
+sines recorded at those conditions, gaps of +3.08 and +1.28 dB against the
+1 dB aimed at. One fixed-seed mismatch draw of the whole converter
+(`signoff sim corners/mismatch.toml sine --corner tt`, two samples, on
+the design of commit 6f7bc28) reads 32.70 and 32.12 dB, where the model
+with its own fixed-seed draws reads 33.54 dB on 4096 samples. The draws are
+not of the same devices, because the model's come from its block runs.
+
+One model run at tt and 27 C cost
 80.0 CPU seconds alone on this machine, of which the block simulations
 took 63.3 s (the four mismatch runs of the comparators 28.3 s, the two
 nominal comparators 19.9 s, the front end 13.9 s) and the two Icarus
@@ -303,8 +331,8 @@ records 16.7 s. The 4096-sample record takes 3.1 ms of CPU a sample in
 Icarus (13.0 s for 4196 cycles), against 5.0 s a cycle for the transistor
 converter (1,059 user seconds for the 211 cycles of the sine bench at tt
 on this machine), about 1,600 times as long. CPU time on this machine
-moves by up to a factor of two with the load of other jobs, and the
-nine-run table above took 1,732 CPU seconds for its twelve runs.
+moves by up to a factor of two with the load of other jobs. In the
+`.ci/run` the model bench's twelve runs took 23.3 core-minutes.
 
 ## 3. Building and testing
 
@@ -355,17 +383,18 @@ slope at every corner pass, and the planted layout fault
 (tests/faults/input_drains_crossed.patch, the input units' drains wired
 A B A B) is caught by lvs.
 
-The converter's verdict is SIGNOFF OPEN. Besides the parts of the next
-stage (model, logic bench and flow, logic fault, model-moving circuit fault),
-signoff/pending lists the trim step's ceiling at ff_hot, the residual
-without mismatch at ss_cold, the unmet gate of the converter decks' trtol,
-the SNDR targets of this stage, the
-crossed-corner trim and the CI budget. The planted circuit fault
-(tests/faults/trim_steering_swapped.patch, the trim DAC steering swapped) is
-caught by the trim_range row. The planted logic fault
+The converter's verdict is SIGNOFF OPEN. signoff/pending lists the model's
+SNDR at ss_cold and -40 C, the nominal model's gap to the transistors
+against the project's 0.5 dB, the ladder fault that the first of these
+hides, the trim step's ceiling at ff_hot, the residual without mismatch at
+ss_cold, the unmet gate of the converter decks' trtol, the SNDR targets
+of the converter, the crossed-corner trim and the CI budget. The planted
+circuit fault (tests/faults/trim_steering_swapped.patch, the trim DAC
+steering swapped) is caught by the trim_range row. The planted logic fault
 (tests/faults/majority_wrap_uninverted.patch, comparator 0 taken
 uninverted in the circular majority's wrap) is caught by logic_bench with
-907 failures.
+875 failures. The planted fault aimed at the model
+(tests/faults/ladder_segment_half_units.patch) is described in section 2.
 
 ## 5. Simulation time
 
@@ -373,33 +402,36 @@ Each converter bench runs the whole macro, about 1,220 MOS with the
 extracted fold_core, at tmax 0.2 ns, KLU and ngspice's usual trtol of 7
 (doc/failures/converter_cpu.rst). The offset and trim benches run one
 comparator at reltol 1e-4 and trtol 1. The next table gives the CPU time of
-each bench in the `.ci/run` of commit ea7456b on a clean clone with an empty
-HOME, read per ngspice process from /proc every 2 s while it ran, on an
-eight-core machine with no other simulation running.
+each bench in the `.ci/run` of commit d0bc1fe on a clean clone with an
+empty HOME and a bare environment, read per process from /proc every 2 s
+while it ran, on an eight-core machine with no other simulation running.
 
-| Bench | Runs | Cycles a run | Core-minutes a run | Core-minutes in all | Time-out, minutes |
+| Bench | Runs | Cycles or record | Core-minutes a run | Core-minutes in all | Time-out, minutes |
 |---|---|---|---|---|---|
-| ramp | 3 | 372 | 28.6 to 30.2 | 88.9 | 60 |
-| ripple | 3 | 339 | 26.4 to 27.2 | 80.5 | 52 |
-| offset | 96 (30 samples and 2 nominal at each corner) | 90 | 0.63 on average | 60.4 | 10 |
-| sine | 1 | 211 | 18.6 | 18.6 | 40 |
-| fold (fold_core) | 3 | DC sweep and triangle | 2.1 to 2.6 | 7.4 | |
-| trim | 12 (6 and 6 for the planted fault) | 46 | 0.2 to 0.3 | 2.9 | 10 |
-| startup | 3 | 8 us transient | under 0.1 | 0.1 | 5 |
-| build, tests, extraction, DRC, LVS | | | | about 3 | |
+| ramp | 3 | 372 cycles | 27.9 to 28.9 | 85.5 | 60 |
+| ripple | 3 | 339 cycles | 24.7 to 24.9 | 74.5 | 52 |
+| offset | 96 (30 samples and 2 nominal at each corner) | 90 cycles | 0.66 on average | 63.3 | 10 |
+| model | 12 (9 for sndr_model, 3 for dnl_model) | block runs, 4096 and ramp records | 1.7 to 2.3 | 23.3 | 10 |
+| model, planted ladder fault | 9 | as above | about 2.2 | 20.0 | 10 |
+| sine, transistors and model | 1 | 211 cycles | 17.8 | 17.8 | 45 |
+| fold (fold_core) | 3 | DC sweep and triangle | 3.6 | 10.7 | |
+| flow bench | 1 | fold_logic, synthesis to routing | 7.4 | 7.4 | 30 |
+| flow in `make views`, for power | 1 | the same, with the logic bench's VCD | 5.3 | 5.3 | |
+| trim | 12 (6 and 6 for the planted fault) | 46 cycles | 0.2 to 0.4 | 4.5 | 10 |
+| logic, with its planted fault | 2 | Icarus | 0.2 | 0.4 | |
+| startup | 3 | 8 us transient | under 0.1 | under 0.1 | 5 |
+| build, tests, extraction, DRC, LVS | | | | about 4 | |
 
-The whole `.ci/run` took 36.2 minutes of wall time and 262.2 minutes of
-user CPU time (1.3 of system time), with the slowest bench the ramp at tt,
-30.2 core-minutes. This is over the 200 core-minutes that a two-core
-machine may use, and it is listed in signoff/pending. Part of it is the
-machine: on eight cores each converter simulation uses about 1.5 times the
-CPU time it uses alone, while two at once cost no more than one
-(doc/failures/converter_cpu.rst). The offset bench barely depends on it
-(56.8 core-minutes two at a time). On a two-core machine the same run would
-be expected near 190 core-minutes, but no whole run on two cores was made,
-so the budget stays listed as unmet. Every cut of the converter's CPU
-tried so far moves ramp codes that lie within tens of microvolts of a trip
-point and so fails the gate of identical codes.
+The whole `.ci/run` took 64.0 minutes of wall time and 322.0 minutes of
+user CPU time (2.7 of system time), with the slowest bench the ramp at tt,
+28.9 core-minutes. This is over the 200 core-minutes that a two-core
+machine may use, and it is listed in signoff/pending. The converter's seven
+runs alone take 178 core-minutes. Whole runs made two at a time cost about
+5 to 20% less than on a full eight-core machine (doc/failures/converter_cpu.rst),
+so a two-core machine would still need about 290 core-minutes and more than
+the 120 minutes that CI has there. Every cut of the converter's CPU tried
+so far moves ramp codes that lie within tens of microvolts of a trip point
+and so fails the gate of identical codes.
 
 ## 6. Documents
 
