@@ -44,7 +44,7 @@ module fold_model (
 
     real    fine_correction   [TRANSITIONS];
     integer grid_points;
-    real    lead;
+    real    earliest;
 
     // -----------------------------------------------------------------------
     // Signal chain
@@ -233,12 +233,12 @@ module fold_model (
 
         // The grid ends at the shortest fine delay before the edge, since no
         // comparator looks at a later point.
-        lead = fine_delay[0];
+        earliest = fine_delay[0];
         foreach (fine_delay[i]) begin
             if (fine_delay[i] < 0.0)
                 $fatal(1, "fold_model: fine_delay %0d is negative", i);
-            if (fine_delay[i] < lead)
-                lead = fine_delay[i];
+            if (fine_delay[i] < earliest)
+                earliest = fine_delay[i];
         end
         longest = 0.0;
         foreach (folder_pole[j])
@@ -247,9 +247,9 @@ module fold_model (
         longest = longest + MEMORY * preamp_pole;
         grid_points = 1;
         foreach (fine_delay[i])
-            if (longest > 0.0 || fine_delay[i] > lead)
-                if ($rtoi((longest + fine_delay[i] - lead) / GRID_STEP) + 2 > grid_points)
-                    grid_points = $rtoi((longest + fine_delay[i] - lead) / GRID_STEP) + 2;
+            if (longest > 0.0 || fine_delay[i] > earliest)
+                if ($rtoi((longest + fine_delay[i] - earliest) / GRID_STEP) + 2 > grid_points)
+                    grid_points = $rtoi((longest + fine_delay[i] - earliest) / GRID_STEP) + 2;
         if (grid_points > GRID)
             $fatal(1, "fold_model: pole and delays need %0d grid points, more than %0d", grid_points, GRID);
 
@@ -308,10 +308,10 @@ module fold_model (
         integer earlier, later;
         real    at;
         earlier = newest;
-        for (int n = 1; n < recorded && history_time[earlier] > instant - lead - (grid_points - 1) * GRID_STEP; n++)
+        for (int n = 1; n < recorded && history_time[earlier] > instant - earliest - (grid_points - 1) * GRID_STEP; n++)
             earlier = (newest - n + HISTORY) % HISTORY;
         for (int n = 0; n < grid_points; n++) begin
-            at    = instant - lead - (grid_points - 1 - n) * GRID_STEP;
+            at    = instant - earliest - (grid_points - 1 - n) * GRID_STEP;
             later = (earlier + 1) % HISTORY;
             while (earlier != newest && history_time[later] <= at) begin
                 earlier = later;
@@ -360,7 +360,7 @@ module fold_model (
     function automatic real folded_at(input int j, input real delay);
         real    place, part;
         integer below;
-        place = (grid_points - 1) - (delay - lead) / GRID_STEP;
+        place = (grid_points - 1) - (delay - earliest) / GRID_STEP;
         below = $rtoi(place);
         if (below >= grid_points - 1)
             return folded[j][grid_points - 1];
