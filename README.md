@@ -442,4 +442,5 @@ and so fails the gate of identical codes.
 | doc/fold_core_layout.rst | floorplan and results of the drawn fold_core |
 | doc/logic_flow.rst | constraints, comparator delays and results of the routed fold_logic |
 | doc/failures/ | one note for each design failure met, with its cause and fix |
+| doc/data/sndr_table.csv | the transistor SNDR table of `make sndr-table` on commit 211084b, which doc/plots.py draws beside the model |
 | doc/failures/data/ | the trip-point curves behind doc/img/trim_curves.png, with the runs that made them |
