@@ -55,32 +55,26 @@ def parse_summary(text, figure, mark):
 # Simulation
 # ---------------------------------------------------------------------------
 
+def tool(command, log):
+    """Run one tool, keep what it printed in log, and fail on an error."""
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise RunError(f"{command[0]}: {error}") from error
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RunError(f"{command[0]} exited with {result.returncode}, see {log}")
+    return result.stdout
+
+
 def simulate(top, sources, directory, plusargs=()):
     """Compile with Icarus into directory, run, and return what vvp
     printed. The compile and run logs are kept there."""
     image = os.path.join(directory, f"{top}.vvp")
-    compile_log = os.path.join(directory, f"{top}.compile.log")
-    run_log = os.path.join(directory, f"{top}.log")
-    command = ["iverilog", "-g2012", "-o", image, "-s", top] + list(sources)
-    try:
-        result = subprocess.run(command, capture_output=True, text=True)
-    except OSError as error:
-        raise RunError(f"iverilog: {error}") from error
-    with open(compile_log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(f"iverilog failed on {top}, see {compile_log}")
-
-    try:
-        result = subprocess.run(["vvp", "-n", image] + list(plusargs), capture_output=True,
-                                text=True)
-    except OSError as error:
-        raise RunError(f"vvp: {error}") from error
-    with open(run_log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RunError(f"vvp exited with {result.returncode} on {top}, see {run_log}")
-    return result.stdout
+    tool(["iverilog", "-g2012", "-o", image, "-s", top] + list(sources),
+         os.path.join(directory, f"{top}.compile.log"))
+    return tool(["vvp", "-n", image] + list(plusargs), os.path.join(directory, f"{top}.log"))
 
 
 def run_checks(directory):

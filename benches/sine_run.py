@@ -65,10 +65,9 @@ def compose(header, netlist):
     body = inline(DECK)
     title, _, rest = body.partition("\n")
     rest = rest.replace("$ROOT", ROOT)
-    if "$" in rest.replace("${", ""):
-        leftover = sorted(set(re.findall(r"\$\w+", rest)))
-        if leftover:
-            raise BenchError(f"unresolved variables in the deck: {' '.join(leftover)}")
+    leftover = sorted(set(re.findall(r"\$\w+", rest)))
+    if leftover:
+        raise BenchError(f"unresolved variables in the deck: {' '.join(leftover)}")
     return "\n".join([title, f".include {header}", f".include {netlist}", rest, ""])
 
 
@@ -107,12 +106,7 @@ def run_transistors(directory, header, netlist):
 # ---------------------------------------------------------------------------
 
 def main():
-    try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"sine_run: {missing} is not set; run it as signoff's command bench")
+    directory, header, netlist = model_bench.command_paths("sine_run")
     try:
         figures = run_transistors(directory, header, netlist)
         for name, value in figures.items():

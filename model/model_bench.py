@@ -714,12 +714,17 @@ def model_sine_gap(folder, header, netlist):
 # Command bench
 # ---------------------------------------------------------------------------
 
+def command_paths(caller):
+    """Run folder, corner header and cells that signoff gives a command
+    bench; a missing one ends the bench."""
+    try:
+        return tuple(os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        sys.exit(f"{caller}: {missing} is not set; run it as signoff's command bench")
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        sys.exit("model_bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    folder, header, netlist = command_paths("model_bench")
     try:
         params, quality = block_parameters(header, netlist, folder, mismatch=True)
         path = os.path.join(folder, "model_parameters.txt")

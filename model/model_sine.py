@@ -18,12 +18,7 @@ import model_bench  # noqa: E402
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        sys.exit(f"model_sine: {missing} is not set; run it as signoff's command bench")
+    folder, header, netlist = model_bench.command_paths("model_sine")
     try:
         sndr = model_bench.model_sine_gap(os.path.join(folder, "model"), header, netlist)
     except (model_bench.BenchError, fm.MeasureError) as error:

@@ -93,7 +93,7 @@ def test_fatal_stop_fails(tmp_path):
 
 
 def test_compile_error_fails(tmp_path):
-    with pytest.raises(logic_run.RunError, match="iverilog failed"):
+    with pytest.raises(logic_run.RunError, match="iverilog exited"):
         logic_run.simulate("logic_summary_broken", case("logic_summary_broken"), str(tmp_path))
 
 
