@@ -96,17 +96,19 @@ xcore a0p a0n a1p a1n a2p a2n a3p a3n c0p c0n a5p a5n a6p a6n a7p a7n c1p c1n a9
 
 * delay match for the folder outputs
 * Fine signals 0, 4, 8 and 12 are the folder outputs themselves and would
-* reach their comparators ahead of the interpolated ones. Behind 1.75k their
-* comparator inputs see 1.75 segment RCs, halfway between the 1.5 of the taps
-* next to a folder and the 2 of the midpoint taps, whatever the folder load.
-xdelay0p  fold0p  f0p  vss sky130_fd_pr__res_high_po W=1.41 L=6.545 mult=1 m=1
-xdelay0n  fold0n  f0n  vss sky130_fd_pr__res_high_po W=1.41 L=6.545 mult=1 m=1
-xdelay4p  fold4p  f4p  vss sky130_fd_pr__res_high_po W=1.41 L=6.545 mult=1 m=1
-xdelay4n  fold4n  f4n  vss sky130_fd_pr__res_high_po W=1.41 L=6.545 mult=1 m=1
-xdelay8p  fold8p  f8p  vss sky130_fd_pr__res_high_po W=1.41 L=6.545 mult=1 m=1
-xdelay8n  fold8n  f8n  vss sky130_fd_pr__res_high_po W=1.41 L=6.545 mult=1 m=1
-xdelay12p fold12p f12p vss sky130_fd_pr__res_high_po W=1.41 L=6.545 mult=1 m=1
-xdelay12n fold12n f12n vss sky130_fd_pr__res_high_po W=1.41 L=6.545 mult=1 m=1
+* reach their comparators ahead of the interpolated ones. Behind 2k (1.75
+* segments of 1.14k) their comparator inputs see 1.75 segment RCs, halfway
+* between the 1.5 of the taps next to a folder and the 2 of the midpoint
+* taps. The folder load drops out of that balance, so the value stands with
+* the 1k loads.
+xdelay0p  fold0p  f0p  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay0n  fold0n  f0n  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay4p  fold4p  f4p  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay4n  fold4n  f4n  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay8p  fold8p  f8p  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay8n  fold8n  f8n  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay12p fold12p f12p vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
+xdelay12n fold12n f12n vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
 
 * ----------------------------------------------------------------------
 * Wire estimates at 0.2 fF/um
