@@ -5,7 +5,10 @@
 * ---------------------------------------------------------------------------
 * Diagnostic deck outside the sign-off configuration, on the schematic cells.
 * It carries no models: prepend the corner header of a signoff run (the lines
-* of its run.sp before ".include cells.spice") and run ngspice on the result.
+* of its run.sp before ".include cells.spice"), append that run's closing
+* .param lines, and run ngspice from the project root with SPICE_USERINIT_DIR
+* at a copy of the run's .spiceinit. Without its ngbehavior=hsa and
+* ng_nomodcheck the kit's model check stops the run at ss and -40 C.
 * A transient ramp stands in for .dc, which fails Newton with fold_core.
 
 .include build/netlist/ladder.spice
