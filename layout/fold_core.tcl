@@ -9,11 +9,11 @@
 set length           0.5
 set pair_width       24.0     ;# signal pairs XMjkA/B, drawn as two units each
 set pair_fingers     2
-set tail_width       32.0     ;# signal pair tails XMjkT
+set tail_width       36.0     ;# signal pair tails XMjkT
 set tail_fingers     10
 set end_width        24.0     ;# end pairs XMjEiH/L, low threshold
 set end_fingers      2
-set end_tail_width   16.0     ;# end pair tails XMjEiT
+set end_tail_width   18.0     ;# end pair tails XMjEiT
 set end_tail_fingers 5
 
 set load_w           1.41     ;# loads RLjP/N, 1 kOhm

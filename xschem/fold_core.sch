@@ -98,12 +98,12 @@ C {lab_pin.sym} 140 -330 0 1 {name=l11 lab=f0p}
 C {lab_pin.sym} 100 -300 0 0 {name=l12 lab=a0n}
 C {lab_pin.sym} 140 -270 0 1 {name=l13 lab=t0s0}
 C {lab_pin.sym} 140 -300 0 1 {name=l14 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 60 -150 0 0 {name=M00T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 -150 0 0 {name=M00T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 -180 0 1 {name=l15 lab=t0s0}
 C {lab_pin.sym} 40 -150 0 0 {name=l16 lab=nbias}
 C {lab_pin.sym} 80 -120 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 80 -150 0 1 {name=l18 lab=vss}
-T {10 fingers of 3.2 um, about 170 uA: 0.5 V on the kit 1.14k load} 130 -170 0 0 0.2 0.2 {}
+T {10 fingers of 3.6 um, 196 uA: a 3.6 um finger is 2.2 bias units} 130 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -300 0 0 {name=M01A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -330 0 1 {name=l19 lab=f0p}
 C {lab_pin.sym} 230 -300 0 0 {name=l20 lab=a4p}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 390 -330 0 1 {name=l23 lab=f0n}
 C {lab_pin.sym} 350 -300 0 0 {name=l24 lab=a4n}
 C {lab_pin.sym} 390 -270 0 1 {name=l25 lab=t0s1}
 C {lab_pin.sym} 390 -300 0 1 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 310 -150 0 0 {name=M01T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 310 -150 0 0 {name=M01T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 330 -180 0 1 {name=l27 lab=t0s1}
 C {lab_pin.sym} 290 -150 0 0 {name=l28 lab=nbias}
 C {lab_pin.sym} 330 -120 0 1 {name=l29 lab=vss}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 640 -330 0 1 {name=l35 lab=f0p}
 C {lab_pin.sym} 600 -300 0 0 {name=l36 lab=a8n}
 C {lab_pin.sym} 640 -270 0 1 {name=l37 lab=t0s2}
 C {lab_pin.sym} 640 -300 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 560 -150 0 0 {name=M02T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 -150 0 0 {name=M02T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -180 0 1 {name=l39 lab=t0s2}
 C {lab_pin.sym} 540 -150 0 0 {name=l40 lab=nbias}
 C {lab_pin.sym} 580 -120 0 1 {name=l41 lab=vss}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 890 -330 0 1 {name=l47 lab=f0n}
 C {lab_pin.sym} 850 -300 0 0 {name=l48 lab=a12n}
 C {lab_pin.sym} 890 -270 0 1 {name=l49 lab=t0s3}
 C {lab_pin.sym} 890 -300 0 1 {name=l50 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 810 -150 0 0 {name=M03T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 810 -150 0 0 {name=M03T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 830 -180 0 1 {name=l51 lab=t0s3}
 C {lab_pin.sym} 790 -150 0 0 {name=l52 lab=nbias}
 C {lab_pin.sym} 830 -120 0 1 {name=l53 lab=vss}
@@ -160,12 +160,12 @@ C {lab_pin.sym} 1240 -30 0 1 {name=l59 lab=f0n}
 C {lab_pin.sym} 1200 0 0 0 {name=l60 lab=tap0}
 C {lab_pin.sym} 1240 30 0 1 {name=l61 lab=t0e0}
 C {lab_pin.sym} 1240 0 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 150 0 0 {name=M0E0T L=0.5 W=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 150 0 0 {name=M0E0T L=0.5 W=18 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1180 120 0 1 {name=l63 lab=t0e0}
 C {lab_pin.sym} 1140 150 0 0 {name=l64 lab=nbias}
 C {lab_pin.sym} 1180 180 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1180 150 0 1 {name=l66 lab=vss}
-T {5 fingers of 3.2 um, exactly half a pair} 1230 130 0 0 0.2 0.2 {}
+T {5 fingers of 3.6 um, exactly half a pair} 1230 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 0 0 0 {name=M0E1H L=0.5 W=24 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1370 -30 0 1 {name=l67 lab=f0p}
 C {lab_pin.sym} 1330 0 0 0 {name=l68 lab=tap15}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 1490 -30 0 1 {name=l71 lab=f0n}
 C {lab_pin.sym} 1450 0 0 0 {name=l72 lab=tap0}
 C {lab_pin.sym} 1490 30 0 1 {name=l73 lab=t0e1}
 C {lab_pin.sym} 1490 0 0 1 {name=l74 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1410 150 0 0 {name=M0E1T L=0.5 W=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1410 150 0 0 {name=M0E1T L=0.5 W=18 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1430 120 0 1 {name=l75 lab=t0e1}
 C {lab_pin.sym} 1390 150 0 0 {name=l76 lab=nbias}
 C {lab_pin.sym} 1430 180 0 1 {name=l77 lab=vss}
@@ -245,12 +245,12 @@ C {lab_pin.sym} 1740 -330 0 1 {name=l119 lab=f4p}
 C {lab_pin.sym} 1700 -300 0 0 {name=l120 lab=a1n}
 C {lab_pin.sym} 1740 -270 0 1 {name=l121 lab=t1s0}
 C {lab_pin.sym} 1740 -300 0 1 {name=l122 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -150 0 0 {name=M10T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -150 0 0 {name=M10T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -180 0 1 {name=l123 lab=t1s0}
 C {lab_pin.sym} 1640 -150 0 0 {name=l124 lab=nbias}
 C {lab_pin.sym} 1680 -120 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1680 -150 0 1 {name=l126 lab=vss}
-T {10 fingers of 3.2 um, about 170 uA: 0.5 V on the kit 1.14k load} 1730 -170 0 0 0.2 0.2 {}
+T {10 fingers of 3.6 um, 196 uA: a 3.6 um finger is 2.2 bias units} 1730 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1850 -300 0 0 {name=M11A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1870 -330 0 1 {name=l127 lab=f4p}
 C {lab_pin.sym} 1830 -300 0 0 {name=l128 lab=a5p}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 1990 -330 0 1 {name=l131 lab=f4n}
 C {lab_pin.sym} 1950 -300 0 0 {name=l132 lab=a5n}
 C {lab_pin.sym} 1990 -270 0 1 {name=l133 lab=t1s1}
 C {lab_pin.sym} 1990 -300 0 1 {name=l134 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1910 -150 0 0 {name=M11T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1910 -150 0 0 {name=M11T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1930 -180 0 1 {name=l135 lab=t1s1}
 C {lab_pin.sym} 1890 -150 0 0 {name=l136 lab=nbias}
 C {lab_pin.sym} 1930 -120 0 1 {name=l137 lab=vss}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 2240 -330 0 1 {name=l143 lab=f4p}
 C {lab_pin.sym} 2200 -300 0 0 {name=l144 lab=a9n}
 C {lab_pin.sym} 2240 -270 0 1 {name=l145 lab=t1s2}
 C {lab_pin.sym} 2240 -300 0 1 {name=l146 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 -150 0 0 {name=M12T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -150 0 0 {name=M12T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -180 0 1 {name=l147 lab=t1s2}
 C {lab_pin.sym} 2140 -150 0 0 {name=l148 lab=nbias}
 C {lab_pin.sym} 2180 -120 0 1 {name=l149 lab=vss}
@@ -291,7 +291,7 @@ C {lab_pin.sym} 2490 -330 0 1 {name=l155 lab=f4n}
 C {lab_pin.sym} 2450 -300 0 0 {name=l156 lab=a13n}
 C {lab_pin.sym} 2490 -270 0 1 {name=l157 lab=t1s3}
 C {lab_pin.sym} 2490 -300 0 1 {name=l158 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2410 -150 0 0 {name=M13T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2410 -150 0 0 {name=M13T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2430 -180 0 1 {name=l159 lab=t1s3}
 C {lab_pin.sym} 2390 -150 0 0 {name=l160 lab=nbias}
 C {lab_pin.sym} 2430 -120 0 1 {name=l161 lab=vss}
@@ -307,12 +307,12 @@ C {lab_pin.sym} 2840 -30 0 1 {name=l167 lab=f4n}
 C {lab_pin.sym} 2800 0 0 0 {name=l168 lab=tap0}
 C {lab_pin.sym} 2840 30 0 1 {name=l169 lab=t1e0}
 C {lab_pin.sym} 2840 0 0 1 {name=l170 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2760 150 0 0 {name=M1E0T L=0.5 W=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 150 0 0 {name=M1E0T L=0.5 W=18 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2780 120 0 1 {name=l171 lab=t1e0}
 C {lab_pin.sym} 2740 150 0 0 {name=l172 lab=nbias}
 C {lab_pin.sym} 2780 180 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 2780 150 0 1 {name=l174 lab=vss}
-T {5 fingers of 3.2 um, exactly half a pair} 2830 130 0 0 0.2 0.2 {}
+T {5 fingers of 3.6 um, exactly half a pair} 2830 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2950 0 0 0 {name=M1E1H L=0.5 W=24 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2970 -30 0 1 {name=l175 lab=f4p}
 C {lab_pin.sym} 2930 0 0 0 {name=l176 lab=tap15}
@@ -323,7 +323,7 @@ C {lab_pin.sym} 3090 -30 0 1 {name=l179 lab=f4n}
 C {lab_pin.sym} 3050 0 0 0 {name=l180 lab=tap0}
 C {lab_pin.sym} 3090 30 0 1 {name=l181 lab=t1e1}
 C {lab_pin.sym} 3090 0 0 1 {name=l182 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3010 150 0 0 {name=M1E1T L=0.5 W=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3010 150 0 0 {name=M1E1T L=0.5 W=18 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3030 120 0 1 {name=l183 lab=t1e1}
 C {lab_pin.sym} 2990 150 0 0 {name=l184 lab=nbias}
 C {lab_pin.sym} 3030 180 0 1 {name=l185 lab=vss}
@@ -392,12 +392,12 @@ C {lab_pin.sym} 3340 -330 0 1 {name=l227 lab=f8p}
 C {lab_pin.sym} 3300 -300 0 0 {name=l228 lab=a2n}
 C {lab_pin.sym} 3340 -270 0 1 {name=l229 lab=t2s0}
 C {lab_pin.sym} 3340 -300 0 1 {name=l230 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3260 -150 0 0 {name=M20T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3260 -150 0 0 {name=M20T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3280 -180 0 1 {name=l231 lab=t2s0}
 C {lab_pin.sym} 3240 -150 0 0 {name=l232 lab=nbias}
 C {lab_pin.sym} 3280 -120 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 3280 -150 0 1 {name=l234 lab=vss}
-T {10 fingers of 3.2 um, about 170 uA: 0.5 V on the kit 1.14k load} 3330 -170 0 0 0.2 0.2 {}
+T {10 fingers of 3.6 um, 196 uA: a 3.6 um finger is 2.2 bias units} 3330 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3450 -300 0 0 {name=M21A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3470 -330 0 1 {name=l235 lab=f8p}
 C {lab_pin.sym} 3430 -300 0 0 {name=l236 lab=a6p}
@@ -408,7 +408,7 @@ C {lab_pin.sym} 3590 -330 0 1 {name=l239 lab=f8n}
 C {lab_pin.sym} 3550 -300 0 0 {name=l240 lab=a6n}
 C {lab_pin.sym} 3590 -270 0 1 {name=l241 lab=t2s1}
 C {lab_pin.sym} 3590 -300 0 1 {name=l242 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3510 -150 0 0 {name=M21T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3510 -150 0 0 {name=M21T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3530 -180 0 1 {name=l243 lab=t2s1}
 C {lab_pin.sym} 3490 -150 0 0 {name=l244 lab=nbias}
 C {lab_pin.sym} 3530 -120 0 1 {name=l245 lab=vss}
@@ -423,7 +423,7 @@ C {lab_pin.sym} 3840 -330 0 1 {name=l251 lab=f8p}
 C {lab_pin.sym} 3800 -300 0 0 {name=l252 lab=a10n}
 C {lab_pin.sym} 3840 -270 0 1 {name=l253 lab=t2s2}
 C {lab_pin.sym} 3840 -300 0 1 {name=l254 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3760 -150 0 0 {name=M22T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3760 -150 0 0 {name=M22T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3780 -180 0 1 {name=l255 lab=t2s2}
 C {lab_pin.sym} 3740 -150 0 0 {name=l256 lab=nbias}
 C {lab_pin.sym} 3780 -120 0 1 {name=l257 lab=vss}
@@ -438,7 +438,7 @@ C {lab_pin.sym} 4090 -330 0 1 {name=l263 lab=f8n}
 C {lab_pin.sym} 4050 -300 0 0 {name=l264 lab=a14n}
 C {lab_pin.sym} 4090 -270 0 1 {name=l265 lab=t2s3}
 C {lab_pin.sym} 4090 -300 0 1 {name=l266 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4010 -150 0 0 {name=M23T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4010 -150 0 0 {name=M23T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4030 -180 0 1 {name=l267 lab=t2s3}
 C {lab_pin.sym} 3990 -150 0 0 {name=l268 lab=nbias}
 C {lab_pin.sym} 4030 -120 0 1 {name=l269 lab=vss}
@@ -454,12 +454,12 @@ C {lab_pin.sym} 4440 -30 0 1 {name=l275 lab=f8n}
 C {lab_pin.sym} 4400 0 0 0 {name=l276 lab=tap0}
 C {lab_pin.sym} 4440 30 0 1 {name=l277 lab=t2e0}
 C {lab_pin.sym} 4440 0 0 1 {name=l278 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4360 150 0 0 {name=M2E0T L=0.5 W=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4360 150 0 0 {name=M2E0T L=0.5 W=18 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4380 120 0 1 {name=l279 lab=t2e0}
 C {lab_pin.sym} 4340 150 0 0 {name=l280 lab=nbias}
 C {lab_pin.sym} 4380 180 0 1 {name=l281 lab=vss}
 C {lab_pin.sym} 4380 150 0 1 {name=l282 lab=vss}
-T {5 fingers of 3.2 um, exactly half a pair} 4430 130 0 0 0.2 0.2 {}
+T {5 fingers of 3.6 um, exactly half a pair} 4430 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4550 0 0 0 {name=M2E1H L=0.5 W=24 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4570 -30 0 1 {name=l283 lab=f8p}
 C {lab_pin.sym} 4530 0 0 0 {name=l284 lab=tap15}
@@ -470,7 +470,7 @@ C {lab_pin.sym} 4690 -30 0 1 {name=l287 lab=f8n}
 C {lab_pin.sym} 4650 0 0 0 {name=l288 lab=tap0}
 C {lab_pin.sym} 4690 30 0 1 {name=l289 lab=t2e1}
 C {lab_pin.sym} 4690 0 0 1 {name=l290 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4610 150 0 0 {name=M2E1T L=0.5 W=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4610 150 0 0 {name=M2E1T L=0.5 W=18 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4630 120 0 1 {name=l291 lab=t2e1}
 C {lab_pin.sym} 4590 150 0 0 {name=l292 lab=nbias}
 C {lab_pin.sym} 4630 180 0 1 {name=l293 lab=vss}
@@ -539,12 +539,12 @@ C {lab_pin.sym} 4940 -330 0 1 {name=l335 lab=f12p}
 C {lab_pin.sym} 4900 -300 0 0 {name=l336 lab=a3n}
 C {lab_pin.sym} 4940 -270 0 1 {name=l337 lab=t3s0}
 C {lab_pin.sym} 4940 -300 0 1 {name=l338 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4860 -150 0 0 {name=M30T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4860 -150 0 0 {name=M30T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4880 -180 0 1 {name=l339 lab=t3s0}
 C {lab_pin.sym} 4840 -150 0 0 {name=l340 lab=nbias}
 C {lab_pin.sym} 4880 -120 0 1 {name=l341 lab=vss}
 C {lab_pin.sym} 4880 -150 0 1 {name=l342 lab=vss}
-T {10 fingers of 3.2 um, about 170 uA: 0.5 V on the kit 1.14k load} 4930 -170 0 0 0.2 0.2 {}
+T {10 fingers of 3.6 um, 196 uA: a 3.6 um finger is 2.2 bias units} 4930 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5050 -300 0 0 {name=M31A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5070 -330 0 1 {name=l343 lab=f12p}
 C {lab_pin.sym} 5030 -300 0 0 {name=l344 lab=a7p}
@@ -555,7 +555,7 @@ C {lab_pin.sym} 5190 -330 0 1 {name=l347 lab=f12n}
 C {lab_pin.sym} 5150 -300 0 0 {name=l348 lab=a7n}
 C {lab_pin.sym} 5190 -270 0 1 {name=l349 lab=t3s1}
 C {lab_pin.sym} 5190 -300 0 1 {name=l350 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5110 -150 0 0 {name=M31T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5110 -150 0 0 {name=M31T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5130 -180 0 1 {name=l351 lab=t3s1}
 C {lab_pin.sym} 5090 -150 0 0 {name=l352 lab=nbias}
 C {lab_pin.sym} 5130 -120 0 1 {name=l353 lab=vss}
@@ -570,7 +570,7 @@ C {lab_pin.sym} 5440 -330 0 1 {name=l359 lab=f12p}
 C {lab_pin.sym} 5400 -300 0 0 {name=l360 lab=a11n}
 C {lab_pin.sym} 5440 -270 0 1 {name=l361 lab=t3s2}
 C {lab_pin.sym} 5440 -300 0 1 {name=l362 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5360 -150 0 0 {name=M32T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5360 -150 0 0 {name=M32T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5380 -180 0 1 {name=l363 lab=t3s2}
 C {lab_pin.sym} 5340 -150 0 0 {name=l364 lab=nbias}
 C {lab_pin.sym} 5380 -120 0 1 {name=l365 lab=vss}
@@ -585,7 +585,7 @@ C {lab_pin.sym} 5690 -330 0 1 {name=l371 lab=f12n}
 C {lab_pin.sym} 5650 -300 0 0 {name=l372 lab=a15n}
 C {lab_pin.sym} 5690 -270 0 1 {name=l373 lab=t3s3}
 C {lab_pin.sym} 5690 -300 0 1 {name=l374 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5610 -150 0 0 {name=M33T L=0.5 W=32 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5610 -150 0 0 {name=M33T L=0.5 W=36 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5630 -180 0 1 {name=l375 lab=t3s3}
 C {lab_pin.sym} 5590 -150 0 0 {name=l376 lab=nbias}
 C {lab_pin.sym} 5630 -120 0 1 {name=l377 lab=vss}
@@ -601,12 +601,12 @@ C {lab_pin.sym} 6040 -30 0 1 {name=l383 lab=f12n}
 C {lab_pin.sym} 6000 0 0 0 {name=l384 lab=tap0}
 C {lab_pin.sym} 6040 30 0 1 {name=l385 lab=t3e0}
 C {lab_pin.sym} 6040 0 0 1 {name=l386 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5960 150 0 0 {name=M3E0T L=0.5 W=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5960 150 0 0 {name=M3E0T L=0.5 W=18 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5980 120 0 1 {name=l387 lab=t3e0}
 C {lab_pin.sym} 5940 150 0 0 {name=l388 lab=nbias}
 C {lab_pin.sym} 5980 180 0 1 {name=l389 lab=vss}
 C {lab_pin.sym} 5980 150 0 1 {name=l390 lab=vss}
-T {5 fingers of 3.2 um, exactly half a pair} 6030 130 0 0 0.2 0.2 {}
+T {5 fingers of 3.6 um, exactly half a pair} 6030 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6150 0 0 0 {name=M3E1H L=0.5 W=24 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 6170 -30 0 1 {name=l391 lab=f12p}
 C {lab_pin.sym} 6130 0 0 0 {name=l392 lab=tap15}
@@ -617,7 +617,7 @@ C {lab_pin.sym} 6290 -30 0 1 {name=l395 lab=f12n}
 C {lab_pin.sym} 6250 0 0 0 {name=l396 lab=tap0}
 C {lab_pin.sym} 6290 30 0 1 {name=l397 lab=t3e1}
 C {lab_pin.sym} 6290 0 0 1 {name=l398 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6210 150 0 0 {name=M3E1T L=0.5 W=16 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6210 150 0 0 {name=M3E1T L=0.5 W=18 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6230 120 0 1 {name=l399 lab=t3e1}
 C {lab_pin.sym} 6190 150 0 0 {name=l400 lab=nbias}
 C {lab_pin.sym} 6230 180 0 1 {name=l401 lab=vss}
