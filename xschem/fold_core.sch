@@ -81,18 +81,18 @@ C {sky130_fd_pr/res_high_po.sym} 200 -700 0 0 {name=RL0P L=3.74 W=1.41 model=res
 C {lab_pin.sym} 200 -730 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 200 -670 0 1 {name=l2 lab=f0p}
 C {lab_pin.sym} 180 -700 0 0 {name=l3 lab=vss}
-T {1k, half the folder pole at 0.5 V drop} 230 -710 0 0 0.2 0.2 {}
+T {1k (1.14k in the kit), half the folder pole} 230 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -700 0 0 {name=RL0N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -730 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 600 -670 0 1 {name=l5 lab=f0n}
 C {lab_pin.sym} 580 -700 0 0 {name=l6 lab=vss}
-T {1k, half the folder pole at 0.5 V drop} 630 -710 0 0 0.2 0.2 {}
+T {1k (1.14k in the kit), half the folder pole} 630 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M00A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l7 lab=f0n}
 C {lab_pin.sym} -20 -300 0 0 {name=l8 lab=a0p}
 C {lab_pin.sym} 20 -270 0 1 {name=l9 lab=t0s0}
 C {lab_pin.sym} 20 -300 0 1 {name=l10 lab=vss}
-T {24 um, gm doubled at 200 uA, 2.1 mV sigma} 70 -320 0 0 0.2 0.2 {}
+T {24 um, gm doubled at 196 uA, 2.1 mV sigma} 70 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 -300 0 0 {name=M00B L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 -330 0 1 {name=l11 lab=f0p}
 C {lab_pin.sym} 100 -300 0 0 {name=l12 lab=a0n}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 80 -180 0 1 {name=l15 lab=t0s0}
 C {lab_pin.sym} 40 -150 0 0 {name=l16 lab=nbias}
 C {lab_pin.sym} 80 -120 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 80 -150 0 1 {name=l18 lab=vss}
-T {10 fingers of 3.6 um, 196 uA: a 3.6 um finger is 2.2 bias units} 130 -170 0 0 0.2 0.2 {}
+T {10 fingers of 3.6 um, 196 uA (4 um fingers would give 220)} 130 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -300 0 0 {name=M01A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 -330 0 1 {name=l19 lab=f0p}
 C {lab_pin.sym} 230 -300 0 0 {name=l20 lab=a4p}
@@ -228,18 +228,18 @@ C {sky130_fd_pr/res_high_po.sym} 1800 -700 0 0 {name=RL1P L=3.74 W=1.41 model=re
 C {lab_pin.sym} 1800 -730 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 1800 -670 0 1 {name=l110 lab=f4p}
 C {lab_pin.sym} 1780 -700 0 0 {name=l111 lab=vss}
-T {1k, half the folder pole at 0.5 V drop} 1830 -710 0 0 0.2 0.2 {}
+T {1k (1.14k in the kit), half the folder pole} 1830 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 -700 0 0 {name=RL1N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -730 0 1 {name=l112 lab=vdd}
 C {lab_pin.sym} 2200 -670 0 1 {name=l113 lab=f4n}
 C {lab_pin.sym} 2180 -700 0 0 {name=l114 lab=vss}
-T {1k, half the folder pole at 0.5 V drop} 2230 -710 0 0 0.2 0.2 {}
+T {1k (1.14k in the kit), half the folder pole} 2230 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -300 0 0 {name=M10A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l115 lab=f4n}
 C {lab_pin.sym} 1580 -300 0 0 {name=l116 lab=a1p}
 C {lab_pin.sym} 1620 -270 0 1 {name=l117 lab=t1s0}
 C {lab_pin.sym} 1620 -300 0 1 {name=l118 lab=vss}
-T {24 um, gm doubled at 200 uA, 2.1 mV sigma} 1670 -320 0 0 0.2 0.2 {}
+T {24 um, gm doubled at 196 uA, 2.1 mV sigma} 1670 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 -300 0 0 {name=M10B L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1740 -330 0 1 {name=l119 lab=f4p}
 C {lab_pin.sym} 1700 -300 0 0 {name=l120 lab=a1n}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 1680 -180 0 1 {name=l123 lab=t1s0}
 C {lab_pin.sym} 1640 -150 0 0 {name=l124 lab=nbias}
 C {lab_pin.sym} 1680 -120 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1680 -150 0 1 {name=l126 lab=vss}
-T {10 fingers of 3.6 um, 196 uA: a 3.6 um finger is 2.2 bias units} 1730 -170 0 0 0.2 0.2 {}
+T {10 fingers of 3.6 um, 196 uA (4 um fingers would give 220)} 1730 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1850 -300 0 0 {name=M11A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1870 -330 0 1 {name=l127 lab=f4p}
 C {lab_pin.sym} 1830 -300 0 0 {name=l128 lab=a5p}
@@ -375,18 +375,18 @@ C {sky130_fd_pr/res_high_po.sym} 3400 -700 0 0 {name=RL2P L=3.74 W=1.41 model=re
 C {lab_pin.sym} 3400 -730 0 1 {name=l217 lab=vdd}
 C {lab_pin.sym} 3400 -670 0 1 {name=l218 lab=f8p}
 C {lab_pin.sym} 3380 -700 0 0 {name=l219 lab=vss}
-T {1k, half the folder pole at 0.5 V drop} 3430 -710 0 0 0.2 0.2 {}
+T {1k (1.14k in the kit), half the folder pole} 3430 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3800 -700 0 0 {name=RL2N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 -730 0 1 {name=l220 lab=vdd}
 C {lab_pin.sym} 3800 -670 0 1 {name=l221 lab=f8n}
 C {lab_pin.sym} 3780 -700 0 0 {name=l222 lab=vss}
-T {1k, half the folder pole at 0.5 V drop} 3830 -710 0 0 0.2 0.2 {}
+T {1k (1.14k in the kit), half the folder pole} 3830 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 -300 0 0 {name=M20A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 -330 0 1 {name=l223 lab=f8n}
 C {lab_pin.sym} 3180 -300 0 0 {name=l224 lab=a2p}
 C {lab_pin.sym} 3220 -270 0 1 {name=l225 lab=t2s0}
 C {lab_pin.sym} 3220 -300 0 1 {name=l226 lab=vss}
-T {24 um, gm doubled at 200 uA, 2.1 mV sigma} 3270 -320 0 0 0.2 0.2 {}
+T {24 um, gm doubled at 196 uA, 2.1 mV sigma} 3270 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3320 -300 0 0 {name=M20B L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3340 -330 0 1 {name=l227 lab=f8p}
 C {lab_pin.sym} 3300 -300 0 0 {name=l228 lab=a2n}
@@ -397,7 +397,7 @@ C {lab_pin.sym} 3280 -180 0 1 {name=l231 lab=t2s0}
 C {lab_pin.sym} 3240 -150 0 0 {name=l232 lab=nbias}
 C {lab_pin.sym} 3280 -120 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 3280 -150 0 1 {name=l234 lab=vss}
-T {10 fingers of 3.6 um, 196 uA: a 3.6 um finger is 2.2 bias units} 3330 -170 0 0 0.2 0.2 {}
+T {10 fingers of 3.6 um, 196 uA (4 um fingers would give 220)} 3330 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3450 -300 0 0 {name=M21A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3470 -330 0 1 {name=l235 lab=f8p}
 C {lab_pin.sym} 3430 -300 0 0 {name=l236 lab=a6p}
@@ -522,18 +522,18 @@ C {sky130_fd_pr/res_high_po.sym} 5000 -700 0 0 {name=RL3P L=3.74 W=1.41 model=re
 C {lab_pin.sym} 5000 -730 0 1 {name=l325 lab=vdd}
 C {lab_pin.sym} 5000 -670 0 1 {name=l326 lab=f12p}
 C {lab_pin.sym} 4980 -700 0 0 {name=l327 lab=vss}
-T {1k, half the folder pole at 0.5 V drop} 5030 -710 0 0 0.2 0.2 {}
+T {1k (1.14k in the kit), half the folder pole} 5030 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5400 -700 0 0 {name=RL3N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 -730 0 1 {name=l328 lab=vdd}
 C {lab_pin.sym} 5400 -670 0 1 {name=l329 lab=f12n}
 C {lab_pin.sym} 5380 -700 0 0 {name=l330 lab=vss}
-T {1k, half the folder pole at 0.5 V drop} 5430 -710 0 0 0.2 0.2 {}
+T {1k (1.14k in the kit), half the folder pole} 5430 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -300 0 0 {name=M30A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -330 0 1 {name=l331 lab=f12n}
 C {lab_pin.sym} 4780 -300 0 0 {name=l332 lab=a3p}
 C {lab_pin.sym} 4820 -270 0 1 {name=l333 lab=t3s0}
 C {lab_pin.sym} 4820 -300 0 1 {name=l334 lab=vss}
-T {24 um, gm doubled at 200 uA, 2.1 mV sigma} 4870 -320 0 0 0.2 0.2 {}
+T {24 um, gm doubled at 196 uA, 2.1 mV sigma} 4870 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4920 -300 0 0 {name=M30B L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4940 -330 0 1 {name=l335 lab=f12p}
 C {lab_pin.sym} 4900 -300 0 0 {name=l336 lab=a3n}
@@ -544,7 +544,7 @@ C {lab_pin.sym} 4880 -180 0 1 {name=l339 lab=t3s0}
 C {lab_pin.sym} 4840 -150 0 0 {name=l340 lab=nbias}
 C {lab_pin.sym} 4880 -120 0 1 {name=l341 lab=vss}
 C {lab_pin.sym} 4880 -150 0 1 {name=l342 lab=vss}
-T {10 fingers of 3.6 um, 196 uA: a 3.6 um finger is 2.2 bias units} 4930 -170 0 0 0.2 0.2 {}
+T {10 fingers of 3.6 um, 196 uA (4 um fingers would give 220)} 4930 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5050 -300 0 0 {name=M31A L=0.5 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5070 -330 0 1 {name=l343 lab=f12p}
 C {lab_pin.sym} 5030 -300 0 0 {name=l344 lab=a7p}
