@@ -27,8 +27,11 @@ ACTIVITY := build/logic/activity.vcd
 # Main job: every view, then the converter's sine at typical
 # ---------------------------------------------------------------------------
 
+# A row listed in signoff/pending is printed as missed with its reason; a
+# crash, a missing figure or a miss not listed fails.
 all: setup views
-	signoff sim signoff/feldspar_fold.toml sine --corner tt
+	$(PYTHON) benches/main_job.py signoff/feldspar_fold.toml sine --corner tt \
+	  --out build/sine --figures sndr_db power_mw sndr_gap_db
 
 views: netlists logic layout $(POWER)
 
@@ -111,13 +114,16 @@ test: clean setup views pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is run even after one fails, so one run gives every
+# verdict, and the target fails at the end.
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== pending: rows not met and parts not built yet"
-	@grep -v '^#' signoff/pending
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== pending: rows not met and parts not built yet"; \
+	grep -v '^#' signoff/pending; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Runs outside CI, recorded in README

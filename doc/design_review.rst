@@ -245,11 +245,84 @@ both, numbered on from the tables above.
        hysteresis at every crossed corner.
      - coarse bench at the crossed corners (make crossed)
    * - 27
-     - The whole .ci/run takes about 262 core-minutes on eight cores and
-       about 235 on two, against 200. Whole converter runs cost 5 to 20%
-       more CPU when eight share the machine, not the 50% that short copies
-       suggested.
+     - The whole .ci/run seemed to take about 262 core-minutes on eight
+       cores, against 200. Those figures were summed from /proc samples
+       and overstate the run (finding 32).
      - serious
      - trtol restored to 7 on the converter decks. No further cut keeps every
        ramp code, so the budget stays unmet and listed.
      - core-minutes of each bench in README, ci_budget in signoff/pending
+
+The plan for near-Nyquist accuracy was reviewed in the same way, against
+the converter as built after the third stage. The next table holds its
+findings, numbered on from the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A 40 ps delay-spread row over every crossing of the fold bench's
+       triangle reads saturation recovery. The first three crossings out
+       of saturation on each leg come up to 315 ps early and move six
+       signals' means by about 39 ps, while the sine never saturates.
+     - serious
+     - The spread is taken over the transitions within +-28 LSB.
+     - fold_delay_spread on the drawn core at every corner, with a
+       measurement test of a planted delay on one fine signal
+   * - 29
+     - A 35 dB front-end row cannot pass at ss_cold. Quantisation, static
+       crossings, the preamplifier and the unassigned error already take
+       0.123 of the 0.125 LSB² that 35 dB allows there.
+     - serious
+     - 35 dB at tt, 34.5 dB at ss_cold and ff_hot. The preamplifier's load
+       is revisited with the wider folder pairs.
+     - frontend_sinad rows at every corner
+   * - 30
+     - The model's SNDR row could pass while the converter fails at
+       ss_cold. The conversion offset was held only on the ramp, 390 times
+       slower than the sine, and the front-end bench holds the comparators'
+       clock low, so a slew-dependent offset of 0.11 LSB² escapes both.
+     - serious
+     - The sine bench runs at ss_cold as well as tt, and a project row
+       holds the nominal model within 1 dB of the transistor sine there.
+     - model_agreement_ss_cold
+   * - 31
+     - A folder pole of 700 MHz is out of reach. The model bench fits
+       505 ps with the comparators attached at tt, and halving the load
+       with the wider pairs' gate load gives about 276 ps.
+     - serious
+     - The target is the fitted folder pole at 280 ps or less at tt, with
+       capacitance cut in the layout.
+     - the model bench's fitted folder pole, and the frontend_sinad rows
+   * - 32
+     - The CI figures disagreed. Per-bench records summed from /proc
+       samples counted each parent's children again and gave 322
+       core-minutes for a run whose rusage was 187, so no cut could be
+       planned on them.
+     - serious
+     - Each bench is timed alone by its rusage, and the whole .ci/run by
+       its rusage and by a run pinned to two cores. Every cut is judged by
+       the figures it moves.
+     - CI figures in README, ci_budget in signoff/pending
+   * - 33
+     - With the folder load halved, the comparators' source impedances
+       change, and the trim step at the position next to a folder falls to
+       about 2.5 mV with a range of 38 to 39 mV.
+     - minor
+     - The offset and trim benches move to the new impedances, and the
+       trim DAC is re-centred.
+     - trim_step and trim_range at both positions
+   * - 34
+     - The common-offset figure had no sign, and the +-31 LSB transitions,
+       which mirror each other, bias a fold-signed mean by about -0.3 mV.
+     - minor
+     - Positive when a one is decided below the true crossing, taken over
+       the transitions within +-28 LSB.
+     - common_offset on the ramp bench, with measurement tests of a known
+       offset in both signs
