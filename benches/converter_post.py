@@ -21,6 +21,7 @@ BIAS_DEAD_UA = 5
 PINS = ("vinp", "vinn", "vrefp", "vrefn", "clk", "rst_n", "cal_done") + fm.CODE_BITS
 BIAS = "i(v.xdut.vbias_meter)"
 BIAS_UNITS = 8              # the reference runs eight unit diodes in parallel
+FINE_LINES = tuple(f"v(xdut.f{index}{side})" for index in range(fm.FINE_SIGNALS) for side in "pn")
 
 
 def load(bench, extra=()):
@@ -60,8 +61,23 @@ def calibration_cycles(columns, threshold):
     return int(np.ceil((done[0] - release[0]) / PERIOD))
 
 
+def common_offset(columns, x_lsb, codes, start, stop):
+    """Fold-signed mean transition error within +-28 LSB, in mV at the
+    comparator input. Each transition's LSB is taken at the slope of its
+    own fine line in the same run."""
+    inner = fm.INNER_TRANSITIONS
+    errors = fm.ramp_transitions(x_lsb, codes, inner) - np.array(inner)
+
+    time = columns["time"]
+    keep = (time >= start) & (time <= stop)
+    x_line = fm.input_lsb(*(columns[name][keep] for name in ("vinp", "vinn", "vrefp", "vrefn")))
+    signals = {index: columns[f"v(xdut.f{index}p)"][keep] - columns[f"v(xdut.f{index}n)"][keep]
+               for index in range(fm.FINE_SIGNALS)}
+    return fm.common_offset_mv(errors, fm.transition_slopes(x_line, signals, inner))
+
+
 def ramp():
-    columns, edges, threshold = load("ramp")
+    columns, edges, threshold = load("ramp", FINE_LINES)
     x_lsb, codes = conversions(columns, edges, threshold, 800e-9, 3680e-9)
     ideal = fm.ideal_codes(x_lsb)
     return {
@@ -71,6 +87,7 @@ def ramp():
         "code1_width_lsb": fm.code_width(codes, x_lsb, 1),
         "code62_width_lsb": fm.code_width(codes, x_lsb, 62),
         "bias_ua":         bias_ua(columns, 800e-9, 3680e-9),
+        "common_offset_mv": common_offset(columns, x_lsb, codes, 800e-9, 3680e-9),
     }
 
 

@@ -37,43 +37,33 @@ def input_events(time, x_lsb):
 def match_events(columns, events):
     """The fine-signal crossing that answers each input event: same signal,
     the plan's direction, and within DELAY_WINDOW after the event."""
-    time = columns["time"]
-    crossings = {}
-    for index in range(fm.FINE_SIGNALS):
-        crossings[index] = fm.zero_crossings(time, columns[f"f{index}p"] - columns[f"f{index}n"])
-
-    rows, used = [], set()
-    for leg, direction, transition, at, rate in events:
-        index = fm.fine_signal(transition)
-        times, slopes = crossings[index]
-        wanted = direction * fm.rising_direction(transition)
-        lag = times - at
-        near = np.nonzero((lag >= 0) & (lag < DELAY_WINDOW) & (np.sign(slopes) == wanted))[0]
-        if near.size != 1:
-            raise fm.MeasureError(f"{near.size} crossings of fine signal {index} answer {transition:+d} LSB on the {leg} leg")
-        if (index, near[0]) in used:
-            raise fm.MeasureError(f"one crossing of fine signal {index} answers two transitions")
-        used.add((index, near[0]))
-        slope = 1e3 * abs(slopes[near[0]] / rate)
-        rows.append((leg, direction, transition, index, at, lag[near[0]], rate, slope))
+    signals = {index: columns[f"f{index}p"] - columns[f"f{index}n"] for index in range(fm.FINE_SIGNALS)}
+    levels = [(transition, at, rate) for _, _, transition, at, rate in events]
+    lags, slopes = fm.fine_lags(columns["time"], signals, levels, (0.0, DELAY_WINDOW))
+    rows = []
+    for (leg, direction, transition, at, rate), lag, slope in zip(events, lags, slopes):
+        rows.append((leg, direction, transition, fm.fine_signal(transition), at, lag, rate,
+                     1e3 * abs(slope / rate)))
     return rows
+
+
+def measure(directory):
+    columns = fm.read_wrdata(os.path.join(directory, "fold.dat"), PINS + FINE)
+    x_lsb = fm.input_lsb(*(columns[name] for name in PINS))
+    return match_events(columns, input_events(columns["time"], x_lsb))
 
 
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        columns = fm.read_wrdata(os.path.join(directory, "fold.dat"), PINS + FINE)
-        x_lsb = fm.input_lsb(*(columns[name] for name in PINS))
-        rows = match_events(columns, input_events(columns["time"], x_lsb))
+        rows = measure(directory)
+        spread = fm.delay_spread([row[2] for row in rows], [row[5] for row in rows])
     except fm.MeasureError as error:
         sys.exit(f"fold_post: {error}")
 
     # common delay taken out, the rest read as input error at the leg's rate
     common = float(np.mean([row[5] for row in rows]))
     errors = [(lag - common) * rate for _, _, _, _, _, lag, rate, _ in rows]
-
-    # each signal's delay over both legs, where its static error cancels
-    delays = [np.mean([row[5] for row in rows if row[3] == index]) for index in range(fm.FINE_SIGNALS)]
 
     # end folds, each read as the input leaves saturation
     first = next(row[7] for row in rows if row[0] == "rising" and row[2] == -31)
@@ -93,7 +83,7 @@ def main():
         "first_slope_mv_per_lsb":       first,
         "last_slope_mv_per_lsb":        last,
         "transitions_error_lsb":        max(abs(error) for error in errors),
-        "delay_spread_ps":              1e12 * (max(delays) - min(delays)),
+        "delay_spread_ps":              1e12 * spread,
         "common_delay_ps":              1e12 * common,
     }
     for name, value in figures.items():

@@ -104,6 +104,104 @@ def test_a_missing_crossing_fails():
         fm.fine_transitions([-30.0, 2.0, 18.0], 0)
 
 
+def sine_crossings(levels, gain, delay, errors, amplitude=30.0, frequency=47.65625e6, periods=3):
+    """Times at which a sine of the given amplitude passes gain * level +
+    error, delay late, rising and falling in each period."""
+    omega = 2 * np.pi * frequency
+    levels_out, times = [], []
+    for level, error in zip(levels, errors):
+        angle = np.arcsin((gain * level + error) / amplitude)
+        for period in range(periods):
+            for phase in (angle, np.pi - angle):
+                levels_out.append(level)
+                times.append((phase + 2 * np.pi * (period + 1)) / omega + delay)
+    return np.array(levels_out), np.array(times)
+
+
+def test_crossing_error_fits_a_known_gain_and_delay():
+    time = np.arange(0, 90e-9, 10e-12)
+    x = 30.0 * np.sin(2 * np.pi * 47.65625e6 * time)
+    levels = np.arange(-24, 25, 2)
+    for errors, expected in ((np.zeros(levels.size), 0.0), (0.1 * (-1.0) ** np.arange(levels.size), 0.1)):
+        found_levels, times = sine_crossings(levels, 1.03, 1.2e-9, errors)
+        rms, gain, delay = fm.crossing_error(time, x, found_levels, times)
+        assert rms == pytest.approx(expected, abs=0.01)
+        assert gain == pytest.approx(1.03, abs=0.002)
+        assert delay == pytest.approx(1.2e-9, abs=5e-12)
+
+
+def test_crossing_error_needs_crossings():
+    time = np.linspace(0, 1e-8, 101)
+    with pytest.raises(fm.MeasureError):
+        fm.crossing_error(time, time * 1e9, [1.0, 2.0], [1e-9, 2e-9])
+
+
+# ---------------------------------------------------------------------------
+# Common comparator offset on the ramp
+# ---------------------------------------------------------------------------
+
+LINE_AMPLITUDE = 0.3        # V, about 59 mV/LSB at a crossing
+
+
+def offset_ramp(offset_mv, samples):
+    """Ramp codes of comparators that decide a one above -offset on the
+    plan's fine lines, and the lines themselves."""
+    x = np.linspace(-33.6, 33.6, samples)
+    shift = 16 / np.pi * np.arcsin(1e-3 * offset_mv / LINE_AMPLITUDE)
+    positions = np.array([t - fm.rising_direction(t) * shift for t in fm.TRANSITIONS])
+    codes = np.count_nonzero(x[:, None] >= positions[None, :], axis=1)
+    lines = {i: LINE_AMPLITUDE * signal for i, signal in plan_signals(x).items()}
+    return x, codes, lines
+
+
+def ramp_offset(x, codes, lines):
+    inner = fm.INNER_TRANSITIONS
+    errors = fm.ramp_transitions(x, codes, inner) - np.array(inner)
+    return fm.common_offset_mv(errors, fm.transition_slopes(x, lines, inner))
+
+
+@pytest.mark.parametrize("offset_mv", [2.0, -2.0, 6.0])
+def test_known_offset_reads_back_with_its_sign(offset_mv):
+    slope_loss = 0.991           # the line fitted over +-1.5 LSB of a sine
+    assert ramp_offset(*offset_ramp(offset_mv, 28800)) == pytest.approx(slope_loss * offset_mv, abs=0.03)
+
+
+@pytest.mark.parametrize("offset_mv", [2.0, -2.0])
+def test_known_offset_on_the_benchs_288_samples(offset_mv):
+    assert ramp_offset(*offset_ramp(offset_mv, 288)) == pytest.approx(offset_mv, abs=0.4)
+
+
+def test_no_offset_reads_zero():
+    assert abs(ramp_offset(*offset_ramp(0.0, 28800))) < 0.03
+
+
+def test_shuffled_ramp_codes_fail():
+    x, codes, lines = offset_ramp(2.0, 288)
+    np.random.default_rng(5).shuffle(codes)
+    with pytest.raises(fm.MeasureError):
+        ramp_offset(x, codes, lines)
+
+
+def test_a_fine_line_against_its_plan_fails():
+    x, codes, lines = offset_ramp(2.0, 288)
+    lines[5] = -lines[5]
+    with pytest.raises(fm.MeasureError):
+        ramp_offset(x, codes, lines)
+
+
+def test_a_missing_fine_line_fails():
+    x, codes, lines = offset_ramp(2.0, 288)
+    del lines[9]
+    with pytest.raises(fm.MeasureError):
+        ramp_offset(x, codes, lines)
+
+
+def test_a_falling_ramp_fails():
+    x, codes, lines = offset_ramp(2.0, 288)
+    with pytest.raises(fm.MeasureError):
+        fm.ramp_transitions(x[::-1], codes[::-1], fm.INNER_TRANSITIONS)
+
+
 # ---------------------------------------------------------------------------
 # Dynamic figures
 # ---------------------------------------------------------------------------
@@ -134,6 +232,23 @@ def test_wrong_signal_bin_fails_or_reads_low():
     assert fm.sndr_db(codes, 59) < -30.0
     with pytest.raises(fm.MeasureError):
         fm.sndr_db(codes, 64)
+
+
+def test_nyquist_bin_counts_its_power_once():
+    n = np.arange(128)
+    signal = 10 * np.cos(2 * np.pi * 61 * n / 128 + 0.4)
+    for nyquist in (1.0, 3.0):
+        record = signal + nyquist * (-1.0) ** n
+        expected = 10 * np.log10(50 / nyquist ** 2)
+        assert fm.sndr_db(record, 61) == pytest.approx(expected, abs=1e-9)
+
+
+def test_nyquist_bin_weighs_as_the_other_bins():
+    n = np.arange(128)
+    signal = 10 * np.cos(2 * np.pi * 61 * n / 128 + 0.4)
+    at_nyquist = fm.sndr_db(signal + (-1.0) ** n, 61)
+    at_bin_63 = fm.sndr_db(signal + np.sqrt(2) * np.cos(2 * np.pi * 63 * n / 128 + 1.1), 61)
+    assert at_nyquist == pytest.approx(at_bin_63, abs=1e-9)
 
 
 def test_rising_edges_of_a_known_clock():
