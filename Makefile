@@ -131,9 +131,10 @@ signoff:
 
 JOBS ?= 4
 
-# converter sine at each process and supply, -40, 27 and 85 C
+# converter sine and the front end's sine at each process and supply, -40,
+# 27 and 85 C
 sndr-table: views
-	signoff sim corners/converter.toml sine --at temp=-40,27,85 -j $(JOBS) --out build/sndr_table
+	signoff sim corners/converter.toml sine frontend_sine --at temp=-40,27,85 -j $(JOBS) --out build/sndr_table
 
 # the model on the sine bench's input at the slow and fast corners
 model-sines: views
