@@ -7,17 +7,17 @@
 # ---------------------------------------------------------------------------
 
 set length           0.5
-set pair_width       24.0     ;# signal pairs XMjkA/B, drawn as two units each
+set pair_width       12.0     ;# signal pairs XMjkA/B, drawn as two units each
 set pair_fingers     2
-set tail_width       36.0     ;# signal pair tails XMjkT
+set tail_width       20.0     ;# signal pair tails XMjkT
 set tail_fingers     10
-set end_width        24.0     ;# end pairs XMjEiH/L, low threshold
-set end_fingers      2
-set end_tail_width   18.0     ;# end pair tails XMjEiT
+set end_width        40.0     ;# end pairs XMjEiH/L, low threshold
+set end_fingers      4
+set end_tail_width   10.0     ;# end pair tails XMjEiT
 set end_tail_fingers 5
 
-set load_w           1.41     ;# loads RLjP/N, 1 kOhm
-set load_l           3.74
+set load_w           1.41     ;# loads RLjP/N, 2 kOhm
+set load_l           7.48
 set interp_w         1.41     ;# interpolation segments RIjkP/N, 1 kOhm
 set interp_l         3.74
 set vcm_w            0.35     ;# common-mode taps RVjP/N, 40 kOhm
@@ -64,7 +64,6 @@ set tap0_y       [expr {$end_y + $end_fw / 2.0 + 1.03}]
 set tap15_y      [expr {$tap0_y + 0.8}]
 set res_tap_y    [expr {$tap15_y + 0.57}]
 set res_y        [expr {$res_tap_y + 1.2}]
-set lying_pitch  2.8
 set interp_gap   3.0
 set interp_row_h 11.0
 
@@ -256,23 +255,19 @@ set xc [expr {$folder_w / 2.0}]
 foreach y [list $tails_tap_y $array_tap_y $res_tap_y] {
     ptap 0.5 [expr {$folder_w - 0.5}] $y
 }
-set vdd_y     [expr {$res_y + [res_height $load_l] - 1.0}]
-set lying_y   [expr {$res_y + [res_height $load_l] + 1.8}]
-set vcm_p_y   [expr {$lying_y + $lying_pitch}]
-set vcm_n_y   [expr {$lying_y + 2 * $lying_pitch}]
-set vcm_y     [expr {$lying_y + 1.5 * $lying_pitch}]
-set lying_top [expr {$lying_y + 3 * $lying_pitch}]
-set folder_h  [expr {$lying_top + 1.6}]
 foreach x [list 0.35 [expr {$folder_w - 0.35}]] {
-    vwire m1 $x [expr {$tails_tap_y + 0.06}] [expr {$lying_top + 0.15}] 0.35
+    vwire m1 $x [expr {$tails_tap_y + 0.06}] [expr {$res_tap_y + 0.54}] 0.35
 }
 
 # horizontal lines shared by every folder
 hwire m2 0 $folder_w $nbias_y 0.13
 hwire m2 0 $folder_w $tap0_y 0.13
 hwire m2 0 $folder_w $tap15_y 0.13
+set vdd_y [expr {$res_y + [res_height $load_l] - 1.0}]
+set vcm_y [expr {$res_y + [res_height $vcm_l] - 1.0}]
 hwire m2 0 $folder_w $vdd_y 0.13
 hwire m2 0 $folder_w $vcm_y 0.13
+set folder_h [expr {$res_y + [res_height $vcm_l] + 0.8}]
 
 set yp [expr {$array_y + $out_p_track}]
 set yn [expr {$array_y + $out_n_track}]
@@ -381,42 +376,27 @@ foreach side {0 1} {
     vwire m3 $col $drain_y $yt
 }
 
-# loads: P on the left, N mirrored on the right
+# loads and common-mode taps: P on the left, N mirrored on the right
 set bottom_y [expr {$res_y + 1.0}]
 set tap_top  [expr {$res_tap_y + 0.3}]
 foreach sign {-1 1} {
     set load_x [expr {$xc + $sign * $load_offset}]
+    set vcm_x  [expr {$xc + $sign * 7.0}]
     place $load $load_x [expr {$res_y + [res_height $load_l] / 2.0}]
+    place $vcm_res $vcm_x [expr {$res_y + [res_height $vcm_l] / 2.0}]
     res_dummy $load [expr {$xc + $sign * 4.5}] $res_y $load_l $tap_top
-    via via1 $load_x $bottom_y
+    res_dummy $vcm_res [expr {$xc + $sign * 10.5}] $res_y $vcm_l $tap_top
+    foreach x [list $load_x $vcm_x] { via via1 $x $bottom_y }
     via via1 $load_x $vdd_y
+    via via1 $vcm_x $vcm_y
+    hwire m2 $load_x $vcm_x $bottom_y 0.13
 
-    # The output rises on metal 4 beside the load dummy, 12 um from the
-    # other output, which keeps the pair's coupling low.
+    # The output rises on metal 4 between the load dummy and the common-mode
+    # tap, 12 um from the other output, which keeps the pair's coupling low.
     set rise_x [expr {$xc + $sign * $riser_offset}]
-    hwire m2 $load_x $rise_x $bottom_y 0.13
     if {$sign < 0} { set out_y $yp } else { set out_y $yn }
     foreach y [list $bottom_y $out_y] { stack_m4 $rise_x $y }
     vwire m4 $rise_x $out_y $folder_h
-}
-
-# The common-mode taps lie above the loads, P below N, between two shorted
-# dummies tied to the folder edges. Standing, they would set the folder
-# height at 47 um.
-set vcm_head [expr {[res_height $vcm_l] / 2.0 - 1.0}]
-foreach y [list $lying_y $lying_top] {
-    place $vcm_res $xc $y 90
-    hwire m1 0 $folder_w $y 0.15
-}
-foreach sign {-1 1} y [list $vcm_p_y $vcm_n_y] {
-    place $vcm_res $xc $y 90
-    set out_x [expr {$xc + $sign * $vcm_head}]
-    set tap_x [expr {$xc - $sign * $vcm_head}]
-    via via1 $out_x $y
-    hwire m2 $out_x [expr {$xc + $sign * $riser_offset}] $y 0.13
-    stack_m4 [expr {$xc + $sign * $riser_offset}] $y
-    vwire m1 $tap_x $y $vcm_y
-    via via1 $tap_x $vcm_y
 }
 
 # ---------------------------------------------------------------------------
@@ -537,23 +517,19 @@ foreach from_y [list $row_p $row_n] to_y [list $row_n $row_p] \
 }
 
 # ---------------------------------------------------------------------------
-# Common-mode capacitor beside folder 3
+# Common-mode capacitor on the centre line, between folders 1 and 2
 # ---------------------------------------------------------------------------
 
 set cap_half [expr {$cap_side / 2.0 + 0.93}]
-set cap_x [expr {$core_w + 2.5 + $cap_half}]
-set cap_y [expr {$folder_h - 0.5 - $cap_half}]
+set cap_x [expr {2 * $folder_w}]
+set cap_y [expr {($vdd_y + $vcm_y) / 2.0}]
 place $cap $cap_x $cap_y
-
-# top plate to the vcm line, bottom plate down to its own tap strip
-set join_x [expr {$core_w + 1.0}]
-hwire m2 [expr {$core_w - 1.0}] $join_x $vcm_y 0.13
-stack_m4 $join_x $vcm_y
-rect m4 [expr {$join_x - 0.3}] [expr {$vcm_y - 1.0}] $cap_x [expr {$vcm_y + 1.0}]
-ptap [expr {$core_w + 0.5}] [expr {$cap_x + $cap_half}] $tails_tap_y
-hwire m1 [expr {$core_w - 0.7}] [expr {$core_w + 0.7}] [expr {$tails_tap_y + 0.3}] 0.25
-stack $cap_x [expr {$tails_tap_y + 0.3}]
-vwire m3 $cap_x [expr {$tails_tap_y + 0.3}] [expr {$cap_y - $cap_half + 1.0}] 0.5
+via via2 $cap_x $vcm_y
+via via3 $cap_x $vcm_y
+rect m3 [expr {$cap_x - 0.3}] [expr {$vcm_y - 0.3}] [expr {$cap_x + 0.3}] [expr {$vcm_y + 0.3}]
+rect m4 [expr {$cap_x - 1.0}] $cap_y [expr {$cap_x + 1.0}] [expr {$vcm_y + 0.3}]
+stack $cap_x [expr {$res_tap_y + 0.3}]
+vwire m3 $cap_x [expr {$res_tap_y + 0.3}] [expr {$cap_y - $cap_half + 1.0}] 0.5
 
 # ---------------------------------------------------------------------------
 # Output

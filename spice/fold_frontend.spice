@@ -95,12 +95,10 @@ xcore a0p a0n a1p a1n a2p a2n a3p a3n c0p c0n a5p a5n a6p a6n a7p a7n c1p c1n a9
 + f13p f13n f14p f14n f15p f15n vcm nbias vdd vss fold_core
 
 * delay match for the folder outputs
-* Fine signals 0, 4, 8 and 12 are the folder outputs themselves and would
-* reach their comparators ahead of the interpolated ones. Behind 2k (1.75
-* segments of 1.14k) their comparator inputs see 1.75 segment RCs, halfway
-* between the 1.5 of the taps next to a folder and the 2 of the midpoint
-* taps. The folder load drops out of that balance, so the value stands with
-* the 1k loads.
+* Fine signals 0, 4, 8 and 12 are the folder outputs themselves and reach
+* their comparators about 100 ps ahead of the interpolated ones, which costs
+* 1 LSB at the Nyquist slope. A 2k series resistor gives their comparator
+* inputs the same RC as an interpolation tap.
 xdelay0p  fold0p  f0p  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
 xdelay0n  fold0n  f0n  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
 xdelay4p  fold4p  f4p  vss sky130_fd_pr__res_high_po W=1.41 L=7.48 mult=1 m=1
