@@ -18,9 +18,11 @@ Cause
    interpolation segments, the comparator inputs. Every preamplifier output
    in turn carries the gates of its folder's signal pairs.
 
-Fix
+Attempt
    The folder load was halved and the pair currents raised, so the folder
-   gain and the output common mode stay near their old values. The table
+   gain and the output common mode stay near their old values. The change
+   was drawn and extracted on commit fa55a45 and was not kept, because the
+   converter lost SNDR with it (see Converter result below). The table
    below gives the sizes and the reason for each, as written beside the
    devices in the schematics.
 
@@ -202,7 +204,38 @@ Operating point and power
    15.29 mW. fold_core alone takes 6.99 mW at tt. The sine bench itself
    was not run.
 
+Converter result
+   The front-end sine bench and the converter's sine bench were run on
+   fa55a45 with the measurement code of this stage (``signoff sim
+   signoff/feldspar_fold.toml frontend_sine --corner tt,ss_cold,ff_hot``
+   and ``sine --corner tt``, nominal, fold_core extracted). The figures of
+   the sign-off design come from the same benches on commit 876ff18, whose
+   circuits are those of 0ab9631.
+
+   ==========================================  ===========  ===========
+   Figure                                      0ab9631      fa55a45
+   ==========================================  ===========  ===========
+   Front-end mean SINAD, tt                    33.85 dB     34.04 dB
+   Front-end mean SINAD, ss_cold               33.41 dB     33.74 dB
+   Front-end mean SINAD, ff_hot                34.09 dB     33.94 dB
+   Folder-output crossing error, tt            0.207 LSB    0.207 LSB
+   Preamplifier crossing error, tt             0.083 LSB    0.099 LSB
+   Converter sine, tt                          33.43 dB     32.42 dB
+   Power, tt                                   9.90 mW      14.30 mW
+   Model against transistors, tt               +1.82 dB     +2.69 dB
+   ==========================================  ===========  ===========
+
+   The converter figures of 0ab9631 are those of the sign-off run of
+   d0bc1fe, whose circuits are the same. The converter's sine falls below
+   the specification's 33 dB at tt, and the model's gap exceeds its 2 dB,
+   so the change cannot be kept. The folder-output crossing error after a
+   fitted gain and delay does not move with the pole, so the folder's error
+   on the sine is not the first-order lag that halving the load removes.
+
 Status
+   Not kept. fold_core, the preamplifier and the layout stay as signed off
+   on 0ab9631. The figures below describe fa55a45.
+
    Met on fa55a45: the end fold slope ratio of 0.99 or more at tt, ss_cold
    and ff_hot (0.993, 0.992, 0.994), the fine slope at +-31 LSB of
    26 mV/LSB or more, the tail headroom at ss_cold and an estimated
@@ -217,6 +250,6 @@ Status
    sine bench. The fine-delay spread within +-28 LSB is 70 ps against
    40 ps, set by f14 (see fold_core_layout.rst).
 
-   Not run: the converter's sine and ramp benches, the front-end sine
-   bench, and the offset and trim benches at the new source impedances.
-   Why the fold bench stops with 8 x 4 um tails is not understood.
+   Not run on fa55a45: the ramp and ripple benches, and the offset and
+   trim benches at the new source impedances. Why the fold bench stops
+   with 8 x 4 um tails is not understood.
