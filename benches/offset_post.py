@@ -15,6 +15,8 @@ DAC_SPAN = 0.192            # harness input DAC, volts differential
 DAC_STEPS = 8192
 READ_DELAY = 2.5e-9         # into the cycle in which valid is high
 TRIM_BITS = ("t4", "t3", "t2", "t1", "t0")
+DECISION_DELAY = 4.5e-9      # latch read while the clock is still high
+LINES = 4
 STEPS = {
     "offset": ("reset", "trimmed"),
     "trim":   ("reset", "zero", "full"),
@@ -59,8 +61,57 @@ def trim(directory):
     }
 
 
+def line_trip(reference, decision):
+    """Trip point of one comparator from its decisions over a window of
+    input steps: the threshold on the ideally sampled input that the fewest
+    decisions contradict, midway between the references on either side."""
+    order = np.argsort(reference)
+    reference, decision = reference[order], decision[order]
+    if decision.all() or not decision.any():
+        raise fm.MeasureError("the window does not bracket the trip point")
+    # errors with the threshold placed below index k: ones below, zeros above
+    ones_below = np.concatenate(([0], np.cumsum(decision)))
+    zeros_above = np.concatenate((np.cumsum((~decision)[::-1])[::-1], [0]))
+    errors = ones_below + zeros_above
+    best = int(np.argmin(errors[1:-1])) + 1
+    return 0.5 * (reference[best - 1] + reference[best]), int(errors[best])
+
+
+def conversion(directory):
+    names = ("ck", "live", "line", "ap") + tuple(f"q{m}" for m in range(LINES)) \
+        + tuple(f"ref{m}" for m in range(LINES)) + tuple(f"gate{m}" for m in range(LINES))
+    columns = fm.read_wrdata(os.path.join(directory, "conversion.dat"), names)
+    time = columns["time"]
+    threshold = np.max(columns["ck"]) / 2
+    edges = fm.rising_edges(time, columns["ck"], threshold)
+    edges = edges[edges + 10e-9 <= time[-1]]
+    live = fm.sample(time, columns["live"], edges) > 0.5
+    edges = edges[live]
+    if edges.size == 0:
+        raise fm.MeasureError("no measured cycles")
+    line = np.rint(fm.sample(time, columns["line"], edges)).astype(int)
+    aperture = fm.sample(time, columns["ap"], edges[:1])[0]
+
+    figures = {}
+    offsets = []
+    for m in range(LINES):
+        at = edges[line == m]
+        if at.size < 4:
+            raise fm.MeasureError(f"line {m}: {at.size} cycles")
+        reference = fm.sample(time, columns[f"ref{m}"], at + aperture)
+        decision = fm.sample(time, columns[f"q{m}"], at + DECISION_DELAY) > threshold
+        trip, errors = line_trip(reference, decision)
+        gate = fm.sample(time, columns[f"gate{m}"], at + aperture)
+        offsets.append(-1e3 * trip)
+        figures[f"offset{m}_mv"] = -1e3 * trip
+        figures[f"contradicted{m}"] = errors
+        figures[f"gate_error{m}_mv"] = 1e3 * float(np.mean(gate - reference))
+    figures["offset_mean_mv"] = float(np.mean(offsets))
+    return figures
+
+
 def main():
-    benches = {"offset": offset, "trim": trim}
+    benches = {"offset": offset, "trim": trim, "conversion": conversion}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: offset_post.py {'|'.join(benches)}")
     try:

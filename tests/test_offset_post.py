@@ -99,3 +99,63 @@ def test_missing_or_garbled_record_fails(tmp_path):
     (tmp_path / "trim.dat").write_text("time v(vdiff)\n0 x\n")
     assert run_post(tmp_path, "trim").returncode != 0
     assert run_post(tmp_path, "nokind").returncode != 0
+
+
+# ---------------------------------------------------------------------------
+# Conversion trip points
+# ---------------------------------------------------------------------------
+
+def write_conversion(path, offsets_mv, cycles=20, aperture=0.6e-9, drop=None):
+    """Four lines, each stepped through a window of references in turn; a
+    comparator decides one once the reference plus its offset is positive."""
+    warmup = 3
+    total = warmup + 4 * cycles
+    time = np.arange(0, (total + 1) * 10e-9, 0.05e-9)
+    clk = np.where(((time - 5.05e-9) % 10e-9 < 5e-9) & (time >= 5.05e-9), VDD, 0.0)
+    cycle = np.floor((time - 0.05e-9) / 10e-9)
+    step = np.maximum(cycle - warmup, 0)
+    line = np.floor(step / cycles)
+    live = (cycle >= warmup).astype(float)
+    ramp = -0.008 + (step - cycles * line) * 0.0008
+    columns = {"time": time, "ck": clk, "live": live, "line": line, "ap": np.full_like(time, aperture)}
+    for m, offset in enumerate(offsets_mv):
+        reference = np.where(line == m, ramp, 0.05)
+        decision = (reference + 1e-3 * offset > 0) & (line == m)
+        columns[f"q{m}"] = VDD * decision
+        columns[f"ref{m}"] = reference
+        columns[f"gate{m}"] = reference + 0.5e-3
+    names = ["ck", "live", "line", "ap"] + [f"{kind}{m}" for kind in ("q", "ref", "gate") for m in range(4)]
+    if drop:
+        names.remove(drop)
+    header = ["time"] + [f"v({name})" for name in names]
+    table = np.column_stack([columns[name] for name in ["time"] + names])
+    np.savetxt(path, table, header=" ".join(header), comments="")
+
+
+def test_conversion_offsets_signed_per_line(tmp_path):
+    write_conversion(tmp_path / "conversion.dat", [2.0, -3.0, 0.5, 5.0])
+    result = run_post(tmp_path, "conversion")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    for m, expected in enumerate([2.0, -3.0, 0.5, 5.0]):
+        assert values[f"offset{m}_mv"] == pytest.approx(expected, abs=0.45)
+        assert values[f"contradicted{m}"] == 0
+        assert values[f"gate_error{m}_mv"] == pytest.approx(0.5, abs=1e-3)
+    assert values["offset_mean_mv"] == pytest.approx(1.125, abs=0.25)
+
+
+def test_line_trip_takes_fewest_contradictions():
+    reference = np.array([0.003, -0.002, 0.001, -0.001, 0.002, 0.0])
+    decision = np.array([True, False, False, True, True, True])
+    trip, errors = post.line_trip(reference, decision)
+    assert errors == 1
+    assert trip == pytest.approx(-0.0015)
+
+
+def test_conversion_window_missing_trip_or_vector_fails(tmp_path):
+    write_conversion(tmp_path / "conversion.dat", [2.0, -3.0, 0.5, 12.0])
+    result = run_post(tmp_path, "conversion")
+    assert result.returncode != 0
+    assert "bracket" in result.stderr
+    write_conversion(tmp_path / "conversion.dat", [2.0, -3.0, 0.5, 5.0], drop="gate2")
+    assert run_post(tmp_path, "conversion").returncode != 0

@@ -331,19 +331,19 @@ C {lab_pin.sym} 600 3200 0 0 {name=l_M45_g lab=vss}
 C {lab_pin.sym} 640 3230 0 1 {name=l_M45_s lab=tail}
 C {lab_pin.sym} 640 3200 0 1 {name=l_M45_b lab=vss}
 T {off, like an idle bit} 680 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 3200 0 0 {name=M52 L=0.8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 3200 0 0 {name=M52 L=1.05 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 3170 0 1 {name=l2000 lab=dn}
 C {lab_pin.sym} 1020 3200 0 0 {name=l2001 lab=vcm}
 C {lab_pin.sym} 1060 3230 0 1 {name=l2002 lab=xc}
 C {lab_pin.sym} 1060 3200 0 1 {name=l2003 lab=vss}
-T {cal only, 0.6 of a unit, centres the search} 1100 3240 0 0 0.2 0.2 {}
+T {cal only, half a step at L 1.05, L 0.8 gave a whole step} 1100 3240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 3200 0 0 {name=M53 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 3170 0 1 {name=l2004 lab=xc}
 C {lab_pin.sym} 1440 3200 0 0 {name=l2005 lab=cal}
 C {lab_pin.sym} 1480 3230 0 1 {name=l2006 lab=tail}
 C {lab_pin.sym} 1480 3200 0 1 {name=l2007 lab=vss}
 T {on while cal is high} 1520 3240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 3460 0 0 {name=M54 L=0.8 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 3460 0 0 {name=M54 L=1.05 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 3430 0 1 {name=l2008 lab=dp}
 C {lab_pin.sym} 180 3460 0 0 {name=l2009 lab=vcm}
 C {lab_pin.sym} 220 3490 0 1 {name=l2010 lab=xe}

@@ -60,6 +60,9 @@ Fix
      sign-off run the residual's mean is then within about +1 mV (tt 1.11,
      ss_cold 0.86 without its two bias outliers, ff_hot 0.97, schematic,
      run of 621e76d), where it was about -1.4 mV without the unit.
+     Measured later through the cal landing, this unit moved the search
+     by nearly a whole step, and it is now 0.42/1.05 um (see
+     conversion_offset.rst).
 
    The offset bench now drives the comparator as the converter does. Its
    inputs see 3.1 kOhm (the four folder-direct positions with their delay

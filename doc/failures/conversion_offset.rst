@@ -1,0 +1,140 @@
+.. ---------------------------------------------------------------------------
+.. conversion_offset.rst    common offset of the fine comparators
+.. ---------------------------------------------------------------------------
+
+Conversion offset: the trim search landed a step up
+===================================================
+
+Symptom
+   On the sine bench at ss_cold (nominal, extracted fold_core, commit
+   0ab9631), 29 of the 2,048 fine decisions differed from the front end
+   sampled ideally at the comparators' aperture, and 27 of them were a one
+   while the gate was 0.6 to 9.4 mV negative. They were spread over all
+   sixteen comparators, which reads as a common offset of about +6 mV in
+   conversion (positive when a one is decided below the true crossing). The
+   offset bench without mismatch gave a residual of +2.05 and +2.24 mV at
+   ss_cold (1.6 and 3.1 kOhm), trim code 17, against the project row's
+   +-1.5 mV.
+
+Trace
+   Each candidate cause was measured on the schematic comparator of
+   0ab9631. M52 and M54 are off in conversion, so the block runs made while
+   their length was being changed compare directly.
+
+   1. A converter transient through the trim search at ss_cold (extracted
+      fold_core, nominal, input at mid-scale) ends every one of the sixteen
+      comparators on code 17, as the offset bench does. The converter's cal
+      path sees nothing that the bench leaves out.
+   2. benches/conversion_offset.sp holds four comparators on one stretch of
+      the interpolation network. Two Thevenin folders (the kit load
+      resistor behind a +-200 mV tanh of 3 LSB width, common mode from the
+      offset bench's folder load) drive the folder-direct line through its
+      2 kOhm delay resistor and three taps of the 1 kOhm string, with the
+      outer strings to the next folders, the comparators' share of the vcm
+      network and a running clock. A passive copy of the network gives the
+      ideally sampled fine signals. The input steps through each
+      comparator's crossing, one step a cycle, either held (DC) or ramping
+      at the sine's peak slope of 9.6 LSB/ns in either direction. With the
+      ramp, the trip point is read against the copy at 1.0 ns after the
+      clock, and the mean of the rising and falling trip points does not
+      depend on that choice. The ramp runs were made with aperture=1.0n,
+      lead=0.3n, xstep=0.025 and xlow=-0.6 (code 17) or -0.55 (code 16),
+      the DC runs with the deck's defaults, through
+      benches/conversion_offset.toml.
+   3. benches/cal_landing.sp finds, at code 16, the threshold shift of one
+      input device that balances the cal decision, and with that shift in
+      place the trip point through the conversion path. The search ends on
+      the last code below this point, so residuals fall within one step
+      below it, and it should sit half a step above zero.
+
+   The block deck gives the trip points below, in mV as a conversion offset
+   (schematic comparator, nominal, trim code fixed).
+
+   ============================ ========= ========= ========= =========
+   Run                          Line 0    Line 1    Line 2    Line 3
+   ============================ ========= ========= ========= =========
+   tt, code 16, DC              +1.32     +1.13     -0.63     -1.60
+   ss_cold, code 16, DC         +1.45     +1.00     -0.62     -1.46
+   ss_cold, code 17, DC         +3.61     +3.30     +1.85     +0.83
+   ss_cold, code 16, ramps      --        +1.26     -0.11     --
+   ss_cold, code 17, ramps      --        +3.64     +2.44     --
+   ============================ ========= ========= ========= =========
+
+   The spread from line 0 to line 3 follows the gate error that the
+   neighbours' kickback leaves at the aperture (+2.0 to -1.7 mV). The deck
+   ends after four lines, so the comparators at its ends see neighbours
+   deciding one way only. In the converter every comparator has neighbours
+   on both sides, and the mean over the four lines stands for it. That mean
+   is +0.05 mV at tt and +0.09 mV at ss_cold at code 16, and +2.40 mV at
+   ss_cold at code 17. The fine lines' common mode against vcm, the clock's
+   kick through the open cal switches and the kickback therefore give no
+   common offset at DC. The ramps raise lines 1 and 2 by about +0.4 mV on
+   average at either code (+0.57 against +0.19 mV at code 16, +3.04 against
+   +2.57 mV at code 17), the only common part that the slew adds. At the
+   outer lines the ramp window did not bracket the trip point.
+
+   The cal landing at tt was +2.32 mV against a step of 2.46 mV. The
+   residuals of a mismatch run then lie between -0.14 and +2.32 mV with a
+   mean of about +1.1 mV, which is the +1.11 mV that the 30-sample sign-off
+   run of 621e76d gave at tt. At ss_cold the cal-only unit weighs more and
+   a comparator without mismatch crosses to code 17.
+
+Cause
+   The cal-only centring unit M52 (0.42/0.8 um on dn) moved the search's
+   balance point by nearly a whole trim step, where half a step was meant.
+   Every comparator without mismatch sat on the boundary between codes 16
+   and 17, and at ss_cold all sixteen took 17, a common offset of +2.2 to
+   +2.4 mV. With mismatch the residuals spread over a step that starts near
+   zero, so their mean was about +1 mV at every corner. The input's slew
+   adds about +0.4 mV at ss_cold. The block deck does not reproduce the
+   rest of the +6 mV estimate, which was read from the gates of the 29
+   differing decisions of one record, where the kickback and aperture
+   scatter of each decision (about +-2 mV in this deck) also enters.
+
+Fix
+   M52 and its idle match M54 on dp are 0.42/1.05 um. The unit's weight
+   follows its length more steeply than W/L and differently at each corner,
+   so the length was set on the cal landing at tt and ff_hot and then
+   checked on the offset bench at all three corners.
+
+   ===================== ========== ========== ========== ==========
+   M52 length            0.8 um     1.35 um    1.5 um     1.05 um
+   ===================== ========== ========== ========== ==========
+   Landing at tt (mV)    +2.32      +1.11      +0.80      +1.74
+   Landing at ff_hot     --         +0.57      --         +1.31
+   ===================== ========== ========== ========== ==========
+
+   The half steps are 1.29 mV at tt and 1.64 mV at ff_hot (cal_landing.sp,
+   3.1 kOhm, schematic). Two 0.42/0.5 um units in series, tried for
+   tracking, landed at +0.29 and +0.18 mV, too weak at both corners.
+
+Result
+   With M52 at 1.05 um, every corner and both source positions end on
+   code 16 without mismatch, residual +0.01 to +0.04 mV (offset bench,
+   schematic). The six-sample mismatch check is in the next table (offset
+   bench, 3.1 kOhm, schematic, samples 1 to 6).
+
+   ============ =========== =========== =========== ===========
+   Corner       Mean before Mean after  Sigma before Sigma after
+   ============ =========== =========== =========== ===========
+   ss_cold      -0.01       -1.85       2.88        3.76
+   ff_hot       +1.70       +0.68       1.80        1.14
+   ============ =========== =========== =========== ===========
+
+   At ss_cold, sample 6 (raw +2.99 mV) left code 16, where its residual
+   was +3.22 mV, for code 15, where it is -7.75 mV. Its step from code 16
+   to 15 is about 11 mV against a nominal 2.2 mV. A DC bisection of that
+   sample at codes 15 and 16 did not settle at ss_cold, so the cause is not
+   found. Without that sample the ss_cold mean is -0.67 mV and the sigma
+   2.69 mV.
+
+   The sine bench at ss_cold with M52 at 1.35 um, where the nominal
+   comparators also end on code 16, gave 31.88 dB (extracted fold_core,
+   nominal, 12.0 CPU-minutes) against 31.26 dB recorded for 0ab9631.
+
+Status
+   residual_mean is met at every corner and position on the schematic. The
+   converter's common offset is left with the slew's +0.4 mV at ss_cold and
+   whatever the residual mean over mismatch leaves at each corner. The
+   ss_cold mismatch mean and sigma rest on six samples, one of which meets
+   the non-monotonic carry, and need the 30-sample run.
