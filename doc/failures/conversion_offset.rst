@@ -21,9 +21,10 @@ Trace
    0ab9631. M52 and M54 are off in conversion, so the block runs made while
    their length was being changed compare directly.
 
-   1. A converter transient through the trim search at ss_cold (extracted
-      fold_core, nominal, input at mid-scale) ends every one of the sixteen
-      comparators on code 17, as the offset bench does. The converter's cal
+   1. A converter transient through the trim search at ss_cold
+      (benches/converter_trims.sp, extracted fold_core, nominal, input at
+      mid-scale) ends every one of the sixteen comparators on code 17, as
+      the offset bench does. The converter's cal
       path sees nothing that the bench leaves out.
    2. benches/conversion_offset.sp holds four comparators on one stretch of
       the interpolation network. Two Thevenin folders (the kit load
@@ -73,7 +74,8 @@ Trace
    +2.57 mV at code 17), the only common part that the slew adds. At the
    outer lines the ramp window did not bracket the trip point.
 
-   The cal landing at tt was +2.32 mV against a step of 2.46 mV. The
+   The cal landing at tt was +2.32 mV against a step of 2.46 mV
+   (cal_landing.sp, 3.1 kOhm, schematic). The
    residuals of a mismatch run then lie between -0.14 and +2.32 mV with a
    mean of about +1.1 mV, which is the +1.11 mV that the 30-sample sign-off
    run of 621e76d gave at tt. At ss_cold the cal-only unit weighs more and
@@ -122,19 +124,48 @@ Result
    ============ =========== =========== =========== ===========
 
    At ss_cold, sample 6 (raw +2.99 mV) left code 16, where its residual
-   was +3.22 mV, for code 15, where it is -7.75 mV. Its step from code 16
-   to 15 is about 11 mV against a nominal 2.2 mV. A DC bisection of that
-   sample at codes 15 and 16 did not settle at ss_cold, so the cause is not
-   found. Without that sample the ss_cold mean is -0.67 mV and the sigma
-   2.69 mV.
+   was +3.22 mV, for code 15, where it is -7.75 mV. Without that sample
+   the ss_cold mean is -0.67 mV and the sigma 2.69 mV. Its step from code
+   16 to 15 is about 11 mV, and the trim DAC's carry below is the reason.
 
-   The sine bench at ss_cold with M52 at 1.35 um, where the nominal
-   comparators also end on code 16, gave 31.88 dB (extracted fold_core,
-   nominal, 12.0 CPU-minutes) against 31.26 dB recorded for 0ab9631.
+   On the sine bench at ss_cold (extracted fold_core, nominal, about 12
+   CPU-minutes a run) the converter gives 31.89 dB with M52 at 1.05 um and
+   also at 1.35 um, against 31.12 dB for 0ab9631 in the same run set.
+
+Trim DAC carry at ss_cold
+   The step from code 16 down to 15 was read on benches/offset_planted.sp,
+   the offset bench with the threshold of M1 lowered by 4 mV before the
+   transient, so that the search of a comparator without mismatch ends
+   below code 16 (3.1 kOhm, schematic, M52 at 1.05 um).
+
+   ========== ======== ====== ========== ====================
+   Corner     Raw (mV) Code   Residual   Step per code (mV)
+   ========== ======== ====== ========== ====================
+   tt         +3.86    15     +0.74      3.12
+   ss_cold    +3.46    15     -2.59      6.05
+   ff_hot     +3.93    14     -1.09      2.51
+   ========== ======== ====== ========== ====================
+
+   At ss_cold the carry from code 16 (the 16-unit cell on) to 15 (the
+   1, 2, 4 and 8-unit cells on) is about 4 mV larger than the step from 16
+   to 17 (2.2 mV), and about 9 mV larger in the mismatch samples above.
+   The multi-finger cells share their diffusions, so each unit of the 8
+   and 16-unit cells and of the reference carries less junction
+   capacitance on its source node than the single-finger unit does. With
+   every DAC device drawn as single-finger cells in parallel (nf 1, mult
+   n), the step from 16 to 15 became 1.97 mV at ss_cold. The same change
+   moved the trim step to 1.79 and 1.93 mV at ss_cold (range 27.7 and
+   29.9 mV, 1.6 and 3.1 kOhm), 2.47 and 2.76 mV at tt and 3.23 and 3.68 mV
+   at ff_hot, and the comparator without mismatch went back to code 17 at
+   ss_cold. The multi-finger cells are kept, because their parasitics had
+   held the step within 2.6 to 3.2 mV over the corners.
 
 Status
-   residual_mean is met at every corner and position on the schematic. The
-   converter's common offset is left with the slew's +0.4 mV at ss_cold and
-   whatever the residual mean over mismatch leaves at each corner. The
-   ss_cold mismatch mean and sigma rest on six samples, one of which meets
-   the non-monotonic carry, and need the 30-sample run.
+   residual_mean is met at every corner and both source positions on the
+   schematic. The converter keeps the slew's +0.4 mV at ss_cold and the
+   residual mean over mismatch at each corner. At ss_cold that mean is
+   pulled negative by the DAC carry, because the lower balance point sends
+   more comparators with a positive raw offset to code 15, and the
+   six-sample sigma rose from 2.88 to 3.76 mV. A trim DAC of uniform cells
+   with its step held over corners by the tail and unit sizes is still to
+   be made, and the ss_cold figures need the 30-sample run.
