@@ -113,20 +113,23 @@ Fix
 Result
    With M52 at 1.05 um, every corner and both source positions end on
    code 16 without mismatch, residual +0.01 to +0.04 mV (offset bench,
-   schematic). The six-sample mismatch check is in the next table (offset
-   bench, 3.1 kOhm, schematic, samples 1 to 6).
+   schematic). The mismatch check is in the next table (offset bench,
+   3.1 kOhm, schematic, samples 1 to 6 and a second draw of six with
+   --seed 2, residuals in mV).
 
-   ============ =========== =========== =========== ===========
-   Corner       Mean before Mean after  Sigma before Sigma after
-   ============ =========== =========== =========== ===========
-   ss_cold      -0.01       -1.85       2.88        3.76
-   ff_hot       +1.70       +0.68       1.80        1.14
-   ============ =========== =========== =========== ===========
+   ====================== =========== =========== ============ ===========
+   Corner and samples     Mean before Mean after  Sigma before Sigma after
+   ====================== =========== =========== ============ ===========
+   ss_cold, 1 to 6        -0.01       -1.85       2.88         3.76
+   ss_cold, second draw   -0.38       -0.39       2.43         2.43
+   ss_cold, all twelve    -0.20       -1.12       2.55         3.11
+   ff_hot, 1 to 6         +1.70       +0.68       1.80         1.14
+   ====================== =========== =========== ============ ===========
 
-   At ss_cold, sample 6 (raw +2.99 mV) left code 16, where its residual
-   was +3.22 mV, for code 15, where it is -7.75 mV. Without that sample
-   the ss_cold mean is -0.67 mV and the sigma 2.69 mV. Its step from code
-   16 to 15 is about 11 mV, and the trim DAC's carry below is the reason.
+   Of the twelve ss_cold samples only sample 6 changed code. With a raw
+   offset of +2.99 mV it left code 16, where its residual was +3.22 mV,
+   for code 15, where it is -7.75 mV. Its step from code 16 to 15 is about
+   11 mV, and the trim DAC's carry below is the reason.
 
    On the sine bench at ss_cold (extracted fold_core, nominal, about 12
    CPU-minutes a run) the converter gives 31.89 dB with M52 at 1.05 um and
@@ -165,7 +168,7 @@ Status
    schematic. The converter keeps the slew's +0.4 mV at ss_cold and the
    residual mean over mismatch at each corner. At ss_cold that mean is
    pulled negative by the DAC carry, because the lower balance point sends
-   more comparators with a positive raw offset to code 15, and the
-   six-sample sigma rose from 2.88 to 3.76 mV. A trim DAC of uniform cells
+   more comparators with a positive raw offset to code 15, and over twelve
+   samples the sigma rose from 2.55 to 3.11 mV. A trim DAC of uniform cells
    with its step held over corners by the tail and unit sizes is still to
    be made, and the ss_cold figures need the 30-sample run.
