@@ -108,7 +108,10 @@ Fix
 
    The half steps are 1.29 mV at tt and 1.64 mV at ff_hot (cal_landing.sp,
    3.1 kOhm, schematic). Two 0.42/0.5 um units in series, tried for
-   tracking, landed at +0.29 and +0.18 mV, too weak at both corners.
+   tracking, landed at +0.29 and +0.18 mV, too weak at both corners. At
+   0.95 um the comparator without mismatch returns to code 17 at ss_cold
+   (+2.05 and +2.24 mV), so 1.05 um leaves little margin there, and a
+   longer unit moves the ff_hot landing further below half a step.
 
 Result
    With M52 at 1.05 um, every corner and both source positions end on
