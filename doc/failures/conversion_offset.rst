@@ -126,17 +126,31 @@ Result
    ss_cold, 1 to 6        -0.01       -1.85       2.88         3.76
    ss_cold, second draw   -0.38       -0.39       2.43         2.43
    ss_cold, all twelve    -0.20       -1.12       2.55         3.11
+   tt, 1 to 6             -0.29       -0.29       1.61         1.62
    ff_hot, 1 to 6         +1.70       +0.68       1.80         1.14
    ====================== =========== =========== ============ ===========
 
-   Of the twelve ss_cold samples only sample 6 changed code. With a raw
-   offset of +2.99 mV it left code 16, where its residual was +3.22 mV,
-   for code 15, where it is -7.75 mV. Its step from code 16 to 15 is about
-   11 mV, and the trim DAC's carry below is the reason.
+   At tt no sample changed code. Of the twelve ss_cold samples only
+   sample 6 changed code. With a raw offset of +2.99 mV it left code 16,
+   where its residual was +3.22 mV, for code 15, where it is -7.75 mV. Its
+   step from code 16 to 15 is about 11 mV, and the trim DAC's carry below
+   is the reason.
 
-   On the sine bench at ss_cold (extracted fold_core, nominal, about 12
-   CPU-minutes a run) the converter gives 31.89 dB with M52 at 1.05 um and
-   also at 1.35 um, against 31.12 dB for 0ab9631 in the same run set.
+   The sine bench (extracted fold_core, nominal) gives the figures below,
+   with 0ab9631 run in the same set.
+
+   ============ ============== ============== ==================
+   Corner       0ab9631 (dB)   M52 1.05 um    CPU-minutes a run
+   ============ ============== ============== ==================
+   ss_cold      31.12          31.89          12.4
+   tt           33.43          33.30          6.3 to 7.4
+   ============ ============== ============== ==================
+
+   With M52 at 1.35 um ss_cold also gave 31.89 dB. At tt the comparators
+   without mismatch end on code 16 in both designs (all sixteen in the
+   converter on benches/converter_trims.sp with M52 at 1.05 um), and M52 and M54 are
+   off in conversion, so the 0.13 dB at tt is of the size that a change
+   of time step alone has moved the sine before (converter_cpu.rst).
 
 Trim DAC carry at ss_cold
    The step from code 16 down to 15 was read on benches/offset_planted.sp,
