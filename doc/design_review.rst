@@ -326,3 +326,39 @@ findings, numbered on from the tables above.
        the transitions within +-28 LSB.
      - common_offset on the ramp bench, with measurement tests of a known
        offset in both signs
+   * - 35
+     - The cal-only centring unit moved the trim search's balance point by
+       nearly a whole trim step. Every comparator without mismatch sat on
+       the boundary of codes 16 and 17, and at ss_cold all sixteen took 17,
+       a common offset of +2.2 to +2.4 mV in conversion.
+     - serious
+     - The unit is lengthened from 0.8 to 1.05 um, and the search lands
+       half a step above the balance point at every corner.
+     - residual_mean at every corner and both source positions,
+       common_offset on the ramp
+   * - 36
+     - At ss_cold the trim DAC's step from code 16 down to 15 is 6 mV
+       without mismatch and up to 11 mV in mismatch samples, against
+       2.2 mV from 16 to 17, so a comparator whose search ends below 16
+       keeps a residual of several mV.
+     - minor
+     - None yet. DAC cells of single fingers remove the carry but lose the
+       step's tracking over corners.
+     - residual_offset at ss_cold; trim_dac_carry in signoff/pending
+   * - 37
+     - A folder at half the load and twice the current fits a faster pole
+       (368 to 400 ps against 505 ps at tt) but the converter's sine falls
+       to 32.42 dB at tt and the power rises to 14.30 mW, while the folder
+       outputs' crossing error after a fitted gain and delay stays at
+       0.21 LSB rms.
+     - serious
+     - Not kept. The folder's error on the sine is not the first-order lag
+       that a lower load removes.
+     - front-end sine bench and sine bench; folder_pole in signoff/pending
+   * - 38
+     - The ramp reads a common offset of about +2.5 mV at tt, where every
+       comparator ends the search on code 16 with a residual of 0.01 mV and
+       the four-comparator block deck finds no common offset at DC.
+     - serious
+     - Cause not found.
+     - common_offset on the ramp, listed in signoff/pending

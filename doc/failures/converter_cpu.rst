@@ -207,11 +207,9 @@ runs therefore cost about 5 to 20% more CPU when eight share the machine,
 not 50%. The one-comparator offset bench hardly changes: its 96 runs
 took 56.8 core-minutes two at a time (``signoff sim
 signoff/feldspar_fold.toml offset -j 2`` on commit c3b78bd) against 60.4 in
-the eight-core CI run. In the eight-core .ci/run of d0bc1fe the seven
-converter runs took 178 core-minutes and the whole run 322, with the model
-bench, its planted fault and the logic flow added. A two-core machine
-would therefore need about 155 core-minutes for the converter runs and
-about 290 for the whole .ci/run, still over the budget.
+the eight-core CI run. The per-run figures of the eight-core .ci/run of d0bc1fe (178
+core-minutes for the seven converter runs, 322 for the whole run) were
+summed from /proc samples and are withdrawn (see Rusage below).
 
 Settings tried in this stage
 ----------------------------
@@ -245,4 +243,30 @@ reset released at 40 ns      The record starts at 640 ns, 16 cycles earlier
 
 Every change tried moves the codes that lie within tens of microvolts of a
 trip point, so no cut of the converter's CPU passes the gate of identical
-codes, and the whole CI stays over its budget (signoff/pending, ci_budget).
+codes.
+
+Rusage
+------
+
+The CPU figures above that came from reading each process's counters in
+/proc every 2 s while the .ci/run went on counted the children of a parent
+again, and overstated the run. The rusage of a process counts it and every
+child it waited for once (``/usr/bin/time -v``, user plus system time).
+Single benches were timed that way, each run alone by ``signoff sim``
+while other simulations shared the machine.
+
+==================================================  ============  ==========  ==============
+Bench, corner                                        Sampled       Rusage      Design
+==================================================  ============  ==========  ==============
+ramp, tt, one run                                    27.9 to 28.9  22.3        0ab9631
+ripple, ss_cold, one run                             24.7 to 24.9  18.2        0ab9631
+offset, tt, 32 runs one at a time                    0.66 a run    0.36 a run  0ab9631
+offset, three corners, 96 runs six at a time         0.66 a run    0.33 a run  cal-only unit of 1.05 um
+==================================================  ============  ==========  ==============
+
+The sampled column is the per-process reading of the .ci/run of d0bc1fe.
+The whole .ci/run of 0ab9631 on a clean clone had a rusage of 187
+core-minutes on eight cores, and the same run pinned to two cores
+finished in 94.3 minutes with 173.9 core-minutes. The CI figures of the
+current design are given in the README, section 5, as the rusage of the
+whole run on two and on six cores.

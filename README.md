@@ -51,49 +51,30 @@ The macro's ports are listed in the next table.
 
 Every converter figure below comes from ngspice 45 with the kit's models and
 fold_logic co-simulated, the cells as schematics and fold_core as its
-extracted layout. They are from the `.ci/run` of commit d0bc1fe on a clean
-clone with an empty HOME and a bare environment (`signoff run
-signoff/feldspar_fold.toml` inside it), 30 mismatch samples a corner for
-the offset rows. The model figures come from the real-number model with
-its parameters from block simulations in the same run. The worst corner is
-given.
+extracted layout, 30 mismatch samples a corner for the offset rows. The
+model figures come from the real-number model with its parameters from
+block simulations in the same run. The tables are signoff's own spec
+tables of the run named above each, written into this file by
+doc/results.py, and the limits of rows not met are listed with their
+reasons in signoff/pending.
 
-| Row | Limit | Result | Worst corner | Source | Status |
-|---|---|---|---|---|---|
-| Missing codes, 288-cycle ramp | 0 | 0 | all | extracted core, ramp | met |
-| Largest code error on the ramp | 1 LSB | 1 LSB | all | extracted core, ramp | met |
-| Calibration after reset release | 128 cycles | 54 cycles | all | extracted core, ramp | met |
-| Code error, 50 mVpp ripple on vdd, 1.62 V | 1 LSB | 0 LSB | all | extracted core, ripple | met |
-| Code error, 50 mVpp ripple on vss, 1.62 V | 1 LSB | 0 LSB | all | extracted core, ripple | met |
-| SNDR, 47.66 MHz, 128 samples | 33 dB | 33.43 dB | tt only | extracted core, sine | met |
-| Power at 100 MS/s, logic included | 15 mW | 9.90 mW | tt only | extracted core, sine (9.17 mW analog, 0.72 mW routed logic) | met |
-| Bias settled after the supply ramp | 1000 ns | 178 ns | ff_hot | schematic, startup | met |
-| Residual offset sigma after trim | 4 mV | 3.27 mV | ss_cold | schematic, offset (tt 1.69, ff_hot 1.55) | met |
-| Raw offset sigma | none | 7.92 mV | ff_hot | schematic, offset (tt 7.42, ss_cold 7.45) | reported |
-| Residual mean over the samples (project row) | +-1.5 mV | +1.37 mV | ff_hot | schematic, offset (tt 0.85, ss_cold 0.36) | met |
-| Residual without mismatch, both source positions (project row) | +-1.5 mV | +2.24 mV | ss_cold | schematic, offset (tt and ff_hot 0.01) | missed, pending |
-| Trim step, both source positions (project row) | 2.5 to 3.0 mV | 2.62 to 3.23 mV | ff_hot, 3.1 kOhm | schematic, trim | missed, pending |
-| Trim range, both source positions (project row) | 40 mV | 40.6 mV | ss_cold, 1.6 kOhm | schematic, trim | met |
-| Bias current per unit diode (project rows) | 10 to 60 uA | 15.3 to 26.6 uA | ss_cold, ff_hot | converter benches | met |
-| Model SNDR, 4096 samples, every corner at -40, 27 and 85 C | 33 dB | 32.71 dB | ss_cold, -40 C | model with mismatch (tt 33.24 to 33.74) | missed, pending |
-| Model DNL after trim (stretch) | 0.5 LSB | 0.41 LSB | ff_hot | model with mismatch | met |
-| Model against transistors, same 128-sample sine | 2 dB | +1.82 dB | tt only | model 35.25 dB, extracted core 33.43 dB | met |
-| Model against transistors, nominal (project row) | +-0.5 dB | +1.82 dB | tt only | sine | missed, pending |
-| Logic bench failures (ramp, sine, bubbles, coarse error, clamp, search) | 0 | 0 | tt only | Icarus, model front end without mismatch | met |
-| Outputs unknown after reset | 0 | 0 | tt only | Icarus reset test | met |
-| Setup slack, slow and fast, 5% derate | 0 ns | +1.226 ns | slow | routed fold_logic, flow | met |
-| Hold slack, slow and fast, 5% derate | 0 ns | +0.190 ns | fast | routed fold_logic, flow | met |
-| Violations after detailed routing | 0 | 0 | | routed fold_logic, flow | met |
+<!-- results: written by doc/results.py from a sign-off run, not edited by hand -->
+<!-- end of results -->
 
-The same sine at tt with fold_core's schematic gives 35.38 dB (`signoff sim
-signoff/feldspar_fold.toml sine --corner tt --schematic` on commit 0490a39). The
-earlier layout gave 32.95 dB, and the loss was traced to the wiring
-capacitance of the folder outputs and of f14, which the redrawn core cuts
-by 38% and 12% (doc/failures/dynamic_accuracy.rst). The offset and trim benches drive the comparator
-through the converter's own impedances, 3.1 kOhm at the folder-direct
-positions and 1.6 kOhm at the interpolated ones, the mismatch runs at
-3.1 kOhm. The code widths of the ramp's end codes 1 and 62 lie between 0.68
-and 1.35 LSB.
+The front-end sine bench (benches/frontend_sine.sp) drives the ladder, the
+preamplifiers and the drawn fold_core with the 47.66 MHz sine, with the
+comparators as load and their clock held low, and decodes the sixteen fine
+signals through the ideal fold map at 128 sampling phases a clock period.
+It prints the mean SINAD over every phase, the worst of 16 phase sets at
+the clock rate, the fine delay spread and the crossing error after a fitted
+gain and delay at the preamplifier outputs, folder outputs, fine lines and
+comparator gates. The ramp bench prints the comparators' common offset in
+conversion: the mean transition error over the transitions within
++-28 LSB, each signed by the slope of its fold and scaled by its fine
+line's slope measured in the same run, positive when a one is decided
+below the true crossing. The trim search now lands half a step above the
+comparator's balance point without mismatch at every corner
+(doc/failures/conversion_offset.rst).
 
 The logic bench (benches/logic_bench.sv) runs fold_logic in Icarus behind
 the real-number model's front end without mismatch (model/fold_model.sv with
@@ -124,17 +105,11 @@ cycles. The routed block has 878 cells on 21,559 um2.
 fold_core is drawn by layout/fold_core.tcl (doc/fold_core_layout.rst). Its
 layout covers 21,714 um2 and carries 748 fF of extracted wiring
 capacitance. DRC shows no marker in the KLayout deck or in Magic's full
-rules, LVS matches, and the fold bench gives the end fold slope ratio below
-(`signoff run signoff/fold_core.toml` in the same `.ci/run`, extracted
-layout, SIGNOFF PASS). The triangle's largest transition errors are the first
+rules, LVS matches, and the fold bench gives the end fold slope ratio
+(`signoff run signoff/fold_core.toml`, extracted layout, in the tables
+above). The triangle's largest transition errors are the first
 three transitions out of saturation on each leg, which cross up to 300 ps
 early. The sine never reaches saturation.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| End fold slope ratio, at least 0.9 | 0.994 | 0.994 | 0.995 |
-| Largest transition error on the triangle (LSB) | 2.85 | 2.78 | 2.88 |
-| Spread of the 16 fine-signal delays (ps) | 81 | 95 | 67 |
 
 ![Spectrum of the sine bench](doc/img/sine_spectrum.png)
 
@@ -149,9 +124,13 @@ and the SNDR over corner and temperature.
 
 ### SNDR over process and temperature
 
-`make sndr-table` runs the sine bench at each process and supply at -40, 27
-and 85 C from corners/converter.toml, at its three corners with the
-temperature swept (no mismatch, fold_core extracted).
+`make sndr-table` runs the sine bench and the front-end sine bench at each
+process and supply at -40, 27 and 85 C from corners/converter.toml, at its
+three corners with the temperature swept (no mismatch, fold_core
+extracted). It was not run on the comparators of this design, whose trim
+search lands half a step lower (section 2), nor with the front-end bench,
+so the table below is that of the earlier comparator and has no front-end
+column. The sign-off run's sine at ss_cold is in the tables of section 2.
 
 The next table gives the SNDR in dB from one `make sndr-table` on the
 design of commit 211084b (the redrawn fold_core), nine runs at once,
@@ -182,6 +161,7 @@ fold_logic runs its trim search. Sixteen conversions at the centre of code
 The figures come from the cells' schematics with fold_core extracted and
 fold_logic co-simulated, from one `make powerup` on the design of commit
 211084b (three runs, none failed, 58.2 CPU minutes with the three at once).
+It was not run again after the comparator's cal-only unit was lengthened.
 
 | Corner | Calibration after release | Bias current per unit diode | Worst code error | Codes read | CPU minutes |
 |---|---|---|---|---|---|
@@ -341,16 +321,23 @@ the tools listed below. The other targets are not part of CI.
 
 | Command | What it does |
 |---|---|
-| `make` | checks the tools, installs the Python packages, netlists every cell, draws fold_core, builds the co-simulated logic and its power figure, and runs the converter's sine bench at the typical corner, printing SNDR and power |
-| `make test` | builds everything from source, runs the pytest measurement tests, then `signoff run` on each configuration in signoff/ |
+| `make` | checks the tools, installs the Python packages, netlists every cell, draws fold_core, builds the co-simulated logic and its power figure, and runs the converter's sine bench at the typical corner, printing SNDR, power and the model's gap with a line of progress a minute |
+| `make test` | builds everything from source, runs the pytest measurement tests, then `signoff run` on each configuration in signoff/, all of them even after one fails |
 | `make powerup` | runs the power-up bench at the three locked corners from corners/converter.toml, two at a time, outside CI |
 | `make crossed` | runs the block benches at the crossed corners of corners/crossed.toml, two at a time, outside CI |
 | `make flow` | places and routes fold_logic with the stock OpenROAD flow into build/flow, with the logic bench's activity, and prints slack, routing violations, power, die area and cell count |
 | `make symbols` | writes the xschem symbols of the leaf cells and the macro from their port lists |
 | `make model-sines` | runs the model on the sine bench's 128-sample input at ss_cold and ff_hot, outside CI, beside the recorded transistor sines |
-| `make sndr-table` | runs the converter's sine at each process and supply at -40, 27 and 85 C from corners/converter.toml, outside CI |
+| `make sndr-table` | runs the converter's sine and the front-end sine at each process and supply at -40, 27 and 85 C from corners/converter.toml, outside CI |
 
-Both run targets start every run even after a failure, print what each run
+`make` ends with exit status 0 once the sine has run and printed its
+figures. A row that misses and is listed in signoff/pending is printed with
+its reason, while a crash, a missing figure or a miss that is not listed
+fails. `make` took 22 minutes from a clean clone with an empty HOME on
+commit 0ab9631, about 6 of them for the views and the rest for the sine
+and the model on its input.
+
+The power-up and crossed-corner targets start every run even after a failure, print what each run
 printed with its CPU minutes (kept in build/powerup/summary.md and
 build/crossed/summary.md), and fail at the end if any run failed.
 
@@ -378,60 +365,59 @@ converter's configuration is signoff/feldspar_fold.toml, and the drawn
 fold_core's is signoff/fold_core.toml. Each includes the locked limits file
 of its name. corners/ holds the configurations of the runs outside CI.
 
-fold_core's verdict is SIGNOFF PASS: DRC, LVS, extraction and the end fold
-slope at every corner pass, and the planted layout fault
+fold_core's configuration passes DRC, LVS, extraction and the end fold
+slope at every corner, and the planted layout fault
 (tests/faults/input_drains_crossed.patch, the input units' drains wired
-A B A B) is caught by lvs.
+A B A B) is caught by lvs. Its delay spread row, which gates from this
+stage on, is not met, so its verdict is SIGNOFF OPEN.
 
-The converter's verdict is SIGNOFF OPEN. signoff/pending lists the model's
-SNDR at ss_cold and -40 C, the nominal model's gap to the transistors
-against the project's 0.5 dB, the ladder fault that the first of these
-hides, the trim step's ceiling at ff_hot, the residual without mismatch at
-ss_cold, the unmet gate of the converter decks' trtol, the SNDR targets
-of the converter, the crossed-corner trim and the CI budget. The planted
-circuit fault (tests/faults/trim_steering_swapped.patch, the trim DAC
-steering swapped) is caught by the trim_range row. The planted logic fault
+The converter's verdict is SIGNOFF OPEN, with every row that misses listed
+in signoff/pending with its reason. The planted circuit fault
+(tests/faults/trim_steering_swapped.patch, the trim DAC steering swapped)
+is caught by the trim_range row. The planted logic fault
 (tests/faults/majority_wrap_uninverted.patch, comparator 0 taken
-uninverted in the circular majority's wrap) is caught by logic_bench with
-875 failures. The planted fault aimed at the model
-(tests/faults/ladder_segment_half_units.patch) is described in section 2.
+uninverted in the circular majority's wrap) is caught by logic_bench. The
+planted fault aimed at the model (tests/faults/ladder_segment_half_units.patch,
+one ladder segment drawn with 6 units instead of 12) is judged by the
+project row sndr_model_tt, the model's SNDR at tt and 27 C, so that it costs
+one model run.
 
 ## 5. Simulation time
 
 Each converter bench runs the whole macro, about 1,220 MOS with the
 extracted fold_core, at tmax 0.2 ns, KLU and ngspice's usual trtol of 7
 (doc/failures/converter_cpu.rst). The offset and trim benches run one
-comparator at reltol 1e-4 and trtol 1. The next table gives the CPU time of
-each bench in the `.ci/run` of commit d0bc1fe on a clean clone with an
-empty HOME and a bare environment, read per process from /proc every 2 s
-while it ran, on an eight-core machine with no other simulation running.
+comparator at reltol 1e-4 and trtol 1. CPU time is the rusage of the
+process and all it waited for (`/usr/bin/time -v`, user plus system).
 
-| Bench | Runs | Cycles or record | Core-minutes a run | Core-minutes in all | Time-out, minutes |
-|---|---|---|---|---|---|
-| ramp | 3 | 372 cycles | 27.9 to 28.9 | 85.5 | 60 |
-| ripple | 3 | 339 cycles | 24.7 to 24.9 | 74.5 | 52 |
-| offset | 96 (30 samples and 2 nominal at each corner) | 90 cycles | 0.66 on average | 63.3 | 10 |
-| model | 12 (9 for sndr_model, 3 for dnl_model) | block runs, 4096 and ramp records | 1.7 to 2.3 | 23.3 | 10 |
-| model, planted ladder fault | 9 | as above | about 2.2 | 20.0 | 10 |
-| sine, transistors and model | 1 | 211 cycles | 17.8 | 17.8 | 45 |
-| fold (fold_core) | 3 | DC sweep and triangle | 3.6 | 10.7 | |
-| flow bench | 1 | fold_logic, synthesis to routing | 7.4 | 7.4 | 30 |
-| flow in `make views`, for power | 1 | the same, with the logic bench's VCD | 5.3 | 5.3 | |
-| trim | 12 (6 and 6 for the planted fault) | 46 cycles | 0.2 to 0.4 | 4.5 | 10 |
-| logic, with its planted fault | 2 | Icarus | 0.2 | 0.4 | |
-| startup | 3 | 8 us transient | under 0.1 | under 0.1 | 5 |
-| build, tests, extraction, DRC, LVS | | | | about 4 | |
+The whole `.ci/run` was measured twice on commit COMMIT_FINAL, each in a
+clean clone with an empty HOME and a bare environment, started together on
+this eight-core machine. The next table gives both runs.
 
-The whole `.ci/run` took 64.0 minutes of wall time and 322.0 minutes of
-user CPU time (2.7 of system time), with the slowest bench the ramp at tt,
-28.9 core-minutes. This is over the 200 core-minutes that a two-core
-machine may use, and it is listed in signoff/pending. The converter's seven
-runs alone take 178 core-minutes. Whole runs made two at a time cost about
-5 to 20% less than on a full eight-core machine (doc/failures/converter_cpu.rst),
-so a two-core machine would still need about 290 core-minutes and more than
-the 120 minutes that CI has there. Every cut of the converter's CPU tried
-so far moves ramp codes that lie within tens of microvolts of a trip point
-and so fails the gate of identical codes.
+| Run | Cores | Wall time | User + system CPU | Budget |
+|---|---|---|---|---|
+| `taskset -c 6,7 bash .ci/run` | 2 | WALL_TWO | CPU_TWO core-minutes | 120 minutes on two cores |
+| `taskset -c 0-5 bash .ci/run` | 6 | WALL_SIX | CPU_SIX core-minutes | 200 core-minutes |
+
+The next table gives the CPU time of single benches, each run alone by
+`/usr/bin/time -v signoff sim signoff/feldspar_fold.toml BENCH` while
+other simulations shared the machine.
+
+| Bench | Corner, runs | Design | Core-minutes |
+|---|---|---|---|
+| ramp | tt, 1 run of 372 cycles | 0ab9631 | 22.3 |
+| ripple | ss_cold, 1 run of 339 cycles | 0ab9631 | 18.2 |
+| offset | tt, 32 runs (30 samples, 2 nominal), one at a time | 0ab9631 | 11.4 |
+| offset | tt, ss_cold and ff_hot, 96 runs, six at a time | cal-only unit of 1.05 um | 31.7 |
+| trim | ff_hot, 2 runs | 0ab9631 | 0.6 |
+| frontend_sine | one run at tt, ss_cold or ff_hot | 0ab9631 | 0.8 to 0.9 |
+| fold (fold_core) | one run at tt, ss_cold or ff_hot | 0ab9631 | 1.8 to 2.3 |
+
+The per-bench figures that this file gave before, 27.9 to 28.9
+core-minutes a ramp and 0.66 an offset run, were summed from /proc samples
+and counted a parent's children again. Their sum, 322 core-minutes for the
+.ci/run of d0bc1fe, compares with a rusage of 187 core-minutes measured for
+the whole .ci/run of 0ab9631 on a clean clone.
 
 ## 6. Documents
 
