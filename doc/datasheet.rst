@@ -203,10 +203,10 @@ Residual without mismatch, 3.1 kOhm (mV)                 +-1.5          0.01    
 Residual offset sigma, 30 samples (mV)                   4              1.69      3.27      1.55
 =======================================================  =============  ========  ========  ========
 
-The trim step misses its 3.0 mV ceiling at ff_hot through 3.1 kOhm, and
-the residual of a comparator without mismatch misses +-1.5 mV at ss_cold,
-where it sits on the boundary between two trim codes. Both are listed as
-unmet in signoff/pending with their attempts.
+The trim step misses its 3.0 mV ceiling at ff_hot through 3.1 kOhm, and it
+is listed as unmet in signoff/pending with its attempts. The trim search
+lands half a step above each comparator's balance point, so a comparator
+without mismatch ends on code 16 at every corner.
 
 7. Power
 ========
@@ -329,15 +329,9 @@ input_drains_crossed.patch                  input units' drains crossed in the  
                                             common-centroid wiring
 majority_wrap_uninverted.patch              comparator 0 taken uninverted in     logic_bench
                                             the circular majority's wrap
-ladder_segment_half_units.patch             one ladder segment with 6 units      sndr_model (listed as
-                                            instead of 12                        pending, see README)
+ladder_segment_half_units.patch             one ladder segment with 6 units      sndr_model_tt, the
+                                            instead of 12                        model at tt and 27 C
 ==========================================  ===================================  =====================
 
 The rows not met and the parts not finished are listed in signoff/pending,
-which ``make test`` prints at the end. They are, at the time of the run
-named in section 4: the model's SNDR at ss and -40 C, the nominal model's
-gap against the project's 0.5 dB, the ladder fault hidden behind the
-first, the trim step at ff_hot, the residual without mismatch at ss_cold,
-the converter decks' solver gate, the converter's SNDR targets of 34 and
-35 dB, the trim at the crossed corners, and the CI budget of 200
-core-minutes (322 in that run).
+which ``make test`` prints at the end with the reason for each.
