@@ -41,7 +41,7 @@ Trace
       depend on that choice. The ramp runs were made with aperture=1.0n,
       lead=0.3n, xstep=0.025 and xlow=-0.6 (code 17) or -0.55 (code 16),
       the DC runs with the deck's defaults, through
-      benches/conversion_offset.toml.
+      corners/conversion_offset.toml.
    3. benches/cal_landing.sp finds, at code 16, the threshold shift of one
       input device that balances the cal decision, and with that shift in
       place the trip point through the conversion path. The search ends on
