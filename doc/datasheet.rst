@@ -89,8 +89,8 @@ Missing codes, 288-cycle ramp over 1.05 FS      0              0         0      
 Largest code error on the ramp                  1 LSB          1         1         1         extracted core
 Code error, 50 mVpp ripple on vdd at 1.62 V     1 LSB          0         0         0         extracted core
 Code error, 50 mVpp ripple on vss at 1.62 V     1 LSB          0         0         0         extracted core
-Residual offset sigma after trim, 30 samples    4 mV           1.69      3.27      1.55      schematic
-Residual offset mean, 30 samples                +-1.5 mV       0.85      0.36      1.37      schematic
+Residual offset sigma after trim, 30 samples    4 mV           1.49      3.54      1.87      schematic
+Residual offset mean, 30 samples                +-1.5 mV       0.41      -0.04     -0.03     schematic
 Raw offset sigma, 30 samples                    reported       7.42      7.45      7.92      schematic
 Bias current per unit diode                     10 to 60 uA    20.3      15.3      26.6      extracted core
 Bias settled after the supply ramp              1000 ns        0         0         178       schematic
@@ -129,8 +129,10 @@ The same bench with fold_core's schematic reads 35.38 dB at tt. The
 difference is the drawn core's wiring capacitance on the folder outputs and
 fine lines (doc/failures/dynamic_accuracy.rst).
 
-In the sign-off run the sine bench reads 33.43 dB at tt (limit 33 dB),
-with the coarse comparator's NOR latch that the table above predates. The
+In the sign-off run the sine bench reads 33.31 dB at tt (limit 33 dB)
+and 31.89 dB at ss_cold, with the coarse comparator's NOR latch and the
+lengthened cal-only unit of the fine comparators, which the table above
+predates. The
 converter misses the 34 dB aimed at for every condition other than tt and
 27 C, and the 35 dB aimed at for tt, by up to 2.7 dB at ss and -40 C. The
 loss follows the preamplifiers' overdrive-dependent crossing delay and the
@@ -144,14 +146,15 @@ model row is 33 dB at every corner and temperature.
 =============================  ========  ========  ========
 Corner                         -40 C     27 C      85 C
 =============================  ========  ========  ========
-tt                             33.24     33.54     33.74
-ss_cold                        32.71     33.65     33.63
-ff_hot                         33.06     33.33     33.48
+tt                             33.33     33.61     33.74
+ss_cold                        32.65     33.63     33.63
+ff_hot                         33.04     33.33     33.48
 =============================  ========  ========  ========
 
 The model misses 33 dB at ss and -40 C. On the sine bench's own 128 samples
-at tt the nominal model reads 35.25 dB against 33.43 dB from the
-transistors, within the specification's 2 dB of agreement. The largest DNL
+the nominal model reads 35.26 dB against 33.31 dB from the transistors at
+tt, within the specification's 2 dB of agreement, and 34.35 dB against
+31.89 dB at ss_cold. The largest DNL
 of the model after trim is 0.41 LSB (ff_hot), against the stretch target of
 0.5 LSB.
 
@@ -198,9 +201,9 @@ Figure                                                   Limit          tt      
 Calibration cycles after reset release                   128            54        54        54
 Trim step, 1.6 kOhm source (mV)                          2.5 to 3.0     2.62      2.62      2.78
 Trim step, 3.1 kOhm source (mV)                          2.5 to 3.0     2.95      2.85      3.23
-Trim range each side of mid code, 1.6 kOhm (mV)          40             40.7      40.6      43.1
-Residual without mismatch, 3.1 kOhm (mV)                 +-1.5          0.01      2.24      -0.01
-Residual offset sigma, 30 samples (mV)                   4              1.69      3.27      1.55
+Trim range each side of mid code, 1.6 kOhm (mV)          40             40.7      40.6      43.2
+Residual without mismatch, 3.1 kOhm (mV)                 +-1.5          0.01      0.01      -0.01
+Residual offset sigma, 30 samples (mV)                   4              1.49      3.54      1.87
 =======================================================  =============  ========  ========  ========
 
 The trim step misses its 3.0 mV ceiling at ff_hot through 3.1 kOhm, and it
@@ -237,14 +240,14 @@ The fold bench drives the extracted core from the schematic preamplifiers
 and ladder and loads it with the comparators. Its triangle at the sine's
 peak slope turns 10 LSB beyond full scale, and the end fold slope ratio is
 read as each leg leaves saturation. The next table gives its figures from
-``signoff run signoff/fold_core.toml`` (in the ``.ci/run`` of commit d0bc1fe, extracted layout).
+``signoff run signoff/fold_core.toml`` (in the ``.ci/run`` of commit cf803ad, extracted layout).
 
 =================================================  ========  ========  ========
 Figure                                             tt        ss_cold   ff_hot
 =================================================  ========  ========  ========
 End fold slope ratio, at least 0.9                 0.994     0.994     0.995
 Largest transition error on the triangle (LSB)     2.85      2.78      2.88
-Spread of the 16 fine-signal delays (ps)           81        95        67
+Spread of the 16 fine delays within +-28 LSB (ps)  72        81        61
 =================================================  ========  ========  ========
 
 9. Models and views
@@ -295,28 +298,35 @@ failed is listed in signoff/pending with its reason. signoff/fold_core.toml
 judges the drawn core (DRC, LVS, extraction, the fold bench) and
 signoff/feldspar_fold.toml the converter, with fold_core extracted in every
 converter bench. ``make test`` builds every view from source and runs both.
+The figures of this datasheet come from the sign-off run inside the
+``.ci/run`` of commit cf803ad on a clean clone with an empty HOME, except
+where a section names another run.
 
 The benches are listed in the next table.
 
-==========  ====================================================================  ===================
-Bench       Circuit and stimulus                                                  Rows
-==========  ====================================================================  ===================
-ramp        whole converter, 288-cycle ramp over 1.05 times full scale            missing codes,
-                                                                                  transfer error,
-                                                                                  calibration
-ripple      whole converter at 1.62 V, mid-scale input, 50 mVpp square ripple     supply and ground
-            on vdd then on vss, 128 cycles each                                   ripple
-sine        whole converter, 128 samples at 61/128 of the clock, then the         SNDR, power,
-            block simulations and the model on the same input                     model agreement
-offset      one fine comparator, trim DAC, bias, clock buffer and fold_logic,     residual and raw
-            through the converter's source impedance, 30 mismatch samples         offset
-trim        the same comparator at trim codes 16, 0 and 31                        trim step and range
-startup     bias reference on a supply ramp                                       start-up
-model       block simulations at the corner, then the model for 4096 samples      model SNDR, DNL
-fold        extracted fold_core from schematic preamplifiers, triangle            end fold slope
-logic       fold_logic in Icarus around the model, and the reset test             logic bench, reset
-flow        fold_logic through the stock OpenROAD flow                            setup, hold, routing
-==========  ====================================================================  ===================
+===============  ====================================================================  ===================
+Bench            Circuit and stimulus                                                  Rows
+===============  ====================================================================  ===================
+ramp             whole converter, 288-cycle ramp over 1.05 times full scale            missing codes,
+                                                                                       transfer error,
+                                                                                       calibration,
+                                                                                       common offset
+ripple           whole converter at 1.62 V, mid-scale input, 50 mVpp square ripple     supply and ground
+                 on vdd then on vss, 128 cycles each                                   ripple
+sine             whole converter, 128 samples at 61/128 of the clock, then the         SNDR, power,
+                 block simulations and the model on the same input                     model agreement
+offset           one fine comparator, trim DAC, bias, clock buffer and fold_logic,     residual and raw
+                 through the converter's source impedance, 30 mismatch samples         offset
+trim             the same comparator at trim codes 16, 0 and 31                        trim step and range
+startup          bias reference on a supply ramp                                       start-up
+frontend_sine    ladder, preamplifiers, extracted fold_core and idle comparators on    front-end SINAD
+                 the 47.66 MHz sine, fine signals decoded at 128 phases a period
+model            block simulations at the corner, then the model for 4096 samples      model SNDR, DNL
+fold             extracted fold_core from schematic preamplifiers, triangle            end fold slope,
+                                                                                       delay spread
+logic            fold_logic in Icarus around the model, and the reset test             logic bench, reset
+flow             fold_logic through the stock OpenROAD flow                            setup, hold, routing
+===============  ====================================================================  ===================
 
 Four planted faults are patches that signoff applies to a copy, each a slip
 that a designer could make. The next table lists them.

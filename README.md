@@ -59,6 +59,51 @@ doc/results.py, and the limits of rows not met are listed with their
 reasons in signoff/pending.
 
 <!-- results: written by doc/results.py from a sign-off run, not edited by hand -->
+
+The next table gives the rows of signoff/feldspar_fold.toml from the `.ci/run` of commit cf803ad on a clean clone with an empty HOME (six cores), fold_core extracted, the other cells as schematics, where its verdict was SIGNOFF OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Missing codes, 288-cycle ramp over 1.05 x full scale (transistors) | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| Largest code error against the ideal quantiser on the ramp (transistors) | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
+| Trim search finished after reset release, logic co-simulated (transistors) | at most 128 | 54 | cycles | tt | 54 | 54 | met on the schematic |
+| Code error of a mid-scale DC input, 50 mVpp 12.5 MHz ripple on the supply (transistors) | at most 1 | 0 | LSB | tt vdd=1.62 | 0 | 0 | met on the schematic |
+| Code error of a mid-scale DC input, 50 mVpp 12.5 MHz ripple on the ground (transistors) | at most 1 | 0 | LSB | tt vdd=1.62 | 0 | 0 | met on the schematic |
+| SNDR, 128-sample sine at 47.66 MHz (transistors) | at least 33 | 33.307 | dB | tt | 33.307 | 33.307 | met on the schematic |
+| Power at 100 MS/s, ladder and logic included (transistors) | at most 15 | 9.8974 | mW | tt | 9.8974 | 9.8974 | met on the schematic |
+| Bias reference settled within 2% after the supply ramp (transistors) | at most 1000 | 178.23 | ns | ff_hot | 0 | 178.23 | met on the schematic |
+| Offset sigma after trim, at the comparator input (transistors, logic co-simulated) | at most 4 | 3.5391 | mV | ss_cold, sigma of 30 samples | 1.494 | 3.5391 | met on the schematic |
+| Offset sigma before trim, reported beside the residual (transistors) | no limit | 7.4215 | mV | tt, sigma of 30 samples | 7.4215 | 7.9166 | measured on the schematic (stretch) |
+| SNDR, 4096 samples at 1951/4096 of the clock (model from block simulations) | at least 33 | 32.651 | dB | ss_cold temp=-40 | 32.651 | 33.742 | missed on the schematic |
+| Largest DNL after trim (model from block simulations) | at most 0.5 | 0.41048 | LSB | ff_hot | 0.25526 | 0.41048 | met on the schematic (stretch) |
+| SNDR of model against transistors, 128-sample sine at 61/128 of the clock | at most 2 | 1.9497 | dB | tt | 1.9497 | 1.9497 | met on the schematic |
+| Self-checking bench of the logic around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Outputs unknown after reset, Icarus reset test | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.226 | ns | tt | 1.226 | 1.226 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.19 | ns | tt | 0.19 | 0.19 | met |
+| Violations left after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Trim DAC step at the comparator input, interpolated and folder-direct source impedance (transistors) | at least 2.5, at most 3 | 3.2291 | mV | ff_hot rsrc=3.1k | 2.6182 | 3.2291 | missed on the schematic |
+| Trim DAC reach each side of mid-code, half the code 0 to 31 span, both source impedances (transistors) | at least 40 | 40.582 | mV | ss_cold rsrc=1.6k | 40.582 | 50.051 | met on the schematic |
+| Residual offset after trim without mismatch, interpolated and folder-direct source impedance (transistors, logic co-simulated) | at least -1.5, at most 1.5 | 0.035156 | mV | ss_cold rsrc=1.6k | -0.011719 | 0.035156 | met on the schematic |
+| Mean residual offset after trim over the mismatch samples, folder-direct source impedance (transistors, logic co-simulated) | at least -1.5, at most 1.5 | 0.40859 | mV | tt, mean of 30 samples | -0.0375 | 0.40859 | met on the schematic |
+| Bias reference current during the ramp bench (transistors) | at least 10, at most 60 | 15.311 | uA | ss_cold | 15.311 | 26.45 | met on the schematic |
+| Bias reference current during the ripple bench (transistors) | at least 10, at most 60 | 15.304 | uA | ss_cold vdd=1.62 | 15.304 | 26.563 | met on the schematic |
+| Bias reference current during the sine bench (transistors) | at least 10, at most 60 | 20.296 | uA | tt | 20.296 | 20.296 | met on the schematic |
+| Fold-signed mean transition error within +-28 LSB on the ramp at the fine lines' measured slopes, positive for a one decided below the crossing (transistors, logic co-simulated) | at least -1.5, at most 1.5 | 4.6744 | mV | ff_hot | 1.2915 | 4.6744 | missed on the schematic |
+| Mean SINAD over every sampling phase of the fine decisions of ladder, preamplifiers and drawn fold_core on the 47.66 MHz sine, comparators idle as load (extracted fold_core) | at least 35 | 33.85 | dB | tt | 33.85 | 33.85 | missed on the schematic |
+| Mean SINAD over every sampling phase of the fine decisions of the front end on the 47.66 MHz sine at the slow and fast corners (extracted fold_core) | at least 34.5 | 33.408 | dB | ss_cold | 33.408 | 34.088 | missed on the schematic |
+| SNDR of the nominal model against the nominal transistor sine, same 128-sample input (model from block simulations) | at least -0.5, at most 0.5 | 1.9497 | dB | tt | 1.9497 | 1.9497 | missed on the schematic |
+| SNDR of the nominal model against the nominal transistor sine at ss_cold, same 128-sample input (model from block simulations) | at least -1, at most 1 | 2.4612 | dB | ss_cold | 2.4612 | 2.4612 | missed on the schematic |
+| SNDR, 4096 samples at 1951/4096 of the clock, tt and 27 C (model from block simulations) | at least 33 | 33.609 | dB | tt | 33.609 | 33.609 | met on the schematic |
+
+The next table gives the rows of signoff/fold_core.toml from the `.ci/run` of commit cf803ad on a clean clone with an empty HOME (six cores), fold_core extracted, the other cells as schematics, where its verdict was SIGNOFF OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Smaller over larger fine-signal slope at the first and last transitions (x = -31 and +31 LSB), drawn and extracted fold_core driven by the preamplifiers, on a triangle input at the 47.66 MHz sine's peak slope that turns 10 LSB beyond full scale, -31 read on the rising leg and +31 on the falling leg | at least 0.9 | 0.99355 |  | ss_cold | 0.99355 | 0.99517 | met |
+| Worst transition on the triangle against the mean crossing delay, drawn and extracted fold_core | no limit | 2.8479 | LSB | tt | 2.7786 | 2.8759 | measured (stretch) |
+| Largest less smallest mean crossing delay of the 16 fine signals on the triangle, transitions within +-28 LSB, drawn and extracted fold_core | at most 40 | 80.761 | ps | ss_cold | 61.286 | 80.761 | missed |
+
 <!-- end of results -->
 
 The front-end sine bench (benches/frontend_sine.sp) drives the ladder, the
