@@ -188,4 +188,30 @@ Status
    more comparators with a positive raw offset to code 15, and over twelve
    samples the sigma rose from 2.55 to 3.11 mV. A trim DAC of uniform cells
    with its step held over corners by the tail and unit sizes is still to
-   be made, and the ss_cold figures need the 30-sample run.
+   be made.
+
+   The 30-sample offset bench of the .ci/run of cf803ad (schematic, 3.1 kOhm)
+   gives a residual sigma of 1.49, 3.54 and 1.87 mV and a mean of +0.41,
+   -0.04 and -0.03 mV at tt, ss_cold and ff_hot, against 1.69, 3.27 and
+   1.55 mV and +0.85, +0.36 and +1.37 mV in the run of d0bc1fe.
+
+   The ramp bench's common offset in the same run, and on the comparators of
+   0ab9631 (the ramp at each corner on branch work before this change,
+   fold_core extracted, nominal), is given in the next table in mV.
+
+   ============  ===========  ===========
+   Corner        0ab9631      cf803ad
+   ============  ===========  ===========
+   tt            +2.48        +2.62
+   ss_cold       +4.57        +1.29
+   ff_hot        +3.11        +4.67
+   ============  ===========  ===========
+
+   ss_cold now holds the +-1.5 mV of the common_offset row. At tt and
+   ff_hot the converter reads a common offset that the offset bench, where
+   a comparator without mismatch ends on code 16 with 0.01 mV, and the
+   four-comparator block deck at DC do not show. It rose at ff_hot with
+   the lengthened unit. The trim codes that the converter's own search
+   sets at ff_hot were not read (benches/converter_trims.sp ran at tt and
+   ss_cold only), and the cause is not found. common_offset stays in
+   signoff/pending.
