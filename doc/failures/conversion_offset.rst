@@ -196,7 +196,7 @@ Status
    1.55 mV and +0.85, +0.36 and +1.37 mV in the run of d0bc1fe.
 
    The ramp bench's common offset in the same run, and on the comparators of
-   0ab9631 (the ramp at each corner on branch work before this change,
+   0ab9631 (the ramp at each corner with this stage's measurement code,
    fold_core extracted, nominal), is given in the next table in mV.
 
    ============  ===========  ===========
