@@ -134,7 +134,10 @@ JOBS ?= 4
 # converter sine and the front end's sine at each process and supply, -40,
 # 27 and 85 C
 sndr-table: views
-	signoff sim corners/converter.toml sine frontend_sine --at temp=-40,27,85 -j $(JOBS) --out build/sndr_table
+	signoff sim corners/converter.toml sine frontend_sine --at temp=-40,27,85 -j $(JOBS) \
+	  --out build/sndr_table | tee build/sndr_table.txt
+	$(PYTHON) doc/sndr_table.py build/sndr_table.txt doc/data/sndr_table.csv \
+	  --label "make sndr-table on commit $$(git rev-parse --short HEAD)"
 
 # the model on the sine bench's input at the slow and fast corners
 model-sines: views

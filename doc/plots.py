@@ -207,7 +207,7 @@ def sndr_conditions():
             rows = [line.strip().split(",") for line in handle if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise fm.MeasureError(f"{path}: {error}") from error
-    if not rows or rows[0] != ["corner", "temp", "sndr_db"]:
+    if not rows or rows[0][:3] != ["corner", "temp", "sndr_db"]:
         raise fm.MeasureError(f"{path}: no SNDR table")
     transistor = {(row[0], int(row[1])): float(row[2]) for row in rows[1:]}
     temperatures = (-40, 27, 85)
