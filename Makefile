@@ -135,7 +135,7 @@ JOBS ?= 4
 # 27 and 85 C
 sndr-table: views
 	signoff sim corners/converter.toml sine frontend_sine --at temp=-40,27,85 -j $(JOBS) \
-	  --out build/sndr_table | tee build/sndr_table.txt
+	  --out build/sndr_table > build/sndr_table.txt; status=$$?; cat build/sndr_table.txt; exit $$status
 	$(PYTHON) doc/sndr_table.py build/sndr_table.txt doc/data/sndr_table.csv \
 	  --label "make sndr-table on commit $$(git rev-parse --short HEAD)"
 
