@@ -317,32 +317,32 @@ fold_core extracted), where its parameter file is printed.
 | Preamplifier pole, folder pole | 747 ps, 505 ps |
 
 The next table gives the model's SNDR in dB over the corners and
-temperatures of the sndr_model row from the same `.ci/run`.
+temperatures of the sndr_model row from the `.ci/run` of commit cf803ad,
+whose comparators have the lengthened cal-only unit.
 
 | Corner | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt | 33.24 | 33.54 | 33.74 |
-| ss_cold | 32.71 | 33.65 | 33.63 |
-| ff_hot | 33.06 | 33.33 | 33.48 |
+| tt | 33.33 | 33.61 | 33.74 |
+| ss_cold | 32.65 | 33.63 | 33.63 |
+| ff_hot | 33.04 | 33.33 | 33.48 |
 
-The 32.71 dB at ss_cold and -40 C misses the 33 dB of sndr_model, as the
-transistor sine misses its 34 dB aim there (31.26 dB), and it is listed in
-signoff/pending. The largest DNL after trim is 0.26, 0.38 and 0.41 LSB at
-tt, ss_cold and ff_hot. The planted circuit fault of the model
-(tests/faults/ladder_segment_half_units.patch, one ladder segment drawn
-with 6 units instead of 12) drops the model's SNDR to 28.9 to 29.4 dB at
-tt in a patched copy, but sndr_model already misses at ss_cold without it,
-so signoff cannot count the fault as caught, and it stands in
-signoff/pending until the row passes.
+The 32.65 dB at ss_cold and -40 C misses the 33 dB of sndr_model, as the
+transistor sine misses its 34 dB aim at ss_cold (31.89 dB in the same
+run), and it is listed in signoff/pending. The largest DNL after trim is
+0.26, 0.38 and 0.41 LSB at tt, ss_cold and ff_hot. The planted circuit
+fault of the model (tests/faults/ladder_segment_half_units.patch, one
+ladder segment drawn with 6 units instead of 12) is judged by the project
+row sndr_model_tt at tt and 27 C alone, where it drops the model's SNDR
+from 33.61 to 29.21 dB and is caught.
 
-On the sine bench's own 128 samples at tt the model without mismatch reads
-35.25 dB against 33.43 dB from the transistors, a gap of +1.82 dB, within
-the specification's 2 dB and outside the project's 0.5 dB
-(doc/failures/model_agreement.rst). Outside CI, `make model-sines` on
-commit d0bc1fe gives the nominal model 34.34 dB at ss_cold and 35.24 dB at
-ff_hot on the same input, against 31.26 and 33.96 dB from the transistor
-sines recorded at those conditions, gaps of +3.08 and +1.28 dB against the
-1 dB aimed at. One fixed-seed mismatch draw of the whole converter
+On the sine bench's own 128 samples the model without mismatch reads
+35.26 dB against 33.31 dB from the transistors at tt, a gap of +1.95 dB,
+within the specification's 2 dB and outside the project's 0.5 dB, and
+34.35 dB against 31.89 dB at ss_cold, a gap of +2.46 dB against the
+project's 1 dB (doc/failures/model_agreement.rst). Outside CI, `make
+model-sines` on commit d0bc1fe gave the nominal model 35.24 dB at ff_hot
+against 33.96 dB from the transistor sine recorded there, a gap of
++1.28 dB against the 1 dB aimed at. One fixed-seed mismatch draw of the whole converter
 (`signoff sim corners/mismatch.toml sine --corner tt`, two samples, on
 the design of commit 6f7bc28) reads 32.70 and 32.12 dB, where the model
 with its own fixed-seed draws reads 33.54 dB on 4096 samples. The draws are
