@@ -211,7 +211,8 @@ Status
    ff_hot the converter reads a common offset that the offset bench, where
    a comparator without mismatch ends on code 16 with 0.01 mV, and the
    four-comparator block deck at DC do not show. It rose at ff_hot with
-   the lengthened unit. The trim codes that the converter's own search
-   sets at ff_hot were not read (benches/converter_trims.sp ran at tt and
-   ss_cold only), and the cause is not found. common_offset stays in
-   signoff/pending.
+   the lengthened unit. The converter's own search ends every one of the
+   sixteen comparators on code 16 at ff_hot as well (benches/converter_trims.sp
+   at ff_hot on commit cf803ad, nominal, fold_core extracted), so the offset
+   arises in conversion and not in where the search lands. Its cause is not
+   found, and common_offset stays in signoff/pending.
