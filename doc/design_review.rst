@@ -356,9 +356,10 @@ findings, numbered on from the tables above.
        that a lower load removes.
      - front-end sine bench and sine bench; folder_pole in signoff/pending
    * - 38
-     - The ramp reads a common offset of about +2.5 mV at tt, where every
-       comparator ends the search on code 16 with a residual of 0.01 mV and
-       the four-comparator block deck finds no common offset at DC.
+     - The ramp reads a common offset of +2.6 mV at tt and +4.7 mV at
+       ff_hot, where the converter's own search ends every comparator on
+       code 16, the offset bench reads a residual of 0.01 mV there, and the
+       four-comparator block deck finds no common offset at DC.
      - serious
      - Cause not found.
      - common_offset on the ramp, listed in signoff/pending
