@@ -9,7 +9,7 @@ import sys
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 TEMPERATURES = (-40, 27, 85)
-LINE = re.compile(r"^(sine|frontend_sine) (\w+) temp=(-?\d+): (.*)$")
+LINE = re.compile(r"^(sine|frontend_sine) (\w+) temp=(-?\d+)(?:\.0)?: (.*)$")
 FIGURES = {"sine": "sndr_db", "frontend_sine": "sinad_mean_db"}
 
 

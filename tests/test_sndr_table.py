@@ -16,7 +16,7 @@ def output(skip=None):
     for corner in sndr_table.CORNERS:
         for number, temp in enumerate(sndr_table.TEMPERATURES):
             if (corner, temp) != skip:
-                lines.append(f"sine {corner} temp={temp}: sndr_db={33 + number}.5, power_mw=9.9")
+                lines.append(f"sine {corner} temp={temp}.0: sndr_db={33 + number}.5, power_mw=9.9")
             lines.append(f"frontend_sine {corner} temp={temp}: sinad_mean_db=3{4 + number}.25, sinad_worst_db=1")
     return "\n".join(lines)
 

@@ -172,3 +172,28 @@ Status
    lower load resistance at a higher tail current, with the end folds kept
    symmetric) rather than the preamplifier. This is listed in
    signoff/pending with the recorded table in README.
+
+   The faster folder was tried next and not kept (folder_bandwidth.rst).
+   The front-end sine bench now gives the front end's own figure beside
+   each converter cell (README, SNDR over process and temperature).
+
+ff at 27 C after the cal-only unit change
+   Symptom: ``make sndr-table`` on commit cf803ad reads 30.09 dB at ff,
+   1.98 V and 27 C, where the earlier comparators read 34.05 dB on the
+   design of commit 211084b. The front end alone reads 34.15 dB there, and
+   the converter reads 33.93 and 33.68 dB at -40 and 85 C.
+
+   Trace: the codes of that run were fitted to the pin input with one
+   common delay (0.85 ns at both 27 and 85 C, codes taken two cycles after
+   each sampling edge). At 27 C 17 of the 128 codes lie 2 LSB off the
+   ideal codes of the delayed input, against 6 at 85 C, most of them within
+   5 LSB of either end of the range, where the codes read low in magnitude.
+   No comparator is stuck, and calibration ends 54 cycles after reset
+   release as elsewhere.
+
+   Cause: not found. Between 211084b and cf803ad the coarse comparators
+   changed to the NOR latch and the fine comparators' cal-only unit was
+   lengthened, and neither was run alone at this condition.
+
+   Status: open, listed under sndr_conditions in signoff/pending. The
+   script of the delay fit is not kept in the project.

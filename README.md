@@ -163,7 +163,7 @@ early. The sine never reaches saturation.
 ![Transistor and model spectra on the same input](doc/img/model_spectra.png)
 
 The plots are written by doc/plots.py from the typical-corner sine and ramp
-runs of the `.ci/run` above (fold_core extracted). doc/datasheet.rst shows
+runs of the `.ci/run` of commit cf803ad (fold_core extracted). doc/datasheet.rst shows
 the rest: the ripple record, the offset histograms, the model's DNL and INL
 and the SNDR over corner and temperature.
 
@@ -172,29 +172,40 @@ and the SNDR over corner and temperature.
 `make sndr-table` runs the sine bench and the front-end sine bench at each
 process and supply at -40, 27 and 85 C from corners/converter.toml, at its
 three corners with the temperature swept (no mismatch, fold_core
-extracted). It was not run on the comparators of this design, whose trim
-search lands half a step lower (section 2), nor with the front-end bench,
-so the table below is that of the earlier comparator and has no front-end
-column. The sign-off run's sine at ss_cold is in the tables of section 2.
+extracted). doc/sndr_table.py writes its figures into
+doc/data/sndr_table.csv.
 
-The next table gives the SNDR in dB from one `make sndr-table` on the
-design of commit 211084b (the redrawn fold_core), nine runs at once,
-10,125 CPU seconds in all. The figure in parentheses is the same cell on
-the design of commit 386eefb with the earlier layout.
+The next table gives the converter's SNDR in dB and, in parentheses, the
+front end's mean SINAD over every sampling phase on the same sine, from
+one `make sndr-table` on commit cf803ad (eighteen runs, four at a time,
+69.6 CPU minutes in all).
 
 | Process, supply | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| tt, 1.80 V | 33.27 (33.66) | 33.27 (32.95) | 33.22 (33.17) |
-| ss, 1.62 V, res and cap high | 31.26 (31.16) | 32.98 (33.39) | 32.70 (33.97) |
-| ff, 1.98 V, res and cap low | 32.86 (33.07) | 34.05 (33.41) | 33.96 (35.77) |
+| tt, 1.80 V | 33.32 (33.51) | 33.31 (33.85) | 34.59 (34.03) |
+| ss, 1.62 V, res and cap high | 31.89 (33.41) | 33.41 (33.73) | 32.63 (33.92) |
+| ff, 1.98 V, res and cap low | 33.93 (33.82) | 30.09 (34.15) | 33.68 (34.09) |
 
-Only ff at 27 C reaches the 34 dB aimed at, and no cell reaches 35 dB at
-tt and 27 C. A 128-sample record moves by up to about 1 dB between two
-designs whose front ends differ little, because a few codes near trip
-points decide it, so single cells compare poorly across the two columns.
-The cause of the shortfall is traced in doc/failures/dynamic_accuracy.rst,
-and it is listed in signoff/pending. Power at ff and 85 C reads 14.31 mW
-(the power row is judged at tt).
+No cell reaches 35 dB at tt and 27 C, and only tt at 85 C reaches the
+34 dB aimed at elsewhere. The front end alone reaches neither aim at any
+condition, so the shortfall starts ahead of the comparators
+(doc/failures/dynamic_accuracy.rst, doc/failures/folder_bandwidth.rst).
+The converter at ff and 27 C reads 30.09 dB, where the earlier comparators
+read 34.05 dB on the design of commit 211084b, while its front end reads
+34.15 dB. A fit of the codes to the pin input with a common delay of
+0.85 ns leaves 17 codes 2 LSB off there, against 6 at 85 C. The cause was
+not traced, and it is listed in signoff/pending under sndr_conditions. A
+single 128-sample record moves by up to about 0.75 dB with the sampling
+phase, so single cells compare poorly between designs. Power at ff and
+85 C reads 14.10 mW (the power row is judged at tt).
+
+Three fixed-seed mismatch draws of the whole converter after trim
+(`signoff sim corners/mismatch.toml sine --corner tt,ss_cold --samples 3`
+on commit cf803ad, 44.5 CPU minutes) read 33.00, 31.98 and 32.59 dB at tt
+and 31.53, 30.14 and 30.43 dB at ss_cold, against the 33 dB aimed at. The
+model with its own fixed-seed draws reads 33.61 dB at tt and 27 C and
+32.65 dB at ss_cold and -40 C on 4096 samples (section 2). The draws are
+not of the same devices, because the model's come from its block runs.
 
 ### Power-up
 
