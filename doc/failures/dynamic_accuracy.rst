@@ -184,8 +184,9 @@ ff at 27 C after the cal-only unit change
    the converter reads 33.93 and 33.68 dB at -40 and 85 C.
 
    Trace: the codes of that run were fitted to the pin input with one
-   common delay (0.85 ns at both 27 and 85 C, codes taken two cycles after
-   each sampling edge). At 27 C 17 of the 128 codes lie 2 LSB off the
+   common delay by benches/sine_code_errors.py, run in each sine run's
+   folder of ``build/sndr_table`` (0.85 ns at both 27 and 85 C, codes taken
+   two cycles after each sampling edge). At 27 C 17 of the 128 codes lie 2 LSB off the
    ideal codes of the delayed input, against 6 at 85 C, most of them within
    5 LSB of either end of the range, where the codes read low in magnitude.
    No comparator is stuck, and calibration ends 54 cycles after reset
@@ -195,5 +196,4 @@ ff at 27 C after the cal-only unit change
    changed to the NOR latch and the fine comparators' cal-only unit was
    lengthened, and neither was run alone at this condition.
 
-   Status: open, listed under sndr_conditions in signoff/pending. The
-   script of the delay fit is not kept in the project.
+   Status: open, listed under sndr_conditions in signoff/pending.
