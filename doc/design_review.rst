@@ -308,8 +308,10 @@ findings, numbered on from the tables above.
      - serious
      - Each bench is timed alone by its rusage, and the whole .ci/run by
        its rusage and by a run pinned to two cores. Every cut is judged by
-       the figures it moves.
-     - CI figures in README, ci_budget in signoff/pending
+       the figures it moves. On cf803ad the whole run took 146.9
+       core-minutes on six cores, and 73.8 minutes with 134.8 core-minutes
+       pinned to two.
+     - CI figures in README, section 5
    * - 33
      - With the folder load halved, the comparators' source impedances
        change, and the trim step at the position next to a folder falls to

@@ -267,6 +267,7 @@ offset, three corners, 96 runs six at a time         0.66 a run    0.33 a run  c
 The sampled column is the per-process reading of the .ci/run of d0bc1fe.
 The whole .ci/run of 0ab9631 on a clean clone had a rusage of 187
 core-minutes on eight cores, and the same run pinned to two cores
-finished in 94.3 minutes with 173.9 core-minutes. The CI figures of the
-current design are given in the README, section 5, as the rusage of the
-whole run on two and on six cores.
+finished in 94.3 minutes with 173.9 core-minutes. The .ci/run of cf803ad
+took 146.9 core-minutes pinned to six cores (34.5 minutes), and 134.8
+core-minutes and 73.8 minutes pinned to two, within the 200 core-minutes
+and the 120 minutes that a two-core machine allows (README, section 5).

@@ -446,14 +446,19 @@ extracted fold_core, at tmax 0.2 ns, KLU and ngspice's usual trtol of 7
 comparator at reltol 1e-4 and trtol 1. CPU time is the rusage of the
 process and all it waited for (`/usr/bin/time -v`, user plus system).
 
-The whole `.ci/run` was measured twice on commit COMMIT_FINAL, each in a
-clean clone with an empty HOME and a bare environment, started together on
-this eight-core machine. The next table gives both runs.
+The whole `.ci/run` was measured twice on commit cf803ad, each in a clean
+clone with an empty HOME and a bare environment, started together on this
+eight-core machine, each under `/usr/bin/time -v`. Both exited 0 with
+SIGNOFF OPEN on both configurations. The next table gives both runs.
 
 | Run | Cores | Wall time | User + system CPU | Budget |
 |---|---|---|---|---|
-| `taskset -c 6,7 bash .ci/run` | 2 | WALL_TWO | CPU_TWO core-minutes | 120 minutes on two cores |
-| `taskset -c 0-5 bash .ci/run` | 6 | WALL_SIX | CPU_SIX core-minutes | 200 core-minutes |
+| `taskset -c 6,7 bash .ci/run` | 2 | 73.8 minutes | 134.8 core-minutes | 120 minutes on two cores |
+| `taskset -c 0-5 bash .ci/run` | 6 | 34.5 minutes | 146.9 core-minutes | 200 core-minutes |
+
+The two-core run shared the machine with the six-core run for its first 35
+minutes and with the runs of `make sndr-table` and of the mismatch draws
+for another 22, so its wall time is that of a loaded machine.
 
 The next table gives the CPU time of single benches, each run alone by
 `/usr/bin/time -v signoff sim signoff/feldspar_fold.toml BENCH` while
