@@ -250,8 +250,8 @@ both, numbered on from the tables above.
        and overstate the run (finding 32).
      - serious
      - trtol restored to 7 on the converter decks. No further cut keeps every
-       ramp code, so the budget stays unmet and listed.
-     - core-minutes of each bench in README, ci_budget in signoff/pending
+       ramp code. Measured by rusage the run fits the budget (finding 32).
+     - CI figures in README, section 5
 
 The plan for near-Nyquist accuracy was reviewed in the same way, against
 the converter as built after the third stage. The next table holds its
