@@ -113,30 +113,26 @@ Bias settled after the supply ramp              1000 ns        0         0      
 The converter has no track-and-hold, so its accuracy near Nyquist is set
 by the front end's delays and poles ahead of the comparators. The next
 table gives the transistor SNDR of the 128-sample sine at 47.66 MHz
-(61/128 of the clock, -0.5 dBFS) over process, supply and temperature, from
-one ``make sndr-table`` on commit 211084b (no mismatch, fold_core
-extracted). The specification's typical row is 33 dB.
+(61/128 of the clock, -0.5 dBFS at the source) over process, supply and
+temperature, and in parentheses the front end's mean SINAD over every
+sampling phase on the same sine, from one ``make sndr-table`` on commit
+cf803ad (no mismatch, fold_core extracted). The specification's typical
+row is 33 dB.
 
-=============================  ========  ========  ========
-Process, supply                -40 C     27 C      85 C
-=============================  ========  ========  ========
-tt, 1.80 V                     33.27     33.27     33.22
-ss, 1.62 V, res and cap high   31.26     32.98     32.70
-ff, 1.98 V, res and cap low    32.86     34.05     33.96
-=============================  ========  ========  ========
+=============================  ===============  ===============  ===============
+Process, supply                -40 C            27 C             85 C
+=============================  ===============  ===============  ===============
+tt, 1.80 V                     33.32 (33.51)    33.31 (33.85)    34.59 (34.03)
+ss, 1.62 V, res and cap high   31.89 (33.41)    33.41 (33.73)    32.63 (33.92)
+ff, 1.98 V, res and cap low    33.93 (33.82)    30.09 (34.15)    33.68 (34.09)
+=============================  ===============  ===============  ===============
 
-The same bench with fold_core's schematic reads 35.38 dB at tt. The
-difference is the drawn core's wiring capacitance on the folder outputs and
-fine lines (doc/failures/dynamic_accuracy.rst).
-
-In the sign-off run the sine bench reads 33.31 dB at tt (limit 33 dB)
-and 31.89 dB at ss_cold, with the coarse comparator's NOR latch and the
-lengthened cal-only unit of the fine comparators, which the table above
-predates. The
-converter misses the 34 dB aimed at for every condition other than tt and
-27 C, and the 35 dB aimed at for tt, by up to 2.7 dB at ss and -40 C. The
-loss follows the preamplifiers' overdrive-dependent crossing delay and the
-drawn core's wiring (doc/failures/dynamic_accuracy.rst).
+The front end alone stays below 35 dB at every condition, so the aims of
+35 dB at tt and 34 dB elsewhere are missed ahead of the comparators. The
+converter at ff and 27 C loses 4 dB against its front end, a fault not yet
+traced (doc/failures/dynamic_accuracy.rst). The sine's source amplitude of
+-0.5 dBFS reaches the pins at about -0.78 dBFS, because the 50 Ohm sources
+and the preamplifiers' input network lose 4% at 47.66 MHz.
 
 The real-number model (section 9) carries the pair and comparator offsets
 of fixed-seed block runs and reads, on 4096 samples at 1951/4096 of the
@@ -219,8 +215,9 @@ Power at tt and 100 MS/s is 9.90 mW against the specification's 15 mW
 draw 9.17 mW over the sine record, and the routed fold_logic draws 0.72 mW
 from OpenROAD with the activity of the logic bench's sine after
 calibration. The trim search's registers stop on a gated clock once
-cal_done rises. At ff and 85 C the converter draws 14.31 mW (``make
-sndr-table`` on commit 211084b, logic at its synthesised figure).
+cal_done rises. At ff_hot (ff, 1.98 V, 85 C) the converter draws
+14.10 mW, 13.38 mW of it from the supply and references (``make
+sndr-table`` on commit cf803ad, with the routed logic's typical figure).
 
 8. Layout
 =========
