@@ -459,6 +459,10 @@ SIGNOFF OPEN on both configurations. The next table gives both runs.
 The two-core run shared the machine with the six-core run for its first 35
 minutes and with the runs of `make sndr-table` and of the mismatch draws
 for another 22, so its wall time is that of a loaded machine.
+A third run, on commit 9ab307c (the same circuits and benches, with later
+documents, generators and their tests), unpinned on eight cores and alone
+on the machine, took 26.7 minutes and 133.7 core-minutes and gave every
+row the same value.
 
 The next table gives the CPU time of single benches, each run alone by
 `/usr/bin/time -v signoff sim signoff/feldspar_fold.toml BENCH` while
