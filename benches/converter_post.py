@@ -21,7 +21,9 @@ BIAS_DEAD_UA = 5
 PINS = ("vinp", "vinn", "vrefp", "vrefn", "clk", "rst_n", "cal_done") + fm.CODE_BITS
 BIAS = "i(v.xdut.vbias_meter)"
 BIAS_UNITS = 8              # the reference runs eight unit diodes in parallel
-FINE_LINES = tuple(f"v(xdut.f{index}{side})" for index in range(fm.FINE_SIGNALS) for side in "pn")
+FINE_PAIRS = tuple((f"v(xdut.f{index}p)", f"v(xdut.f{index}n)") for index in range(fm.FINE_SIGNALS))
+FINE_LINES = tuple(name for pair in FINE_PAIRS for name in pair)
+SINE_RECORD = (800e-9, 2080e-9)     # 128 cycles after the trim search
 
 
 def load(bench, extra=()):
@@ -71,8 +73,8 @@ def common_offset(columns, x_lsb, codes, start, stop):
     time = columns["time"]
     keep = (time >= start) & (time <= stop)
     x_line = fm.input_lsb(*(columns[name][keep] for name in ("vinp", "vinn", "vrefp", "vrefn")))
-    signals = {index: columns[f"v(xdut.f{index}p)"][keep] - columns[f"v(xdut.f{index}n)"][keep]
-               for index in range(fm.FINE_SIGNALS)}
+    signals = {index: columns[positive][keep] - columns[negative][keep]
+               for index, (positive, negative) in enumerate(FINE_PAIRS)}
     return fm.common_offset_mv(errors, fm.transition_slopes(x_line, signals, inner))
 
 
@@ -104,21 +106,21 @@ def ripple():
 def sine():
     supplies = ("vdd_s", "vrefp_s", "vrefn_s", "i(vsup)", "i(vrefp_src)", "i(vrefn_src)")
     columns, edges, threshold = load("sine", supplies)
-    _, codes = conversions(columns, edges, threshold, 800e-9, 2080e-9)
+    _, codes = conversions(columns, edges, threshold, *SINE_RECORD)
     if codes.size != 128:
         raise fm.MeasureError(f"{codes.size} samples in the record, not 128")
 
     # ngspice gives a source's current flowing into its positive node
     pairs = [(columns[node], -columns[current]) for node, current in
              (("vdd_s", "i(vsup)"), ("vrefp_s", "i(vrefp_src)"), ("vrefn_s", "i(vrefn_src)"))]
-    analog = fm.average_power_mw(columns["time"], pairs, 800e-9, 2080e-9)
+    analog = fm.average_power_mw(columns["time"], pairs, *SINE_RECORD)
     logic = fm.read_figure(LOGIC_POWER, "logic_power_mw")
     return {
         "sndr_db":         fm.sndr_db(codes, 61),
         "analog_power_mw": analog,
         "logic_power_mw":  logic,
         "power_mw":        analog + logic,
-        "bias_ua":         bias_ua(columns, 800e-9, 2080e-9),
+        "bias_ua":         bias_ua(columns, *SINE_RECORD),
     }
 
 

@@ -33,7 +33,8 @@ def fitted_errors(time, x_lsb, edges, codes):
 def main():
     try:
         columns, edges, threshold = post.load("sine")
-        taken = edges[(edges >= 800e-9) & (edges < 2080e-9)]
+        start, stop = post.SINE_RECORD
+        taken = edges[(edges >= start) & (edges < stop)]
         codes = fm.decode(columns, taken + post.READ_DELAY, threshold)
         x_lsb = fm.input_lsb(*(columns[name] for name in ("vinp", "vinn", "vrefp", "vrefn")))
         delay, errors = fitted_errors(columns["time"], x_lsb, taken, codes)
