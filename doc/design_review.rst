@@ -332,7 +332,8 @@ findings, numbered on from the tables above.
      - The cal-only centring unit moved the trim search's balance point by
        nearly a whole trim step. Every comparator without mismatch sat on
        the boundary of codes 16 and 17, and at ss_cold all sixteen took 17,
-       a common offset of +2.2 to +2.4 mV in conversion.
+       a common offset of +2.2 to +2.4 mV in conversion (offset bench and
+       converter trim run on 0ab9631, schematic comparator).
      - serious
      - The unit is lengthened from 0.8 to 1.05 um, and the search lands
        half a step above the balance point at every corner.
@@ -341,7 +342,7 @@ findings, numbered on from the tables above.
    * - 36
      - At ss_cold the trim DAC's step from code 16 down to 15 is 6 mV
        without mismatch and up to 11 mV in mismatch samples, against
-       2.2 mV from 16 to 17, so a comparator whose search ends below 16
+       2.2 mV from 16 to 17 (offset bench with a planted offset, schematic), so a comparator whose search ends below 16
        keeps a residual of several mV.
      - minor
      - None yet. DAC cells of single fingers remove the carry but lose the
@@ -350,7 +351,8 @@ findings, numbered on from the tables above.
    * - 37
      - A folder at half the load and twice the current fits a faster pole
        (368 to 400 ps against 505 ps at tt) but the converter's sine falls
-       to 32.42 dB at tt and the power rises to 14.30 mW, while the folder
+       to 32.42 dB at tt and the power rises to 14.30 mW (sine bench on
+       fa55a45, fold_core extracted), while the folder
        outputs' crossing error after a fitted gain and delay stays at
        0.21 LSB rms.
      - serious
@@ -359,7 +361,7 @@ findings, numbered on from the tables above.
      - front-end sine bench and sine bench; folder_pole in signoff/pending
    * - 38
      - The ramp reads a common offset of +2.6 mV at tt and +4.7 mV at
-       ff_hot, where the converter's own search ends every comparator on
+       ff_hot (.ci/run of cf803ad, fold_core extracted), where the converter's own search ends every comparator on
        code 16, the offset bench reads a residual of 0.01 mV there, and the
        four-comparator block deck finds no common offset at DC.
      - serious
