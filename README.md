@@ -173,31 +173,13 @@ and the SNDR over corner and temperature.
 process and supply at -40, 27 and 85 C from corners/converter.toml, at its
 three corners with the temperature swept (no mismatch, fold_core
 extracted). doc/sndr_table.py writes its figures into
-doc/data/sndr_table.csv.
-
-The next table gives the converter's SNDR in dB and, in parentheses, the
-front end's mean SINAD over every sampling phase on the same sine, from
-one `make sndr-table` on commit cf803ad (eighteen runs, four at a time,
-69.6 CPU minutes in all).
-
-| Process, supply | -40 C | 27 C | 85 C |
-|---|---|---|---|
-| tt, 1.80 V | 33.32 (33.51) | 33.31 (33.85) | 34.59 (34.03) |
-| ss, 1.62 V, res and cap high | 31.89 (33.41) | 33.41 (33.73) | 32.63 (33.92) |
-| ff, 1.98 V, res and cap low | 33.93 (33.82) | 30.09 (34.15) | 33.68 (34.09) |
-
-No cell reaches 35 dB at tt and 27 C, and only tt at 85 C reaches the
-34 dB aimed at elsewhere. The front end alone reaches neither aim at any
-condition, so the shortfall starts ahead of the comparators
-(doc/failures/dynamic_accuracy.rst, doc/failures/folder_bandwidth.rst).
-The converter at ff and 27 C reads 30.09 dB, where the earlier comparators
-read 34.05 dB on the design of commit 211084b, while its front end reads
-34.15 dB. A fit of the codes to the pin input with a common delay of
-0.85 ns leaves 17 codes 2 LSB off there, against 6 at 85 C. The cause was
-not traced, and it is listed in signoff/pending under sndr_conditions. A
-single 128-sample record moves by up to about 0.75 dB with the sampling
-phase, so single cells compare poorly between designs. Power at ff and
-85 C reads 14.10 mW (the power row is judged at tt).
+doc/data/sndr_table.csv. The table of one run on commit cf803ad (eighteen
+runs, four at a time, 69.6 CPU minutes in all) is in the datasheet,
+section 5, with the power at ff_hot. No cell reaches the 35 dB aimed at for
+tt and 27 C, the front end alone reaches neither aim at any condition, and
+the converter at ff and 27 C falls well below its front end for a cause not
+yet traced (doc/failures/dynamic_accuracy.rst, listed under sndr_conditions
+in signoff/pending).
 
 Three fixed-seed mismatch draws of the whole converter after trim
 (`signoff sim corners/mismatch.toml sine --corner tt,ss_cold --samples 3`
@@ -327,15 +309,8 @@ fold_core extracted), where its parameter file is printed.
 | Comparator input network | 2.97 kOhm, 22.2 fF |
 | Preamplifier pole, folder pole | 747 ps, 505 ps |
 
-The next table gives the model's SNDR in dB over the corners and
-temperatures of the sndr_model row from the `.ci/run` of commit cf803ad,
-whose comparators have the lengthened cal-only unit.
-
-| Corner | -40 C | 27 C | 85 C |
-|---|---|---|---|
-| tt | 33.33 | 33.61 | 33.74 |
-| ss_cold | 32.65 | 33.63 | 33.63 |
-| ff_hot | 33.04 | 33.33 | 33.48 |
+The model's SNDR over the corners and temperatures of the sndr_model row,
+from the `.ci/run` of commit cf803ad, is tabled in the datasheet, section 5.
 
 The 32.65 dB at ss_cold and -40 C misses the 33 dB of sndr_model, as the
 transistor sine misses its 34 dB aim at ss_cold (31.89 dB in the same
