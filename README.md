@@ -185,9 +185,9 @@ Three fixed-seed mismatch draws of the whole converter after trim
 (`signoff sim corners/mismatch.toml sine --corner tt,ss_cold --samples 3`
 on commit cf803ad, 44.5 CPU minutes) read 33.00, 31.98 and 32.59 dB at tt
 and 31.53, 30.14 and 30.43 dB at ss_cold, against the 33 dB aimed at. The
-model with its own fixed-seed draws reads 33.61 dB at tt and 27 C and
-32.65 dB at ss_cold and -40 C on 4096 samples (section 2). The draws are
-not of the same devices, because the model's come from its block runs.
+model's SNDR with its own fixed-seed draws is in section 2 and the
+datasheet, section 5. The draws are not of the same devices, because the
+model's come from its block runs.
 
 ### Power-up
 
