@@ -312,27 +312,16 @@ fold_core extracted), where its parameter file is printed.
 The model's SNDR over the corners and temperatures of the sndr_model row,
 from the `.ci/run` of commit cf803ad, is tabled in the datasheet, section 5.
 
-The 32.65 dB at ss_cold and -40 C misses the 33 dB of sndr_model, as the
-transistor sine misses its 34 dB aim at ss_cold (31.89 dB in the same
-run), and it is listed in signoff/pending. The largest DNL after trim is
-0.26, 0.38 and 0.41 LSB at tt, ss_cold and ff_hot. The planted circuit
-fault of the model (tests/faults/ladder_segment_half_units.patch, one
-ladder segment drawn with 6 units instead of 12) is judged by the project
-row sndr_model_tt at tt and 27 C alone, where it drops the model's SNDR
-from 33.61 to 29.21 dB and is caught.
-
-On the sine bench's own 128 samples the model without mismatch reads
-35.26 dB against 33.31 dB from the transistors at tt, a gap of +1.95 dB,
-within the specification's 2 dB and outside the project's 0.5 dB, and
-34.35 dB against 31.89 dB at ss_cold, a gap of +2.46 dB against the
-project's 1 dB (doc/failures/model_agreement.rst). Outside CI, `make
+The model misses the 33 dB of sndr_model only at ss_cold and -40 C, and
+its gap to the transistor sine misses the project's 0.5 dB at tt and 1 dB
+at ss_cold (section 2, doc/failures/model_agreement.rst). The planted
+circuit fault of the model (tests/faults/ladder_segment_half_units.patch,
+one ladder segment drawn with 6 units instead of 12) is judged by the
+project row sndr_model_tt at tt and 27 C alone, where the same run's fault
+check drops the model's SNDR to 29.21 dB and catches it. Outside CI, `make
 model-sines` on commit d0bc1fe gave the nominal model 35.24 dB at ff_hot
 against 33.96 dB from the transistor sine recorded there, a gap of
-+1.28 dB against the 1 dB aimed at. One fixed-seed mismatch draw of the whole converter
-(`signoff sim corners/mismatch.toml sine --corner tt`, two samples, on
-the design of commit 6f7bc28) reads 32.70 and 32.12 dB, where the model
-with its own fixed-seed draws reads 33.54 dB on 4096 samples. The draws are
-not of the same devices, because the model's come from its block runs.
++1.28 dB against the 1 dB aimed at.
 
 One model run at tt and 27 C cost
 80.0 CPU seconds alone on this machine, of which the block simulations
