@@ -353,9 +353,12 @@ the tools listed below. The other targets are not part of CI.
 `make` ends with exit status 0 once the sine has run and printed its
 figures. A row that misses and is listed in signoff/pending is printed with
 its reason, while a crash, a missing figure or a miss that is not listed
-fails. `make` took 22 minutes from a clean clone with an empty HOME on
-commit 0ab9631, about 6 of them for the views and the rest for the sine
-and the model on its input.
+fails. From a clean clone with an empty HOME on commit b998736, `make`
+took 11.5 minutes on this machine with one other `.ci/run` beside it, 7.6 of
+them for the sine and the model on its input, and exited 0 after printing
+the three pending rows that the run missed. Because `--corner tt` puts
+every row of the sine bench at tt, the ss_cold agreement row is among
+them.
 
 The power-up and crossed-corner targets start every run even after a failure, print what each run
 printed with its CPU minutes (kept in build/powerup/summary.md and
