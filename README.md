@@ -356,7 +356,7 @@ its reason, while a crash, a missing figure or a miss that is not listed
 fails. From a clean clone with an empty HOME on commit b998736, `make`
 took 11.5 minutes on this machine with one other `.ci/run` beside it, 7.6 of
 them for the sine and the model on its input, and exited 0 after printing
-the three pending rows that the run missed. Because `--corner tt` puts
+the two pending rows that the run missed. Because `--corner tt` puts
 every row of the sine bench at tt, the ss_cold agreement row is among
 them.
 
