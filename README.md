@@ -429,7 +429,9 @@ for another 22, so its wall time is that of a loaded machine.
 A third run, on commit 9ab307c (the same circuits and benches, with later
 documents, generators and their tests), unpinned on eight cores and alone
 on the machine, took 26.7 minutes and 133.7 core-minutes and gave every
-row the same value.
+row the same value. A fourth, on commit 805a1e4 after the converter post
+script's names were written once, took 25.8 minutes and 125.7 core-minutes
+beside one `make`, again with every row the same.
 
 The next table gives the CPU time of single benches, each run alone by
 `/usr/bin/time -v signoff sim signoff/feldspar_fold.toml BENCH` while
