@@ -40,9 +40,10 @@ xpre12 vinp vinn tap3  tap12 c2p  c2n  nbias vdd_pre vss preamp
 xpre13 vinp vinn tap2  tap13 a13p a13n nbias vdd_pre vss preamp
 xpre14 vinp vinn tap1  tap14 a14p a14n nbias vdd_pre vss preamp
 xpre15 vinp vinn tap0  tap15 a15p a15n nbias vdd_pre vss preamp
+xpreend tap15 tap0 tap15 tap0 endp endn nbias vdd_pre vss preamp
 
 xcore a0p a0n a1p a1n a2p a2n a3p a3n c0p c0n a5p a5n a6p a6n a7p a7n c1p c1n a9p a9n a10p a10n a11p
-+ a11n c2p c2n a13p a13n a14p a14n a15p a15n tap0 tap15 fold0p fold0n f1p f1n f2p f2n f3p f3n
++ a11n c2p c2n a13p a13n a14p a14n a15p a15n endn endp fold0p fold0n f1p f1n f2p f2n f3p f3n
 + fold4p fold4n f5p f5n f6p f6n f7p f7n fold8p fold8n f9p f9n f10p f10n f11p f11n fold12p fold12n
 + f13p f13n f14p f14n f15p f15n vcm nbias vdd_core vss fold_core
 

@@ -11,8 +11,8 @@ set pair_width       12.0     ;# signal pairs XMjkA/B, drawn as two units each
 set pair_fingers     2
 set tail_width       20.0     ;# signal pair tails XMjkT
 set tail_fingers     10
-set end_width        40.0     ;# end pairs XMjEiH/L, low threshold
-set end_fingers      4
+set end_width        6.0      ;# end pairs XMjEiH/L, one signal unit each side
+set end_fingers      1
 set end_tail_width   10.0     ;# end pair tails XMjEiT
 set end_tail_fingers 5
 
@@ -60,9 +60,9 @@ set nbias_y      [expr {$tails_y + $tail_fw / 2.0 + 0.325}]
 set array_tap_y  [expr {$nbias_y + 0.875}]
 set array_y      [expr {$array_tap_y + 1.4 + $unit_w / 2.0}]
 set end_y        [expr {$array_y - $unit_w / 2.0 + $end_fw / 2.0}]
-set tap0_y       [expr {$end_y + $end_fw / 2.0 + 1.03}]
-set tap15_y      [expr {$tap0_y + 0.8}]
-set res_tap_y    [expr {$tap15_y + 0.57}]
+set endn_y       [expr {$end_y + $end_fw / 2.0 + 1.03}]
+set endp_y      [expr {$endn_y + 0.8}]
+set res_tap_y    [expr {$endp_y + 0.57}]
 set res_y        [expr {$res_tap_y + 1.2}]
 set interp_gap   3.0
 set interp_row_h 11.0
@@ -223,7 +223,7 @@ set unit_a   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 1 0 0]
 set unit_b   [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 0 1 0]
 set dummy    [nfet sky130_fd_pr__nfet_01v8 $unit_w 1 0 1]
 set tail     [nfet sky130_fd_pr__nfet_01v8 $tail_fw $tail_fingers 1 0]
-set end_pair [nfet sky130_fd_pr__nfet_01v8_lvt $end_fw $end_fingers 1 0 0]
+set end_pair [nfet sky130_fd_pr__nfet_01v8 $end_fw $end_fingers 1 0 0]
 set end_tail [nfet sky130_fd_pr__nfet_01v8 $end_tail_fw $end_tail_fingers 1 0]
 
 set load     [resistor sky130_fd_pr__res_high_po_1p41 $load_w $load_l]
@@ -261,8 +261,8 @@ foreach x [list 0.35 [expr {$folder_w - 0.35}]] {
 
 # horizontal lines shared by every folder
 hwire m2 0 $folder_w $nbias_y 0.13
-hwire m2 0 $folder_w $tap0_y 0.13
-hwire m2 0 $folder_w $tap15_y 0.13
+hwire m2 0 $folder_w $endn_y 0.13
+hwire m2 0 $folder_w $endp_y 0.13
 set vdd_y [expr {$res_y + [res_height $load_l] - 1.0}]
 set vcm_y [expr {$res_y + [res_height $vcm_l] - 1.0}]
 hwire m2 0 $folder_w $vdd_y 0.13
@@ -352,16 +352,20 @@ foreach cx [list [expr {$array_x0 + $unit_pitch / 2.0}] \
         [expr {$cx + 0.51}] [expr {$array_y - $unit_w / 2.0 + 0.1}]
 }
 
-# end pairs (H to the positive output on tap15, L to the negative on tap0)
+# end pairs (H to the positive output on endp, L to the negative on endn)
 foreach side {0 1} {
     set col [expr {$side == 0 ? $array_x0 / 2.0 : $folder_w - $array_x0 / 2.0}]
     if {$side == 0} { set order {H L} } else { set order {L H} }
+
+    # a single-finger device has its drain on one side, so the right end
+    # takes the mirror image to keep the output tracks symmetric
+    set source_stripe [expr {$side == 1 && $end_fingers % 2 == 1}]
     foreach name $order dx [list [expr {-$end_pitch / 2.0}] [expr {$end_pitch / 2.0}]] {
         set cx [expr {$col + $dx}]
         place_mos $end_pair $cx $end_y
-        if {$name eq "H"} { set dy $yp; set gy $tap15_y } else { set dy $yn; set gy $tap0_y }
+        if {$name eq "H"} { set dy $yp; set gy $endp_y } else { set dy $yn; set gy $endn_y }
         for {set i 0} {$i <= $end_fingers} {incr i} {
-            if {$i % 2 == 0} { strip_via [stripe_x $cx $end_fingers $i] $yt } else { strip_via [stripe_x $cx $end_fingers $i] $dy }
+            if {$i % 2 == $source_stripe} { strip_via [stripe_x $cx $end_fingers $i] $yt } else { strip_via [stripe_x $cx $end_fingers $i] $dy }
         }
         set sy [gate_strap $cx $end_y $end_fw $end_fingers]
         set jx [gate_x $cx $end_fingers [expr {$end_fingers / 2}]]
@@ -429,8 +433,8 @@ foreach j {0 1 2 3} {
 }
 pin vss    m1 0.6 [expr {$tails_tap_y + 0.3}]
 pin nbias  m2 0.6 $nbias_y
-pin tap0   m2 0.6 $tap0_y
-pin tap15  m2 0.6 $tap15_y
+pin endn   m2 0.6 $endn_y
+pin endp   m2 0.6 $endp_y
 pin vdd    m2 0.6 $vdd_y
 pin vcm    m2 0.6 $vcm_y
 

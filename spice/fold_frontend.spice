@@ -32,6 +32,13 @@ xpre13 vinp vinn tap2  tap13 a13p a13n nbias vdd vss preamp
 xpre14 vinp vinn tap1  tap14 a14p a14n nbias vdd vss preamp
 xpre15 vinp vinn tap0  tap15 a15p a15n nbias vdd vss preamp
 
+* The folders' fixed half pairs are signal units driven by a preamplifier
+* held in saturation across the whole ladder, so they steer exactly as a
+* saturated signal pair does at every corner. Low-threshold halves with
+* their gates on the ladder ends steer harder, which puts a fold-signed
+* offset of 1.3 to 4.7 mV on every fine line.
+xpreend tap15 tap0 tap15 tap0 endp endn nbias vdd vss preamp
+
 * matched stand-ins for the coarse comparator input pair
 xdummy0p vss a0p vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
@@ -90,7 +97,7 @@ xdummy15n vss a15n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 * Folding core
 * ----------------------------------------------------------------------
 xcore a0p a0n a1p a1n a2p a2n a3p a3n c0p c0n a5p a5n a6p a6n a7p a7n c1p c1n a9p a9n a10p a10n a11p
-+ a11n c2p c2n a13p a13n a14p a14n a15p a15n tap0 tap15 fold0p fold0n f1p f1n f2p f2n f3p f3n
++ a11n c2p c2n a13p a13n a14p a14n a15p a15n endn endp fold0p fold0n f1p f1n f2p f2n f3p f3n
 + fold4p fold4n f5p f5n f6p f6n f7p f7n fold8p fold8n f9p f9n f10p f10n f11p f11n fold12p fold12n
 + f13p f13n f14p f14n f15p f15n vcm nbias vdd vss fold_core
 

@@ -39,8 +39,8 @@ C {ipin.sym} -900 -240 0 0 {name=p29 lab=a14p}
 C {ipin.sym} -900 -220 0 0 {name=p30 lab=a14n}
 C {ipin.sym} -900 -200 0 0 {name=p31 lab=a15p}
 C {ipin.sym} -900 -180 0 0 {name=p32 lab=a15n}
-C {ipin.sym} -900 -160 0 0 {name=p33 lab=tap0}
-C {ipin.sym} -900 -140 0 0 {name=p34 lab=tap15}
+C {ipin.sym} -900 -160 0 0 {name=p33 lab=endn}
+C {ipin.sym} -900 -140 0 0 {name=p34 lab=endp}
 C {opin.sym} -900 -120 0 0 {name=p35 lab=f0p}
 C {opin.sym} -900 -100 0 0 {name=p36 lab=f0n}
 C {opin.sym} -900 -80 0 0 {name=p37 lab=f1p}
@@ -149,15 +149,15 @@ C {lab_pin.sym} 830 -180 0 1 {name=l51 lab=t0s3}
 C {lab_pin.sym} 790 -150 0 0 {name=l52 lab=nbias}
 C {lab_pin.sym} 830 -120 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 830 -150 0 1 {name=l54 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M0E0H L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M0E0H L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l55 lab=f0p}
-C {lab_pin.sym} 1080 0 0 0 {name=l56 lab=tap15}
+C {lab_pin.sym} 1080 0 0 0 {name=l56 lab=endp}
 C {lab_pin.sym} 1120 30 0 1 {name=l57 lab=t0e0}
 C {lab_pin.sym} 1120 0 0 1 {name=l58 lab=vss}
-T {half pair, fixed -1/2} 1170 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 0 0 0 {name=M0E0L L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {half pair of signal units, fixed -1/2} 1170 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 0 0 0 {name=M0E0L L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 -30 0 1 {name=l59 lab=f0n}
-C {lab_pin.sym} 1200 0 0 0 {name=l60 lab=tap0}
+C {lab_pin.sym} 1200 0 0 0 {name=l60 lab=endn}
 C {lab_pin.sym} 1240 30 0 1 {name=l61 lab=t0e0}
 C {lab_pin.sym} 1240 0 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1160 150 0 0 {name=M0E0T L=0.5 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -166,14 +166,14 @@ C {lab_pin.sym} 1140 150 0 0 {name=l64 lab=nbias}
 C {lab_pin.sym} 1180 180 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 1180 150 0 1 {name=l66 lab=vss}
 T {5 units, 50 uA} 1230 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 0 0 0 {name=M0E1H L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 0 0 0 {name=M0E1H L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 -30 0 1 {name=l67 lab=f0p}
-C {lab_pin.sym} 1330 0 0 0 {name=l68 lab=tap15}
+C {lab_pin.sym} 1330 0 0 0 {name=l68 lab=endp}
 C {lab_pin.sym} 1370 30 0 1 {name=l69 lab=t0e1}
 C {lab_pin.sym} 1370 0 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1470 0 0 0 {name=M0E1L L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1470 0 0 0 {name=M0E1L L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1490 -30 0 1 {name=l71 lab=f0n}
-C {lab_pin.sym} 1450 0 0 0 {name=l72 lab=tap0}
+C {lab_pin.sym} 1450 0 0 0 {name=l72 lab=endn}
 C {lab_pin.sym} 1490 30 0 1 {name=l73 lab=t0e1}
 C {lab_pin.sym} 1490 0 0 1 {name=l74 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1410 150 0 0 {name=M0E1T L=0.5 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -296,15 +296,15 @@ C {lab_pin.sym} 2430 -180 0 1 {name=l159 lab=t1s3}
 C {lab_pin.sym} 2390 -150 0 0 {name=l160 lab=nbias}
 C {lab_pin.sym} 2430 -120 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 2430 -150 0 1 {name=l162 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M1E0H L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=M1E0H L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l163 lab=f4p}
-C {lab_pin.sym} 2680 0 0 0 {name=l164 lab=tap15}
+C {lab_pin.sym} 2680 0 0 0 {name=l164 lab=endp}
 C {lab_pin.sym} 2720 30 0 1 {name=l165 lab=t1e0}
 C {lab_pin.sym} 2720 0 0 1 {name=l166 lab=vss}
-T {half pair, fixed -1/2} 2770 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 0 0 0 {name=M1E0L L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {half pair of signal units, fixed -1/2} 2770 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 0 0 0 {name=M1E0L L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2840 -30 0 1 {name=l167 lab=f4n}
-C {lab_pin.sym} 2800 0 0 0 {name=l168 lab=tap0}
+C {lab_pin.sym} 2800 0 0 0 {name=l168 lab=endn}
 C {lab_pin.sym} 2840 30 0 1 {name=l169 lab=t1e0}
 C {lab_pin.sym} 2840 0 0 1 {name=l170 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2760 150 0 0 {name=M1E0T L=0.5 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -313,14 +313,14 @@ C {lab_pin.sym} 2740 150 0 0 {name=l172 lab=nbias}
 C {lab_pin.sym} 2780 180 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 2780 150 0 1 {name=l174 lab=vss}
 T {5 units, 50 uA} 2830 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2950 0 0 0 {name=M1E1H L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2950 0 0 0 {name=M1E1H L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2970 -30 0 1 {name=l175 lab=f4p}
-C {lab_pin.sym} 2930 0 0 0 {name=l176 lab=tap15}
+C {lab_pin.sym} 2930 0 0 0 {name=l176 lab=endp}
 C {lab_pin.sym} 2970 30 0 1 {name=l177 lab=t1e1}
 C {lab_pin.sym} 2970 0 0 1 {name=l178 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3070 0 0 0 {name=M1E1L L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3070 0 0 0 {name=M1E1L L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3090 -30 0 1 {name=l179 lab=f4n}
-C {lab_pin.sym} 3050 0 0 0 {name=l180 lab=tap0}
+C {lab_pin.sym} 3050 0 0 0 {name=l180 lab=endn}
 C {lab_pin.sym} 3090 30 0 1 {name=l181 lab=t1e1}
 C {lab_pin.sym} 3090 0 0 1 {name=l182 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3010 150 0 0 {name=M1E1T L=0.5 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -443,15 +443,15 @@ C {lab_pin.sym} 4030 -180 0 1 {name=l267 lab=t2s3}
 C {lab_pin.sym} 3990 -150 0 0 {name=l268 lab=nbias}
 C {lab_pin.sym} 4030 -120 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 4030 -150 0 1 {name=l270 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4300 0 0 0 {name=M2E0H L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 0 0 0 {name=M2E0H L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4320 -30 0 1 {name=l271 lab=f8p}
-C {lab_pin.sym} 4280 0 0 0 {name=l272 lab=tap15}
+C {lab_pin.sym} 4280 0 0 0 {name=l272 lab=endp}
 C {lab_pin.sym} 4320 30 0 1 {name=l273 lab=t2e0}
 C {lab_pin.sym} 4320 0 0 1 {name=l274 lab=vss}
-T {half pair, fixed -1/2} 4370 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4420 0 0 0 {name=M2E0L L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {half pair of signal units, fixed -1/2} 4370 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4420 0 0 0 {name=M2E0L L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4440 -30 0 1 {name=l275 lab=f8n}
-C {lab_pin.sym} 4400 0 0 0 {name=l276 lab=tap0}
+C {lab_pin.sym} 4400 0 0 0 {name=l276 lab=endn}
 C {lab_pin.sym} 4440 30 0 1 {name=l277 lab=t2e0}
 C {lab_pin.sym} 4440 0 0 1 {name=l278 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4360 150 0 0 {name=M2E0T L=0.5 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -460,14 +460,14 @@ C {lab_pin.sym} 4340 150 0 0 {name=l280 lab=nbias}
 C {lab_pin.sym} 4380 180 0 1 {name=l281 lab=vss}
 C {lab_pin.sym} 4380 150 0 1 {name=l282 lab=vss}
 T {5 units, 50 uA} 4430 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4550 0 0 0 {name=M2E1H L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4550 0 0 0 {name=M2E1H L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4570 -30 0 1 {name=l283 lab=f8p}
-C {lab_pin.sym} 4530 0 0 0 {name=l284 lab=tap15}
+C {lab_pin.sym} 4530 0 0 0 {name=l284 lab=endp}
 C {lab_pin.sym} 4570 30 0 1 {name=l285 lab=t2e1}
 C {lab_pin.sym} 4570 0 0 1 {name=l286 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4670 0 0 0 {name=M2E1L L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4670 0 0 0 {name=M2E1L L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4690 -30 0 1 {name=l287 lab=f8n}
-C {lab_pin.sym} 4650 0 0 0 {name=l288 lab=tap0}
+C {lab_pin.sym} 4650 0 0 0 {name=l288 lab=endn}
 C {lab_pin.sym} 4690 30 0 1 {name=l289 lab=t2e1}
 C {lab_pin.sym} 4690 0 0 1 {name=l290 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4610 150 0 0 {name=M2E1T L=0.5 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -590,15 +590,15 @@ C {lab_pin.sym} 5630 -180 0 1 {name=l375 lab=t3s3}
 C {lab_pin.sym} 5590 -150 0 0 {name=l376 lab=nbias}
 C {lab_pin.sym} 5630 -120 0 1 {name=l377 lab=vss}
 C {lab_pin.sym} 5630 -150 0 1 {name=l378 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5900 0 0 0 {name=M3E0H L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5900 0 0 0 {name=M3E0H L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5920 -30 0 1 {name=l379 lab=f12p}
-C {lab_pin.sym} 5880 0 0 0 {name=l380 lab=tap15}
+C {lab_pin.sym} 5880 0 0 0 {name=l380 lab=endp}
 C {lab_pin.sym} 5920 30 0 1 {name=l381 lab=t3e0}
 C {lab_pin.sym} 5920 0 0 1 {name=l382 lab=vss}
-T {half pair, fixed -1/2} 5970 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6020 0 0 0 {name=M3E0L L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {half pair of signal units, fixed -1/2} 5970 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6020 0 0 0 {name=M3E0L L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6040 -30 0 1 {name=l383 lab=f12n}
-C {lab_pin.sym} 6000 0 0 0 {name=l384 lab=tap0}
+C {lab_pin.sym} 6000 0 0 0 {name=l384 lab=endn}
 C {lab_pin.sym} 6040 30 0 1 {name=l385 lab=t3e0}
 C {lab_pin.sym} 6040 0 0 1 {name=l386 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5960 150 0 0 {name=M3E0T L=0.5 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -607,14 +607,14 @@ C {lab_pin.sym} 5940 150 0 0 {name=l388 lab=nbias}
 C {lab_pin.sym} 5980 180 0 1 {name=l389 lab=vss}
 C {lab_pin.sym} 5980 150 0 1 {name=l390 lab=vss}
 T {5 units, 50 uA} 6030 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6150 0 0 0 {name=M3E1H L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6150 0 0 0 {name=M3E1H L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6170 -30 0 1 {name=l391 lab=f12p}
-C {lab_pin.sym} 6130 0 0 0 {name=l392 lab=tap15}
+C {lab_pin.sym} 6130 0 0 0 {name=l392 lab=endp}
 C {lab_pin.sym} 6170 30 0 1 {name=l393 lab=t3e1}
 C {lab_pin.sym} 6170 0 0 1 {name=l394 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6270 0 0 0 {name=M3E1L L=0.5 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6270 0 0 0 {name=M3E1L L=0.5 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6290 -30 0 1 {name=l395 lab=f12n}
-C {lab_pin.sym} 6250 0 0 0 {name=l396 lab=tap0}
+C {lab_pin.sym} 6250 0 0 0 {name=l396 lab=endn}
 C {lab_pin.sym} 6290 30 0 1 {name=l397 lab=t3e1}
 C {lab_pin.sym} 6290 0 0 1 {name=l398 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 6210 150 0 0 {name=M3E1T L=0.5 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
