@@ -16,7 +16,10 @@ edge and delivers an offset-binary code two cycles later. It has no
 track-and-hold: the comparators sample the continuous fine signals.
 
 Four symmetric folding amplifiers take their end pairs from both ends of the
-input range, so the first and last folds have the same slope. Sixteen fine
+input range, so the first and last folds have the same slope. Each folder's
+fixed half pairs are drawn as signal units and held switched by an end
+preamplifier saturated across the ladder, so they steer exactly as a
+saturated signal pair does. Sixteen fine
 comparators carry 5-bit trim DACs, which fold_logic sets at power-up with the
 comparator inputs shorted to the fold common mode.
 

@@ -365,5 +365,18 @@ findings, numbered on from the tables above.
        code 16, the offset bench reads a residual of 0.01 mV there, and the
        four-comparator block deck finds no common offset at DC.
      - serious
-     - Cause not found.
-     - common_offset on the ramp, listed in signoff/pending
+     - Found in the front end: the fine lines carry the same fold-signed
+       offset (+2.96, +1.29, +4.72 mV) and the comparators add 0.34 mV at
+       most. The folders' fixed half pairs, on the ladder ends, steered
+       harder than a saturated signal pair. They are now signal units driven
+       by a saturated end preamplifier (fold_end_pairs.rst).
+     - common_offset on the ramp, front-end DC bench
+   * - 39
+     - The folder outputs' crossing error on the sine is mostly a level
+       error whose sign follows each fold's slope (0.184 LSB rms of 0.21
+       at tt), a dynamic form of the end pairs' offset.
+     - serious
+     - The same fix lifts the front-end sine to 35.25, 33.86 and 36.05 dB
+       at tt, ss_cold and ff_hot (from 33.85, 33.41, 34.09).
+     - frontend_sinad and frontend_sinad_extremes on the front-end sine
+       bench

@@ -131,7 +131,8 @@ einn vinn_s cm diff 0 -0.5
 rinp vinp_s vinp 50
 rinn vinn_s vinn 50
 
-.option klu
+* The default sparse solver. KLU stops at the first time step of the
+* nominal front end at tt (timestep too small on vss) and is no faster here.
 .save {vectors}
 .control
 set num_threads=1

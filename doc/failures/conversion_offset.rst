@@ -214,5 +214,6 @@ Status
    the lengthened unit. The converter's own search ends every one of the
    sixteen comparators on code 16 at ff_hot as well (benches/converter_trims.sp
    at ff_hot on commit cf803ad, nominal, fold_core extracted), so the offset
-   arises in conversion and not in where the search lands. Its cause is not
-   found, and common_offset stays in signoff/pending.
+   arises in conversion and not in where the search lands. The fine lines
+   themselves carry it, from the folders' fixed half pairs, and the fix is
+   in fold_end_pairs.rst.

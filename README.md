@@ -11,9 +11,10 @@ delivered as a hard macro for a microcontroller. A 1 Vpp differential input
 (1 LSB = 15.625 mV) drives sixteen resistive-input preamplifiers against a
 kit-resistor reference ladder. Four symmetric folding amplifiers combine the
 preamplifier outputs, and resistive interpolation by four turns them into
-sixteen fine signals. Each folder sums its four signal pairs and two
-half-size end pairs held switched by the ladder's end taps, so folder j is the
-mirror of folder 3 - j and the first and last folds have equal slopes.
+sixteen fine signals. Each folder sums its four signal pairs and two fixed
+half pairs of the same units, held switched by a seventeenth preamplifier
+saturated across the ladder, so folder j is the mirror of folder 3 - j and the
+first and last folds have equal slopes.
 
 Sixteen StrongARM comparators, each with a 5-bit trim current DAC, give a
 circular thermometer code over two folds, and three coarse comparators give
