@@ -404,31 +404,50 @@ foreach sign {-1 1} {
 }
 
 # ---------------------------------------------------------------------------
-# Top: four folders, folder j the mirror of folder 3 - j
+# Top: folders 0 and 1 below the interpolation rows, 3 and 2 above them
 # ---------------------------------------------------------------------------
+# Each folder is the mirror image of its neighbour in the same row and of
+# the folder across the rows, so folder 3 sits over folder 0 and folder 2
+# over folder 1. The ring of segments then passes every folder twice
+# without crossing the core.
 
 load fold_core
 units internal
 
-foreach j {0 1 2 3} {
-    if {$j < 2} {
-        place fold_core_folder [expr {$j * $folder_w}] 0
-    } else {
-        place fold_core_folder [expr {($j + 1) * $folder_w}] 0 h
-    }
-}
-set core_w [expr {4 * $folder_w}]
+set p       $interp_pitch
+set core_w  [expr {2 * $folder_w}]
+set row_y0  [expr {$folder_h + $interp_gap}]
+set seg_h   [res_height $interp_l]
+set mid     [expr {$seg_h / 2.0}]
+set band_h  [expr {2 * $interp_gap + 3 * $interp_row_h + 2 * $mid}]
+set upper_y [expr {$folder_h + $band_h}]
+set core_h  [expr {$upper_y + $folder_h}]
 
-# inputs at the lower edge
-foreach j {0 1 2 3} {
+place fold_core_folder 0 0
+place fold_core_folder $core_w 0 h
+place fold_core_folder 0 $core_h v
+place fold_core_folder $core_w $core_h 180
+
+# folder j: column, upper row or not, and whether drawn mirrored
+set folder_place {
+    0 {0 0 0}
+    1 {1 0 1}
+    2 {1 1 1}
+    3 {0 1 0}
+}
+
+# inputs at the outer edges
+foreach {j where} $folder_place {
+    lassign $where column upper mirrored
     foreach k {0 1 2 3} {
         set g0 [expr {$array_x0 + $unit_pitch * (1 + 4 * $k)}]
         set a_x [expr {$g0 + $unit_pitch}]
         set b_x [expr {$g0 + 2 * $unit_pitch}]
-        if {$j >= 2} { set a_x [expr {$folder_w - $a_x}]; set b_x [expr {$folder_w - $b_x}] }
+        if {$mirrored} { set a_x [expr {$folder_w - $a_x}]; set b_x [expr {$folder_w - $b_x}] }
+        set y [expr {$upper ? $core_h - 0.1 : 0.1}]
         set n [expr {$j + 4 * $k}]
-        pin a${n}p m3 [expr {$j * $folder_w + $a_x}] 0.1
-        pin a${n}n m3 [expr {$j * $folder_w + $b_x}] 0.1
+        pin a${n}p m3 [expr {$column * $folder_w + $a_x}] $y
+        pin a${n}n m3 [expr {$column * $folder_w + $b_x}] $y
     }
 }
 pin vss    m1 0.6 [expr {$tails_tap_y + 0.3}]
@@ -438,94 +457,112 @@ pin endp   m2 0.6 $endp_y
 pin vdd    m2 0.6 $vdd_y
 pin vcm    m2 0.6 $vcm_y
 
+# Lines of the lower folders to those of the upper ones, on metal 4 along
+# the outer edges, clear of the row-end turns and the end-pair tails
+foreach net {nbias endn endp vdd vcm} x {0.5 1.2 2.5 3.2 2.0} {
+    set y [set ${net}_y]
+    if {$net eq "vcm"} { set x [expr {$core_w - $x}] }
+    set y_upper [expr {$core_h - $y}]
+    stack_m4 $x $y
+    stack_m4 $x $y_upper
+    vwire m4 $x $y $y_upper
+}
+
 # ---------------------------------------------------------------------------
 # Interpolation rows
 # ---------------------------------------------------------------------------
-# Row P holds nodes f14n f15n f0p .. f13p f14p, row N the same with the
-# polarities swapped, so the wrap-around segments RI32 and RI33 sit at the
-# left end of the opposite row and the two returns of f14 run the full width
-# once each.
+# Four rows of eight segments, bottom up A, C, B, D. A and C take the lower
+# folders, B and D the upper ones. The ring runs A to the right, B to the
+# left, C to the right and D to the left, and turns at the row ends on f6
+# and f14. Each turn joins two heads that face each other across one or
+# three rows, so f6 and f14 carry the same turn wire taken over both sides.
 
-set p            $interp_pitch
-set row_p        [expr {$folder_h + $interp_gap}]
-set row_n        [expr {$row_p + $interp_row_h}]
-set seg_h        [res_height $interp_l]
-set mid          [expr {$seg_h / 2.0}]
+set rows {
+    A {f14n f15n f0p f1p f2p f3p f4p f5p f6p}
+    C {f14p f15p f0n f1n f2n f3n f4n f5n f6n}
+    B {f14p f13p f12p f11p f10p f9p f8p f7p f6p}
+    D {f14n f13n f12n f11n f10n f9n f8n f7n f6n}
+}
 set head         [expr {$seg_h / 2.0 - 1.0}]
 set dummy_offset [expr {$mid + 2.8}]
 
-proc node_name {row k} {
-    set other [expr {$row eq "p" ? "n" : "p"}]
-    if {$k == 0} { return f14$other }
-    if {$k == 1} { return f15$other }
-    return f[expr {$k - 2}]$row
-}
+set index 0
+foreach {row nodes} $rows {
+    set y0 [expr {$row_y0 + $index * $interp_row_h}]
+    set row_centre($row) [expr {$y0 + $mid}]
+    incr index
 
-# Segments lie along the row, so that a node is one short metal 1 line
-# between two heads rather than a line past a whole segment. The end
-# dummies stay upright, since a lying one would pass the core's left edge.
-foreach row {p n} y0 [list $row_p $row_n] {
     ptap 0.5 [expr {$core_w - 0.5}] [expr {$y0 - 1.4}]
-    for {set k 0} {$k < 16} {incr k} {
+    for {set k 0} {$k < 8} {incr k} {
         place $interp [expr {($k + 0.5) * $p}] [expr {$y0 + $mid}] 90
     }
     res_dummy $interp [expr {0.5 * $p - $dummy_offset}] $y0 $interp_l [expr {$y0 - 1.1}]
-    res_dummy $interp [expr {15.5 * $p + $dummy_offset}] $y0 $interp_l [expr {$y0 - 1.1}]
+    res_dummy $interp [expr {7.5 * $p + $dummy_offset}] $y0 $interp_l [expr {$y0 - 1.1}]
 
     # node k joins segment k-1's right head to segment k's left head
-    for {set k 1} {$k < 16} {incr k} {
-        set x [expr {$k * $p}]
+    for {set k 1} {$k < 8} {incr k} {
         hwire m1 [expr {($k - 0.5) * $p + $head}] [expr {($k + 0.5) * $p - $head}] [expr {$y0 + $mid}]
-        pin [node_name $row $k] m1 $x [expr {$y0 + $mid}]
+        pin [lindex $nodes $k] m1 [expr {$k * $p}] [expr {$y0 + $mid}]
     }
-    pin [node_name $row 16] m1 [expr {15.5 * $p + $head}] [expr {$y0 + $mid}]
 }
 foreach x [list 0.35 [expr {$core_w - 0.35}]] {
-    vwire m1 $x [expr {$res_tap_y + 0.1}] [expr {$row_n - 0.9}] 0.35
+    vwire m1 $x [expr {$res_tap_y + 0.1}] [expr {$core_h - $res_tap_y - 0.1}] 0.35
 }
 
-# folder outputs up to their nodes
-foreach j {0 1 2 3} {
-    set cx [expr {($j + 0.5) * $folder_w}]
-    set side [expr {$j < 2 ? -1 : 1}]
+# Row ends: f6 on the right, f14 on the left. A turn that passes another
+# row drops on metal 3 outside the end heads, at 2 um or more from the
+# other side's turn, because both ends of a row carry the two sides of one
+# signal and a turn drawn over the heads or beside the other turn couples
+# them.
+set left  [expr {0.5 * $p - $head}]
+set right [expr {7.5 * $p + $head}]
+foreach row {B C} { via via1 [expr {$left + 0.35}] $row_centre($row) }
+path m2 [expr {$left + 0.35}] $row_centre(B) [expr {$left + 0.35}] $row_centre(C)
+pin f14p m1 [expr {$left + 0.35}] $row_centre(B)
+
+foreach {net x head_x from to} [list \
+        f14n 1.9                     [expr {$left - 0.35}]  A D \
+        f6p  [expr {$core_w - 1.0}]  [expr {$right + 0.35}] A B \
+        f6n  [expr {$core_w - 3.4}]  [expr {$right + 0.35}] C D] {
+    foreach row [list $from $to] {
+        set y $row_centre($row)
+        via via1 $head_x $y
+        hwire m2 $x $head_x $y
+        via via2 $x $y
+    }
+    vwire m3 $x $row_centre($from) $row_centre($to)
+    pin $net m1 $head_x $row_centre($from)
+}
+
+# folder outputs to their nodes
+foreach {j where} $folder_place {
+    lassign $where column upper mirrored
+    set cx [expr {($column + 0.5) * $folder_w}]
+    set side [expr {$mirrored ? 1 : -1}]
     set px [expr {$cx + $side * $riser_offset}]
     set nx [expr {$cx - $side * $riser_offset}]
-    vwire m4 $px $folder_h [expr {$row_p + $mid}]
-    vwire m4 $nx $folder_h [expr {$row_n + $mid}]
-    foreach x [list $px $nx] y0 [list $row_p $row_n] {
-        stack_m4 $x [expr {$y0 + $mid}]
-        hwire m2 $x $cx [expr {$y0 + $mid}] 0.13
-        via via1 $cx [expr {$y0 + $mid}]
+    if {$upper} {
+        set edge $upper_y
+        set rows_pn {B D}
+    } else {
+        set edge $folder_h
+        set rows_pn {A C}
     }
-}
-
-# f14 returns: P row right end to N row left end on a track under row P,
-# and N row right end to P row left end on a track over row N. Both carry
-# the same wire, and the rows lie between them.
-set track_low  [expr {$row_p + $mid - 2.2}]
-set track_high [expr {$row_n + $mid + 2.2}]
-set left       [expr {0.5 * $p - $head}]
-set right      [expr {15.5 * $p + $head}]
-
-foreach from_y [list $row_p $row_n] to_y [list $row_n $row_p] \
-        track [list $track_low $track_high] offset {0.35 -0.35} {
-    set xr [expr {$right + $offset}]
-    set xl [expr {$left + $offset}]
-    stack $xr [expr {$from_y + $mid}]
-    path m3 $xr [expr {$from_y + $mid}] $xr $track
-    via via2 $xr $track
-    path m2 $xr $track $xl $track
-    via via2 $xl $track
-    path m3 $xl $track $xl [expr {$to_y + $mid}]
-    stack $xl [expr {$to_y + $mid}]
+    foreach x [list $px $nx] row $rows_pn {
+        set y $row_centre($row)
+        vwire m4 $x $y $edge
+        stack_m4 $x $y
+        hwire m2 $x $cx $y 0.13
+        via via1 $cx $y
+    }
 }
 
 # ---------------------------------------------------------------------------
-# Common-mode capacitor on the centre line, between folders 1 and 2
+# Common-mode capacitor on the centre line, between folders 0 and 1
 # ---------------------------------------------------------------------------
 
 set cap_half [expr {$cap_side / 2.0 + 0.93}]
-set cap_x [expr {2 * $folder_w}]
+set cap_x $folder_w
 set cap_y [expr {($vdd_y + $vcm_y) / 2.0}]
 place $cap $cap_x $cap_y
 via via2 $cap_x $vcm_y
