@@ -66,7 +66,6 @@ set res_tap_y    [expr {$endp_y + 0.57}]
 set res_y        [expr {$res_tap_y + 1.2}]
 set interp_gap   3.0
 set interp_row_h 11.0
-set tap_plate    8.8
 
 # input row tracks, from the row centre
 set out_p_track  [expr {$unit_w / 2.0 - 0.8}]
@@ -500,12 +499,9 @@ foreach {row nodes} $rows {
     res_dummy $interp [expr {0.5 * $p - $dummy_offset}] $y0 $interp_l [expr {$y0 - 1.1}]
     res_dummy $interp [expr {7.5 * $p + $dummy_offset}] $y0 $interp_l [expr {$y0 - 1.1}]
 
-    # Node k joins segment k-1's right head to segment k's left head. Every
-    # interpolated node but the turns is a metal 1 plate that matches the
-    # turns' wiring capacitance.
+    # node k joins segment k-1's right head to segment k's left head
     for {set k 1} {$k < 8} {incr k} {
-        set half [expr {$k == 2 || $k == 6 ? 0.15 : $tap_plate / 2.0}]
-        hwire m1 [expr {($k - 0.5) * $p + $head}] [expr {($k + 0.5) * $p - $head}] [expr {$y0 + $mid}] $half
+        hwire m1 [expr {($k - 0.5) * $p + $head}] [expr {($k + 0.5) * $p - $head}] [expr {$y0 + $mid}]
         pin [lindex $nodes $k] m1 [expr {$k * $p}] [expr {$y0 + $mid}]
     }
 }
