@@ -18,21 +18,29 @@ floorplan pitches.
 .. figure:: img/fold_core_layout.png
 
    Drawn layout (not a simulation), written by doc/layout_png.py from the
-   build/layout/fold_core.gds of ``make layout``. Inputs enter at the lower
-   edge and the fine outputs leave from the two interpolation rows at the
-   top.
+   build/layout/fold_core.gds of ``make layout``. Folders 0 and 1 take
+   their inputs at the lower edge, folders 3 and 2 at the upper edge, and
+   the four interpolation rows lie between them.
 
-The four folders stand side by side in one row. Folders 0 and 1 are placed
-as drawn and folders 2 and 3 as their mirror images, so folder j is the
-mirror of folder 3 - j about the centre line. The vcm capacitor sits on that
-line between folders 1 and 2, in the space that the common-mode resistors
-leave free. The two interpolation rows run above the folders over the full
-width.
+The four folders stand in two rows of two around the interpolation rows.
+Folder 0 is placed as drawn and folder 1 as its mirror image about the
+vertical centre line. Folders 3 and 2 are the mirror images of folders 0
+and 1 about the horizontal centre line, so folder 3 stands over folder 0
+and folder 2 over folder 1. Every folder output then reaches the rows at
+its own folder's centre, and the ring of interpolation segments passes
+every folder twice without crossing the core (section 3).
+
+The vcm capacitor sits on the vertical centre line between folders 0 and 1,
+in the space that the common-mode resistors leave free. The lines that run
+across each folder row (nbias, endn, endp, vdd, vcm) are joined from the
+lower row to the upper row on metal 4 at the outer edges, and metal 1 ties
+at both edges join the substrate tap strips of the folders and the rows.
 
 2. Folder
 =========
 
-A folder is one cell, fold_core_folder, with four rows from the bottom:
+A folder is one cell, fold_core_folder, with four rows from the bottom, as
+the table below gives.
 
 .. list-table::
    :header-rows: 1
@@ -49,12 +57,12 @@ A folder is one cell, fold_core_folder, with four rows from the bottom:
        separate units in the order A B B A, so each pair has a common
        centroid. The sixteen units stand at a 2.25 um pitch with a dummy
        unit at each end, whose gate and both sides are tied to the tap.
-       The end pairs (low threshold, 4 fingers of 10 um) stand beside the
-       array, H L on the left and L H on the right. Their sources and
-       drains, and those of the signal units, carry local interconnect
-       only, with a metal 1 pad under each via.
+       The end pairs (one 6 um finger a side, regular threshold) stand
+       beside the array, H L on the left and L H on the right. Their
+       sources and drains, and those of the signal units, carry local
+       interconnect only, with a metal 1 pad under each via.
    * - Lines
-     - nbias, tap0 and tap15 on metal 2 over the full folder width.
+     - nbias, endn and endp on metal 2 over the full folder width.
    * - Resistors
      - The loads RLjP/N at 1.5 um either side of the folder centre and the
        common-mode taps RVjP/N at 7 um, each pair with a shorted dummy on
@@ -64,126 +72,105 @@ A folder is one cell, fold_core_folder, with four rows from the bottom:
 The A units carry their gate contacts at the top and the B units at the
 bottom, so that each pair's two gate nets are joined by a metal 1 strap on
 opposite sides without crossing. Each gate net leaves on metal 3 at the
-lower edge between the units. Three metal 2 tracks, 2 um apart, cross the
+input edge between the units. Three metal 2 tracks, 2 um apart, cross the
 input row. The P output lies 0.8 um under the top of the diffusion, the
 tail 1.2 um over its bottom and the N output halfway between. Each output
 track ends at the outermost end-pair drain that it serves. The outputs
 rise on metal 4 at 6 um either side of the folder centre, between the load
-dummy and the common-mode tap. Lines that run over the full width join the
-folders by abutment, and metal 1 ties at both folder edges join the three
-tap strips.
+dummy and the common-mode tap.
 
 3. Interpolation rows
 =====================
 
-The sixteen segments of each chain lie along the row at a pitch of a
-quarter folder, so each folder output meets its node at the folder centre.
-A node is a straight metal 1 line of 9.2 um between the heads of its two
-segments. Row P holds the nodes f14n, f15n, f0p to f13p and f14p, and row N
-the same with the polarities exchanged. The wrap-around segments RI32 and
-RI33 thus sit at the left end of the opposite row, and the two returns of
-f14 run once across the full width on metal 2, with metal 3 drops at the
-ends. The return that leaves row P runs under row P and the one that leaves
-row N runs over row N, so both carry the same wire and the two rows lie
-between them. Each row ends in an upright shorted dummy on either side,
-since a lying one would pass the core's left edge.
+The 32 segments form one ring, f0p to f15p and on through RI33P to f0n,
+f15n and back through RI33N to f0p, with a folder output at every fourth
+node. They lie along four rows of eight at a pitch of a quarter folder, so
+a node is a straight metal 1 line of 9.2 um between the heads of its two
+segments. The table below gives the rows from the bottom up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Row
+     - Nodes, left to right
+     - Folder outputs
+   * - A
+     - f14n f15n f0p f1p .. f5p f6p
+     - f0p (folder 0), f4p (folder 1)
+   * - C
+     - f14p f15p f0n f1n .. f5n f6n
+     - f0n (folder 0), f4n (folder 1)
+   * - B
+     - f14p f13p f12p .. f7p f6p
+     - f12p (folder 3), f8p (folder 2)
+   * - D
+     - f14n f13n f12n .. f7n f6n
+     - f12n (folder 3), f8n (folder 2)
+
+The ring runs along A to the right, B to the left, C to the right and D to
+the left, so it turns at the row ends on f6 and f14 only. On the right f6p
+joins A to B and f6n joins C to D, and on the left f14p joins B to C and
+f14n joins A to D. Because f6 and f14 carry the two sides of one signal at
+the same row end, a turn that passes another row drops on metal 3 outside
+the end heads and at 2 um or more from the other turn, which keeps the two
+sides of a signal from coupling. Each of f6 and f14 carries four row
+pitches of turn over its two sides, and no node runs across the core.
+
+The lower folders' outputs rise into rows A and C and the upper folders'
+outputs drop into rows B and D, so no two risers share a column. Each
+folder has one output with one row pitch of riser in the band and one with
+two. Each row ends in an upright shorted dummy on either side, since a
+lying one would pass the core's edge.
 
 4. Wiring capacitance
 =====================
 
-The folder outputs and the f14 returns carry most of the core's wiring
-capacitance, and on a fast input they set how well the extracted core
-keeps up with the schematic. The layout therefore keeps them short, high
-and apart from each other, as the table below gives by place.
+The table below gives the extracted capacitance of the fine-signal nets,
+from ``signoff extract signoff/fold_core.toml fold_core`` and
+benches/net_caps.py, on the layout of f3a2a0b (folders in one row, two
+interpolation rows with the f14 returns across the core) and on the layout
+of 4b35dfd, which this document describes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 35 65
-
-   * - Place
-     - Drawing
-   * - Input row
-     - Source and drain strips without metal 1, so that no output runs
-       beside a tail or end-pair source over a whole finger. Output tracks
-       2 um apart and no longer than their drains need.
-   * - Folder
-     - Outputs on metal 4, 12 um apart over the resistors.
-   * - Interpolation rows
-     - Segments lying along the row, so each node is a short line between
-       two heads.
-   * - f14 returns
-     - One under row P and one over row N, without the crossing at the
-       centre and with short drops at the ends.
-
-The signal units keep separate diffusions. Joining the two B halves of a
-pair into one device with a shared drain would halve that drain's area, but
-the A and B devices would then differ in diffusion length and no longer
-match.
-
-The table below gives the extracted capacitance of the lines concerned,
-from ``signoff extract signoff/fold_core.toml fold_core`` on the layout of
-commit 0490a39 and on that of this commit. Each folder has the same
-figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 27 27
 
    * - Net, extracted
-     - 0490a39
-     - This commit
-     - This commit, to vss
-   * - Folder output P (f0p, f4p, f8p, f12p)
-     - 41.4 to 41.5 fF
-     - 25.6 fF
-     - 12.1 fF
-   * - Folder output N (f0n, f4n, f8n, f12n)
-     - 42.3 to 42.5 fF
-     - 25.7 fF
-     - 12.4 fF
-   * - Between P and N of one folder
-     - 5.9 fF
-     - 2.1 fF
-     -
-   * - Folder output to the end pairs' sources
-     - 8.2 to 8.5 fF
-     - 3.2 to 3.4 fF
-     -
+     - f3a2a0b
+     - 4b35dfd
+   * - Folder outputs (f0, f4, f8, f12, each side)
+     - 21.2 to 21.4 fF
+     - 20.3 to 22.1 fF
    * - f14p, f14n
-     - 25.5 fF
      - 22.3 fF, 22.7 fF
-     - 17.7 fF, 20.1 fF
+     - 2.7 fF, 7.2 fF
+   * - f6p, f6n
+     - 2.2 fF, 2.2 fF
+     - 5.1 fF, 4.1 fF
    * - Other interpolated nodes
-     - 3.3 to 3.5 fF
      - 2.2 to 2.3 fF
-     -
+     - 2.2 fF
+   * - Coupling between the two sides of f14 or f6
+     - 1.2 fF (f14)
+     - 0.06 fF (f14), 0.45 fF (f6)
+   * - All wiring
+     - 682 fF
+     - 713 fF
 
-The dynamic effect was measured on a front-end transient at tt, in which
-the ladder, preamplifiers, fold_core and bias run under the 47.66 MHz sine
-with the comparators held in reset as the fine-line load. The deck is a
-diagnostic one outside the sign-off configuration. Each fine signal is
-sampled by an ideal quantiser and a sine is fitted to the codes, which
-gives the figures in the table below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 60 40
-
-   * - fold_core in the run
-     - SINAD, ideal sampling
-   * - Schematic
-     - 34.34 dB
-   * - Extracted, layout of 0490a39
-     - 33.54 dB
-   * - Extracted, layout of this commit
-     - 33.78 dB
+The fine-signal nets carry 29 fF less than on f3a2a0b, and nbias, endn,
+endp, vdd and vcm 61 fF more, most of it on the metal 4 lines that join
+the two folder rows. Over the height of the core those lines couple nbias
+to endn by 14 fF and endp to vdd by 12 fF. The end lines are held by the
+saturated end preamplifier and nbias by the bias mirror, so none of them
+moves with the input.
 
 5. Results
 ==========
 
-The figures below are from ``signoff run signoff/fold_core.toml`` and
-``signoff extract signoff/fold_core.toml fold_core`` on the extracted
-layout of this commit.
+The table below gives the checks of ``signoff run signoff/fold_core.toml
+-j 2`` on the layout of 4b35dfd, which the later commits of this change
+keep in every shape.
 
 .. list-table::
    :header-rows: 1
@@ -191,10 +178,10 @@ layout of this commit.
 
    * - Item
      - Result
-   * - Drawn area (242.2 x 89.7 um)
-     - 21,714 um2
+   * - Drawn area (121.0 x 174.0 um)
+     - 21,089 um2 (20,746 um2 on f3a2a0b)
    * - Extracted wiring capacitance (pex, parasitics "c")
-     - 748 fF
+     - 713 fF (682 fF on f3a2a0b)
    * - DRC, KLayout deck and Magic full rules
      - 0 markers
    * - LVS against build/netlist/fold_core.spice
@@ -202,25 +189,63 @@ layout of this commit.
    * - Planted fault tests/faults/input_drains_crossed.patch
      - caught by lvs
 
-The fold bench of the same run gives the figures below (extracted layout).
+The fold bench (``signoff sim signoff/fold_core.toml fold --corner X``)
+and the front-end sine bench (``signoff sim signoff/feldspar_fold.toml
+frontend_sine --corner X``) give the figures below, each on the extracted
+layout of 4b35dfd and, for comparison, of f3a2a0b. The specification holds
+the spread to 40 ps at every corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 40 15 15 15 15
 
    * - Figure
+     - Layout
      - tt
      - ss_cold
      - ff_hot
+   * - Spread of the 16 fine delays within +-28 LSB
+     - 4b35dfd
+     - 44.4 ps
+     - 52.0 ps
+     - 35.7 ps
+   * -
+     - f3a2a0b
+     - 71.6 ps
+     - 80.9 ps
+     - 60.6 ps
    * - End fold slope ratio, at least 0.9
+     - 4b35dfd
+     - 0.997
+     - 0.997
+     - 0.998
+   * -
+     - f3a2a0b
      - 0.994
      - 0.994
      - 0.995
-   * - Largest transition error on the triangle
-     - 2.85 LSB
-     - 2.78 LSB
-     - 2.88 LSB
-   * - Spread of the 16 fine-signal delays
-     - 81 ps
-     - 95 ps
-     - 67 ps
+   * - Common delay of the fine signals
+     - 4b35dfd
+     - 1440.7 ps
+     - 1536.3 ps
+     - 1312.6 ps
+   * -
+     - f3a2a0b
+     - 1444.8 ps
+     - 1540.4 ps
+     - 1316.5 ps
+   * - Front-end mean SINAD
+     - 4b35dfd
+     - 35.37 dB
+     - 33.96 dB
+     - 36.16 dB
+   * -
+     - f3a2a0b
+     - 35.25 dB
+     - 33.86 dB
+     - 36.05 dB
+
+The spread is met at ff_hot and missed at tt and ss_cold. The wrap-around
+pair no longer lags, and the remaining spread is the interpolation
+network's own, which the failure note on folder bandwidth describes under
+Delay balance.

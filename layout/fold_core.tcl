@@ -474,8 +474,8 @@ foreach net {nbias endn endp vdd vcm} x {0.5 1.2 2.5 3.2 2.0} {
 # Four rows of eight segments, bottom up A, C, B, D. A and C take the lower
 # folders, B and D the upper ones. The ring runs A to the right, B to the
 # left, C to the right and D to the left, and turns at the row ends on f6
-# and f14. Each turn joins two heads that face each other across one or
-# three rows, so f6 and f14 carry the same turn wire taken over both sides.
+# and f14. The turns of f6 span two row pitches each and those of f14 one
+# and three, so both signals carry four pitches of turn over their sides.
 
 set rows {
     A {f14n f15n f0p f1p f2p f3p f4p f5p f6p}
@@ -510,10 +510,9 @@ foreach x [list 0.35 [expr {$core_w - 0.35}]] {
 }
 
 # Row ends: f6 on the right, f14 on the left. A turn that passes another
-# row drops on metal 3 outside the end heads, at 2 um or more from the
-# other side's turn, because both ends of a row carry the two sides of one
-# signal and a turn drawn over the heads or beside the other turn couples
-# them.
+# row drops on metal 3 outside the end heads and 2 um or more from the
+# other side's turn. The heads it would pass carry the other side of its
+# own signal, and a turn drawn over them couples f14p to f14n by 1.2 fF.
 set left  [expr {0.5 * $p - $head}]
 set right [expr {7.5 * $p + $head}]
 foreach row {B C} { via via1 [expr {$left + 0.35}] $row_centre($row) }

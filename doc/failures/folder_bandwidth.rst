@@ -248,8 +248,143 @@ Status
    either with an output stage that the remaining 0.65 mW pays for or with
    narrower folder pairs that give up some gain, judged on the front-end
    sine bench. The fine-delay spread within +-28 LSB is 70 ps against
-   40 ps, set by f14 (see fold_core_layout.rst).
+   40 ps, set by f14 (see Delay balance below).
 
    Not run on fa55a45: the ramp and ripple benches, and the offset and
    trim benches at the new source impedances. Why the fold bench stops
    with 8 x 4 um tails is not understood.
+
+Delay balance
+-------------
+
+Symptom
+   On the fold bench (extracted layout of f3a2a0b), the spread of the
+   sixteen mean fine delays within +-28 LSB read 71.6, 80.9 and 60.6 ps at
+   tt, ss_cold and ff_hot against the specification's 40 ps. f14 lay 53 ps
+   above the mean of all sixteen at tt, and the midpoints f2, f6 and f10
+   12 to 18 ps above it.
+
+Cause
+   With the four folders in one row, the ring of segments runs from folder
+   3 back to folder 0 twice, and both returns crossed the core on f14p and
+   f14n. Each carried 22.5 fF of wiring against 2.2 fF on the other
+   interpolated nodes. Magic's extraction for the kit gives 37 to 41 aF/um
+   of fringe to the substrate for each edge of every metal, so a narrower
+   or higher return keeps most of that capacitance and only a shorter one
+   removes it.
+
+   The midpoints lag without any wiring of their own. Their comparator
+   input and line (about 44 fF) charge through two segments, where a tap
+   next to a folder charges through one. benches/fold_network.py puts the
+   lag at 25 ps over the neighbouring taps at tt with the kit's
+   resistances, and the same script shows that added capacitance on the
+   neighbouring taps or the folder outputs leaves it unchanged. The
+   layout's share of a midpoint's capacitance is 2.2 fF of the 44 fF, so
+   cutting it could remove about 1.5 ps.
+
+   The per-signal means also carry the level dependence of the triangle.
+   Each fine signal crosses at four levels a leg, and the first crossings
+   out of saturation come up to 48 ps early, so f2, f3, f9 and f10, which
+   cross at +-27 and +-28 LSB, read lower than their network delay and f14,
+   which crosses only at 0 and +-16 LSB, reads higher.
+
+Fix
+   The folders were placed two by two around four interpolation rows, so
+   the ring closes on itself and turns at the row ends on f6 and f14 only
+   (the fold_core layout document, section 3). The table below gives the
+   attempts on the fold bench, each as the spread in ps.
+
+   ===  ==========================================================  ======  =======  ========
+   No.  Layout                                                      tt      ss_cold  ff_hot
+   ===  ==========================================================  ======  =======  ========
+   0    Folders in one row, f14 returns across the core (f3a2a0b)   71.6    80.9     60.6
+   1    Folders two by two, turns drawn over the end heads          45.4    not run  not run
+   2    1 with the turns outside the end heads                      44.3    51.9     stopped
+   3    2 with the metal 4 lines moved by 0.1 um (4b35dfd, kept)    44.4    52.0     35.7
+   4    3 with every other interpolated node a 5.3 fF plate         42.7    50.8     stopped
+   ===  ==========================================================  ======  =======  ========
+
+   Designs 1 and 2 are working states of this change and were not
+   committed, design 4 is commit 20df77e. In design 1 each turn passed over
+   the end heads of the other side of its own signal and coupled f14p to
+   f14n, and f6p to f6n, by 1.2 fF. Design 4 gives every interpolated node
+   the wiring of a turn, so that no tap differs from another in the layout.
+
+   The next table gives the mean delay of each fine signal at tt less the
+   mean of all sixteen, in ps. Design 2 reads within 0.1 ps of design 3.
+
+   ======  ======  ======  ======  ======
+   Signal  0       1       3       4
+   ======  ======  ======  ======  ======
+   f0      -1.9    -3.1    -2.9    -6.4
+   f1      -7.5    -7.9    -7.6    -6.0
+   f2      +11.7   +13.7   +14.0   +17.7
+   f3      -18.9   -15.0   -14.7   -12.9
+   f4      -11.9   -7.1    -6.8    -10.1
+   f5      -15.7   -9.1    -9.1    -9.0
+   f6      +17.5   +26.4   +26.0   +26.3
+   f7      -15.8   -8.9    -9.0    -8.8
+   f8      -11.9   -6.8    -6.6    -10.0
+   f9      -18.6   -14.1   -14.0   -12.4
+   f10     +12.4   +15.2   +15.4   +18.8
+   f11     -5.6    -5.1    -5.0    -3.6
+   f12     +0.7    +0.1    +0.2    -3.4
+   f13     +6.9    -3.6    -3.9    -4.0
+   f14     +52.8   +30.5   +29.7   +29.7
+   f15     +5.7    -5.5    -5.8    -5.9
+   ======  ======  ======  ======  ======
+
+   Over the transitions within +-20 LSB of design 3 at tt, the taps next
+   to a folder cross at 1446.6 ps on average, the folder outputs at
+   1450.8 ps, f2 and f10 at 1476.1 and 1477.9 ps, f14 at 1479.6 ps and
+   f6 at 1486.2 ps. f14 now lags f2 and f10 by 3 ps, against 28 ps on
+   f3a2a0b.
+   f6 lags them by 9 ps, because its two turns each pass a row and lie
+   0.45 fF from each other. At ss_cold the same midpoints lag the
+   neighbouring taps by 37 ps.
+
+   Design 4 moves the spread by 1.7 ps at tt and 1.1 ps at ss_cold. It
+   delays every fine signal by 8.8 ps at tt (common delay 1449.5 against
+   1440.7 ps), raises the fine-line crossing error on the front-end sine
+   from 0.154 to 0.162 LSB and lowers its mean SINAD from 35.37 to
+   35.23 dB at tt, so it was not kept.
+
+   Designs 2 and 4, and a drawing of design 3 with nbias beside vdd rather
+   than endn on metal 4, stop at ff_hot within the first picosecond with
+   "Timestep too small" at xfront.tap15. A 1 ns run of the same deck and
+   netlist completes with ngspice's Sparse solver in place of KLU, and so
+   does each such netlist with all of its wiring capacitance scaled by 0.99
+   or by 1.01, so the stop is numerical and not in the circuit.
+
+Runs
+   Spreads and common delays are from ``signoff sim signoff/fold_core.toml
+   fold --corner X`` and the SINAD from ``signoff sim
+   signoff/feldspar_fold.toml frontend_sine --corner X``, extracted
+   fold_core in both. The per-signal delays and the level means are the
+   lines below, with F the fold bench's fold_crossings.txt::
+
+      awk 'NR>2 && $2*$2<=784 {s[$3]+=$5; n[$3]++} END {for (k in s)
+           {m[k]=s[k]/n[k]; t+=m[k]}; for (k=0; k<16; k++)
+           printf "f%d %+.1f\n", k, m[k]-t/16}' F
+      awk 'NR>2 && $2*$2<=400 {c=($3%4==0)?"folder":(($3%2)?"next":"f" $3);
+           s[c]+=$5; n[c]++} END {for (k in s) print k, s[k]/n[k]}' F
+
+   The front-end sine bench gives the mean SINAD below for f3a2a0b and
+   design 3.
+
+   ================  ========  ========  ========
+   Layout            tt        ss_cold   ff_hot
+   ================  ========  ========  ========
+   f3a2a0b           35.25 dB  33.86 dB  36.05 dB
+   Design 3          35.37 dB  33.96 dB  36.16 dB
+   ================  ========  ========  ========
+
+Status
+   Open. fold_delay_spread is met at ff_hot (35.7 ps) and missed at tt
+   (44.4 ps) and ss_cold (52.0 ps) by the layout of 4b35dfd. What remains
+   is the midpoints' lag behind the taps next to a folder, about 30 ps at
+   tt and 37 ps at ss_cold at equal levels, which the layout cannot cut.
+   It follows the comparator input and its line on each midpoint against
+   the 1 kOhm segments, so it moves only with a smaller comparator input,
+   a shorter fine line to the midpoint comparators, or a different
+   interpolation network.
