@@ -274,13 +274,14 @@ Cause
    removes it.
 
    The midpoints lag without any wiring of their own. Their comparator
-   input and line (about 44 fF) charge through two segments, where a tap
-   next to a folder charges through one. benches/fold_network.py puts the
-   lag at 25 ps over the neighbouring taps at tt with the kit's
-   resistances, and the same script shows that added capacitance on the
-   neighbouring taps or the folder outputs leaves it unchanged. The
-   layout's share of a midpoint's capacitance is 2.2 fF of the 44 fF, so
-   cutting it could remove about 1.5 ps.
+   input and line charge through two segments, where a tap next to a
+   folder charges through one. ``python3 benches/fold_network.py --load
+   2001 --segment 1139 --delay 2001`` (kit values at tt, 42 fF for a
+   comparator input with its line) puts the lag at 24 ps over the
+   neighbouring taps. The layout adds 2.2 fF to each midpoint, so cutting
+   all of it would remove about 1.3 ps. Capacitance added on the
+   neighbouring taps delays the midpoints behind them as well, so it closes
+   little of the lag (design 4 below).
 
    The per-signal means also carry the level dependence of the triangle.
    Each fine signal crosses at four levels a leg, and the first crossings
@@ -349,12 +350,13 @@ Fix
    from 0.154 to 0.162 LSB and lowers its mean SINAD from 35.37 to
    35.23 dB at tt, so it was not kept.
 
-   Designs 2 and 4, and a drawing of design 3 with nbias beside vdd rather
-   than endn on metal 4, stop at ff_hot within the first picosecond with
-   "Timestep too small" at xfront.tap15. A 1 ns run of the same deck and
-   netlist completes with ngspice's Sparse solver in place of KLU, and so
-   does each such netlist with all of its wiring capacitance scaled by 0.99
-   or by 1.01, so the stop is numerical and not in the circuit.
+   Designs 2 and 4 stop at ff_hot within the first picosecond with
+   "Timestep too small" at xfront.tap15, and so does a 1 ns copy of the
+   ff_hot deck on a drawing of design 3 with nbias beside vdd rather than
+   endn on metal 4. The 1 ns copy completes on design 2 with ngspice's
+   Sparse solver in place of KLU, and on the third drawing with all of its
+   wiring capacitance scaled by 0.99 or by 1.01, so the stop is numerical
+   and not in the circuit. Design 3 runs at every corner.
 
 Runs
    Spreads and common delays are from ``signoff sim signoff/fold_core.toml
