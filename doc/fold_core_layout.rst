@@ -118,10 +118,11 @@ sides of a signal from coupling. Each of f6 and f14 carries four row
 pitches of turn over its two sides, and no node runs across the core.
 
 The lower folders' outputs rise into rows A and C and the upper folders'
-outputs drop into rows B and D, so no two risers share a column. Each
-folder has one output with one row pitch of riser in the band and one with
-two. Each row ends in an upright shorted dummy on either side, since a
-lying one would pass the core's edge.
+outputs drop into rows B and D, so a riser never passes the end of
+another in the same column. Every folder reaches its nearer row with one
+output (7 um of riser in the band) and the next row with the other
+(18 um). Each row ends in an upright shorted dummy on either side, since
+a lying one would pass the core's edge.
 
 4. Wiring capacitance
 =====================
