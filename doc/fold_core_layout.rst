@@ -28,7 +28,9 @@ vertical centre line. Folders 3 and 2 are the mirror images of folders 0
 and 1 about the horizontal centre line, so folder 3 stands over folder 0
 and folder 2 over folder 1. Every folder output then reaches the rows at
 its own folder's centre, and the ring of interpolation segments passes
-every folder twice without crossing the core (section 3).
+every folder twice without crossing the core (section 3). The floorplan
+replaces the single row of folders of f3a2a0b, in which the ring came back
+across the whole core on f14p and f14n (section 4).
 
 The vcm capacitor sits on the vertical centre line between folders 0 and 1,
 in the space that the common-mode resistors leave free. The lines that run
