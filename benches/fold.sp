@@ -8,6 +8,7 @@
 
 .include build/netlist/ladder.spice
 .include build/netlist/preamp.spice
+.include build/netlist/preamp_outer.spice
 .include build/netlist/bias.spice
 .include build/netlist/comparator.spice
 .include build/netlist/coarse_comparator.spice

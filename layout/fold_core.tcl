@@ -18,9 +18,9 @@ set end_tail_fingers 5
 
 set load_w           1.41     ;# loads RLjP/N, 2 kOhm
 set load_l           7.48
-set interp_w         1.41     ;# interpolation segments RIjkP/N, 1 kOhm
+set interp_w         1.41     ;# interpolation segments RIjkP/N, 1.14 kOhm
 set interp_l         3.74
-set vcm_w            0.35     ;# common-mode taps RVjP/N, 40 kOhm
+set vcm_w            0.35     ;# common-mode taps RVjP/N, 44 kOhm
 set vcm_l            43.0
 set cap_side         30.0     ;# vcm decoupling XC1
 

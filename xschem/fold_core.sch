@@ -185,7 +185,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 350 0 0 {name=RI00P L=3.74 W=1.41 model=res
 C {lab_pin.sym} 200 320 0 1 {name=l79 lab=f0p}
 C {lab_pin.sym} 200 380 0 1 {name=l80 lab=f1p}
 C {lab_pin.sym} 180 350 0 0 {name=l81 lab=vss}
-T {1k, short tap delay} 230 340 0 0 0.2 0.2 {}
+T {1.14k, short tap delay} 230 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 470 0 0 {name=RI01P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 440 0 1 {name=l82 lab=f1p}
 C {lab_pin.sym} 200 500 0 1 {name=l83 lab=f2p}
@@ -202,7 +202,7 @@ C {sky130_fd_pr/res_high_po.sym} 600 350 0 0 {name=RI00N L=3.74 W=1.41 model=res
 C {lab_pin.sym} 600 320 0 1 {name=l91 lab=f0n}
 C {lab_pin.sym} 600 380 0 1 {name=l92 lab=f1n}
 C {lab_pin.sym} 580 350 0 0 {name=l93 lab=vss}
-T {1k, short tap delay} 630 340 0 0 0.2 0.2 {}
+T {1.14k, short tap delay} 630 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 470 0 0 {name=RI01N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 440 0 1 {name=l94 lab=f1n}
 C {lab_pin.sym} 600 500 0 1 {name=l95 lab=f2n}
@@ -219,7 +219,7 @@ C {sky130_fd_pr/res_high_po.sym} 1100 350 0 0 {name=RV0P L=43 W=0.35 model=res_h
 C {lab_pin.sym} 1100 320 0 1 {name=l103 lab=f0p}
 C {lab_pin.sym} 1100 380 0 1 {name=l104 lab=vcm}
 C {lab_pin.sym} 1080 350 0 0 {name=l105 lab=vss}
-T {40k, light common-mode tap} 1130 340 0 0 0.2 0.2 {}
+T {44k, light common-mode tap} 1130 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 500 0 0 {name=RV0N L=43 W=0.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 470 0 1 {name=l106 lab=f0n}
 C {lab_pin.sym} 1100 530 0 1 {name=l107 lab=vcm}
@@ -332,7 +332,7 @@ C {sky130_fd_pr/res_high_po.sym} 1800 350 0 0 {name=RI10P L=3.74 W=1.41 model=re
 C {lab_pin.sym} 1800 320 0 1 {name=l187 lab=f4p}
 C {lab_pin.sym} 1800 380 0 1 {name=l188 lab=f5p}
 C {lab_pin.sym} 1780 350 0 0 {name=l189 lab=vss}
-T {1k, short tap delay} 1830 340 0 0 0.2 0.2 {}
+T {1.14k, short tap delay} 1830 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 470 0 0 {name=RI11P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 440 0 1 {name=l190 lab=f5p}
 C {lab_pin.sym} 1800 500 0 1 {name=l191 lab=f6p}
@@ -349,7 +349,7 @@ C {sky130_fd_pr/res_high_po.sym} 2200 350 0 0 {name=RI10N L=3.74 W=1.41 model=re
 C {lab_pin.sym} 2200 320 0 1 {name=l199 lab=f4n}
 C {lab_pin.sym} 2200 380 0 1 {name=l200 lab=f5n}
 C {lab_pin.sym} 2180 350 0 0 {name=l201 lab=vss}
-T {1k, short tap delay} 2230 340 0 0 0.2 0.2 {}
+T {1.14k, short tap delay} 2230 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 470 0 0 {name=RI11N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 440 0 1 {name=l202 lab=f5n}
 C {lab_pin.sym} 2200 500 0 1 {name=l203 lab=f6n}
@@ -366,7 +366,7 @@ C {sky130_fd_pr/res_high_po.sym} 2700 350 0 0 {name=RV1P L=43 W=0.35 model=res_h
 C {lab_pin.sym} 2700 320 0 1 {name=l211 lab=f4p}
 C {lab_pin.sym} 2700 380 0 1 {name=l212 lab=vcm}
 C {lab_pin.sym} 2680 350 0 0 {name=l213 lab=vss}
-T {40k, light common-mode tap} 2730 340 0 0 0.2 0.2 {}
+T {44k, light common-mode tap} 2730 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 500 0 0 {name=RV1N L=43 W=0.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 470 0 1 {name=l214 lab=f4n}
 C {lab_pin.sym} 2700 530 0 1 {name=l215 lab=vcm}
@@ -479,7 +479,7 @@ C {sky130_fd_pr/res_high_po.sym} 3400 350 0 0 {name=RI20P L=3.74 W=1.41 model=re
 C {lab_pin.sym} 3400 320 0 1 {name=l295 lab=f8p}
 C {lab_pin.sym} 3400 380 0 1 {name=l296 lab=f9p}
 C {lab_pin.sym} 3380 350 0 0 {name=l297 lab=vss}
-T {1k, short tap delay} 3430 340 0 0 0.2 0.2 {}
+T {1.14k, short tap delay} 3430 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3400 470 0 0 {name=RI21P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3400 440 0 1 {name=l298 lab=f9p}
 C {lab_pin.sym} 3400 500 0 1 {name=l299 lab=f10p}
@@ -496,7 +496,7 @@ C {sky130_fd_pr/res_high_po.sym} 3800 350 0 0 {name=RI20N L=3.74 W=1.41 model=re
 C {lab_pin.sym} 3800 320 0 1 {name=l307 lab=f8n}
 C {lab_pin.sym} 3800 380 0 1 {name=l308 lab=f9n}
 C {lab_pin.sym} 3780 350 0 0 {name=l309 lab=vss}
-T {1k, short tap delay} 3830 340 0 0 0.2 0.2 {}
+T {1.14k, short tap delay} 3830 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3800 470 0 0 {name=RI21N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3800 440 0 1 {name=l310 lab=f9n}
 C {lab_pin.sym} 3800 500 0 1 {name=l311 lab=f10n}
@@ -513,7 +513,7 @@ C {sky130_fd_pr/res_high_po.sym} 4300 350 0 0 {name=RV2P L=43 W=0.35 model=res_h
 C {lab_pin.sym} 4300 320 0 1 {name=l319 lab=f8p}
 C {lab_pin.sym} 4300 380 0 1 {name=l320 lab=vcm}
 C {lab_pin.sym} 4280 350 0 0 {name=l321 lab=vss}
-T {40k, light common-mode tap} 4330 340 0 0 0.2 0.2 {}
+T {44k, light common-mode tap} 4330 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4300 500 0 0 {name=RV2N L=43 W=0.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4300 470 0 1 {name=l322 lab=f8n}
 C {lab_pin.sym} 4300 530 0 1 {name=l323 lab=vcm}
@@ -626,7 +626,7 @@ C {sky130_fd_pr/res_high_po.sym} 5000 350 0 0 {name=RI30P L=3.74 W=1.41 model=re
 C {lab_pin.sym} 5000 320 0 1 {name=l403 lab=f12p}
 C {lab_pin.sym} 5000 380 0 1 {name=l404 lab=f13p}
 C {lab_pin.sym} 4980 350 0 0 {name=l405 lab=vss}
-T {1k, short tap delay} 5030 340 0 0 0.2 0.2 {}
+T {1.14k, short tap delay} 5030 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5000 470 0 0 {name=RI31P L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5000 440 0 1 {name=l406 lab=f13p}
 C {lab_pin.sym} 5000 500 0 1 {name=l407 lab=f14p}
@@ -643,7 +643,7 @@ C {sky130_fd_pr/res_high_po.sym} 5400 350 0 0 {name=RI30N L=3.74 W=1.41 model=re
 C {lab_pin.sym} 5400 320 0 1 {name=l415 lab=f12n}
 C {lab_pin.sym} 5400 380 0 1 {name=l416 lab=f13n}
 C {lab_pin.sym} 5380 350 0 0 {name=l417 lab=vss}
-T {1k, short tap delay} 5430 340 0 0 0.2 0.2 {}
+T {1.14k, short tap delay} 5430 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5400 470 0 0 {name=RI31N L=3.74 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5400 440 0 1 {name=l418 lab=f13n}
 C {lab_pin.sym} 5400 500 0 1 {name=l419 lab=f14n}
@@ -660,7 +660,7 @@ C {sky130_fd_pr/res_high_po.sym} 5900 350 0 0 {name=RV3P L=43 W=0.35 model=res_h
 C {lab_pin.sym} 5900 320 0 1 {name=l427 lab=f12p}
 C {lab_pin.sym} 5900 380 0 1 {name=l428 lab=vcm}
 C {lab_pin.sym} 5880 350 0 0 {name=l429 lab=vss}
-T {40k, light common-mode tap} 5930 340 0 0 0.2 0.2 {}
+T {44k, light common-mode tap} 5930 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5900 500 0 0 {name=RV3N L=43 W=0.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5900 470 0 1 {name=l430 lab=f12n}
 C {lab_pin.sym} 5900 530 0 1 {name=l431 lab=vcm}

@@ -40,12 +40,12 @@ C {sky130_fd_pr/res_high_po.sym} -100 -500 0 0 {name=R5 L=29.19 W=1.41 model=res
 C {lab_pin.sym} -100 -530 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -100 -470 0 1 {name=l14 lab=outn}
 C {lab_pin.sym} -120 -500 0 0 {name=l15 lab=vss}
-T {6k, gain 3 from x} -70 -510 0 0 0.2 0.2 {}
+T {7k, gain 3 from x} -70 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=R6 L=29.19 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -530 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 100 -470 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 80 -500 0 0 {name=l18 lab=vss}
-T {6k, gain 3 from x} 130 -510 0 0 0.2 0.2 {}
+T {7k, gain 3 from x} 130 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M1 L=0.5 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l19 lab=outn}
 C {lab_pin.sym} -120 0 0 0 {name=l20 lab=gate_p}
