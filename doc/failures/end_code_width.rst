@@ -27,38 +27,50 @@ Cause
    0.35 LSB.
 
 Attempts
-   The preamplifier load sets the fold width. Each row is one design,
-   fold_core extracted, nominal; DNL from the model bench, the SINAD from
-   the front-end sine bench (mean over every sampling phase).
+   The preamplifier load sets the fold width. The first four rows change
+   every preamplifier, the last three only the two outermost ones
+   (preamp_outer, levels -30 and +30). Each row is one design, fold_core
+   extracted, nominal. DNL is from the model bench, SINAD from the
+   front-end sine bench (mean over every sampling phase) and SNDR from the
+   converter's sine bench, all at tt unless a corner is named.
 
-   ========================= ========= ========= ========= ========= ========= =========
-   Preamplifier load          DNL tt    ss_cold   ff_hot    SINAD tt  ss_cold   ff_hot
-   ========================= ========= ========= ========= ========= ========= =========
-   7.0 kOhm (L 29.19)         0.355     0.427     0.521     35.37     33.96     36.16
-   7.25 kOhm (L 30.24)        0.356     0.491     0.523     35.20     33.99     --
-   7.5 kOhm (L 31.3)          0.357     0.494     0.405     34.97     34.03     35.99
-   8.0 kOhm (L 33.4)          0.425     0.497     0.348     34.75     34.11     35.74
-   ========================= ========= ========= ========= ========= ========= =========
+   ===================== ======= ======= ======= ======= ======= ======== ===========
+   Preamplifier load      DNL tt  DNL ss  DNL ff  SINAD   SINAD   SNDR tt  Model gap
+                                                  tt      ss_cold          tt (dB)
+   ===================== ======= ======= ======= ======= ======= ======== ===========
+   All 7.0 kOhm           0.355   0.427   0.521   35.37   33.96   34.70    +1.12
+   All 7.25 kOhm          0.356   0.491   0.523   35.20   33.99   --       --
+   All 7.5 kOhm           0.357   0.494   0.405   34.97   34.03   34.15    +2.52
+   All 8.0 kOhm           0.425   0.497   0.348   34.75   34.11   --       --
+   Outer 7.75 kOhm        @7K75T@   @7K75S@   0.406   34.49   --      @7K75SNDR@    @7K75GAP@
+   Outer 8.0 kOhm         --      --      0.346   34.49   --      --       --
+   Outer 8.5 kOhm         0.364   0.436   0.289   34.47   33.93   33.97    +1.94
+   ===================== ======= ======= ======= ======= ======= ======== ===========
 
-   At 8.0 kOhm the converter's sine at ss_cold fell from 33.27 to 32.58 dB
-   (sine bench, nominal), so it was not kept. A load of 6.0 kOhm lifted the
-   front-end sine at ss_cold to 34.70 dB on the layout of f3a2a0b but read
-   a model DNL of 0.69 LSB at ff_hot and a fine slope of 23.6 mV/LSB at tt.
-   Shorter end segments of the reference ladder (L 2.025 to 1.87 um) moved
-   every transition outward with the ladder's gain and left code 1 at
-   1.475 LSB at ff_hot, so the ladder cannot narrow it.
+   With every load at 8.0 kOhm the converter's sine at ss_cold fell from
+   33.27 to 32.58 dB. A load of 6.0 kOhm lifted the front-end sine at
+   ss_cold to 34.70 dB on the layout of f3a2a0b, but read a model DNL of
+   0.69 LSB at ff_hot and a fine slope of 23.6 mV/LSB at tt. Shorter end
+   segments of the reference ladder (L 2.025 to 1.87 um) moved every
+   transition outward with the ladder's gain and left code 1 at 1.475 LSB
+   at ff_hot, so the ladder cannot narrow it.
 
-   At ss_cold the model's worst code is an inner one (code 28), set by
-   the comparators' residuals of the model's own mismatch draws.
+   The uniform loads above 7.0 kOhm move the model further from the
+   transistors, past the specification's 2 dB at 7.5 kOhm. Higher-gain
+   outer preamplifiers sharpen folder 0's and folder 12's last folds,
+   which also moves the transitions at 28 and 29 LSB outward by 0.1 to
+   0.17 LSB (front-end DC bench at tt). The sine's peak lies at 29.3 LSB,
+   so those codes cost the front-end sine about 0.9 dB at tt whatever the
+   outer load. At ss_cold the model's worst code is an inner one (code 28),
+   set by the residuals of the model's own comparator draws.
 
 Fix
-   The preamplifier loads R5 and R6 are 7.5 kOhm (L 31.3 um). The front
-   end at 7.5 kOhm reads a static worst transition error of 0.18, 0.22 and
-   0.49 LSB at tt, ss_cold and ff_hot (front-end DC bench), a minimum fine
-   slope of 28.9, 26.1 and 28.1 mV/LSB and an end fold slope ratio of
-   0.997 at every corner (fold bench).
+   The two outermost preamplifiers are a copy of the preamplifier with
+   7.75 kOhm loads (preamp_outer, R5 and R6 at L 32.4 um). It is the
+   lowest outer load that holds dnl_model at every corner with margin,
+   together with model_agreement, the locked rows this trade-off touches.
 
 Status
-   dnl_model holds at every corner, by 0.006 LSB at ss_cold. The front-end
-   sine at tt falls 0.4 dB below its value at 7.0 kOhm, under the
-   project's 35 dB.
+   dnl_model and model_agreement hold. The converter's sine at tt gives up
+   @LOSS@ dB against uniform 7.0 kOhm loads, and the front-end sine at tt is
+   under the project's 35 dB.
