@@ -15,7 +15,8 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 CELLS    := ladder preamp fold_core comparator coarse_comparator bias clock_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LOGIC    := build/logic/fold_logic_cosim.so build/logic/offset_harness.so
+LOGIC    := build/logic/fold_logic_cosim.so build/logic/offset_harness.so \
+            build/logic/trim_sweep_harness.so
 LAYOUTS  := build/layout/fold_core.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 POWER    := build/flow/figures.txt
@@ -71,18 +72,24 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt $* in $@"; rm -f $@; exit 1; }
 
 # Icarus hangs in d_cosim with more than 64 output bits, and the offset bench
-# restarts its transient, which an Icarus instance can't do. Both co-simulated
+# restarts its transient, which an Icarus instance can't do. The co-simulated
 # views are built with Verilator through ngspice's vlnggen, which names the
-# library after the first .v source.
-fold_logic_cosim_SOURCE := rtl/fold_logic_cosim.sv
-offset_harness_SOURCE   := benches/offset_harness.sv
+# library after the first .v source. The trim sweep's harness holds no
+# fold_logic, which Verilator would take as a second top module.
+fold_logic_cosim_SOURCE   := rtl/fold_logic_cosim.sv
+offset_harness_SOURCE     := benches/offset_harness.sv
+trim_sweep_harness_SOURCE := benches/trim_sweep_harness.sv
+
+fold_logic_cosim_LOGIC    := rtl/fold_logic.sv
+offset_harness_LOGIC      := rtl/fold_logic.sv
+trim_sweep_harness_LOGIC  :=
 
 .SECONDEXPANSION:
-build/logic/%.so: $$($$*_SOURCE) rtl/fold_logic.sv
+build/logic/%.so: $$($$*_SOURCE) $$($$*_LOGIC)
 	@mkdir -p $(@D)/$*
 	cp $< $(@D)/$*/$*.v
-	cp rtl/fold_logic.sv $(@D)/$*/
-	cd $(@D)/$* && rm -rf $*_obj_dir && ngspice -- vlnggen $*.v fold_logic.sv > vlnggen.log 2>&1
+	$(if $($*_LOGIC),cp $($*_LOGIC) $(@D)/$*/)
+	cd $(@D)/$* && rm -rf $*_obj_dir && ngspice -- vlnggen $*.v $(notdir $($*_LOGIC)) > vlnggen.log 2>&1
 	@test -f $(@D)/$*/$*.so || { echo "vlnggen made no library, see $(@D)/$*/vlnggen.log"; exit 1; }
 	cp $(@D)/$*/$*.so $@
 

@@ -17,6 +17,9 @@ READ_DELAY = 2.5e-9         # into the cycle in which valid is high
 TRIM_BITS = ("t4", "t3", "t2", "t1", "t0")
 DECISION_DELAY = 4.5e-9      # latch read while the clock is still high
 LINES = 4
+SWEEP_CODES = 32
+CODE_LEAD = 1e-9             # code read this far ahead of valid
+CARRIES = (7, 8, 9, 15, 16, 17, 24)
 STEPS = {
     "offset": ("reset", "trimmed"),
     "trim":   ("reset", "zero", "full"),
@@ -59,6 +62,41 @@ def trim(directory):
         "trim_step_mv":  1e3 * span / 31,
         "trim_range_mv": 1e3 * span / 2,
     }
+
+
+def sweep(directory):
+    """Trip point at every trim code of the sweep harness. The code moves on
+    the edge that raises valid, so it is read just ahead of that edge. The
+    step into code k is trip(k - 1) - trip(k), positive for a working trim."""
+    columns = fm.read_wrdata(os.path.join(directory, "sweep.dat"), ("vdiff", "valid", "clk") + TRIM_BITS)
+    time = columns["time"]
+    threshold = np.max(columns["clk"]) / 2
+    ends = fm.rising_edges(time, columns["valid"], threshold)
+    if ends.size != SWEEP_CODES:
+        raise fm.MeasureError(f"{ends.size} approximations ended, not {SWEEP_CODES}")
+    codes = np.zeros(ends.size, dtype=int)
+    for name in TRIM_BITS:
+        codes = 2 * codes + (fm.sample(time, columns[name], ends - CODE_LEAD) > threshold)
+    if not np.array_equal(codes, np.arange(SWEEP_CODES)):
+        raise fm.MeasureError(f"codes out of order: {codes.tolist()}")
+    trips = fm.sample(time, columns["vdiff"], ends + READ_DELAY) + 0.5 * DAC_SPAN / DAC_STEPS
+
+    trips_mv = 1e3 * trips
+    steps = trips_mv[:-1] - trips_mv[1:]
+    mean = (trips_mv[0] - trips_mv[-1]) / (SWEEP_CODES - 1)
+    with open(os.path.join(directory, "sweep.csv"), "w") as table:
+        table.write("code,trip_mv\n")
+        for code, trip in zip(codes, trips_mv):
+            table.write(f"{code},{trip:.4f}\n")
+
+    figures = {f"step_{k - 1}_{k}_mv": steps[k - 1] for k in CARRIES}
+    figures["step_mean_mv"] = mean
+    figures["step_max_ratio"] = float(np.max(steps)) / mean
+    figures["step_min_ratio"] = float(np.min(steps)) / mean
+    figures["worst_step_code"] = int(np.argmax(np.abs(steps - mean))) + 1
+    figures["range_mv"] = (trips_mv[0] - trips_mv[-1]) / 2
+    figures["trip16_mv"] = trips_mv[16]
+    return figures
 
 
 def line_trip(reference, decision):
@@ -111,7 +149,7 @@ def conversion(directory):
 
 
 def main():
-    benches = {"offset": offset, "trim": trim, "conversion": conversion}
+    benches = {"offset": offset, "trim": trim, "conversion": conversion, "sweep": sweep}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: offset_post.py {'|'.join(benches)}")
     try:

@@ -159,3 +159,75 @@ def test_conversion_window_missing_trip_or_vector_fails(tmp_path):
     assert "bracket" in result.stderr
     write_conversion(tmp_path / "conversion.dat", [2.0, -3.0, 0.5, 5.0], drop="gate2")
     assert run_post(tmp_path, "conversion").returncode != 0
+
+
+# ---------------------------------------------------------------------------
+# Trim sweep
+# ---------------------------------------------------------------------------
+
+def write_sweep(path, trips, codes=None, period=140e-9):
+    """One search per code; the code lines move to the next code with the
+    edge that raises valid, as the sweep harness drives them."""
+    codes = list(range(len(trips))) if codes is None else codes
+    time = np.arange(0, (len(trips) + 1) * period, 0.5e-9)
+    clk = np.where(((time - 5e-9) % 10e-9 < 5e-9) & (time >= 5e-9), VDD, 0.0)
+    vdiff = np.full_like(time, 0.05)
+    valid = np.zeros_like(time)
+    shown = np.full(time.shape, codes[0])
+    for index, trip in enumerate(trips):
+        at = (index + 1) * period
+        window = (time >= at) & (time < at + 10e-9)
+        valid[window] = VDD
+        vdiff[window] = trip - HALF_STEP
+        if index + 1 < len(codes):
+            shown[time >= at] = codes[index + 1]
+    columns = {"time": time, "vdiff": vdiff, "valid": valid, "clk": clk}
+    for bit, name in enumerate(post.TRIM_BITS):
+        columns[name] = VDD * ((shown >> (4 - bit)) & 1)
+    names = ["time", "vdiff", "valid", "clk"] + list(post.TRIM_BITS)
+    header = ["time"] + [f"v({name})" for name in names[1:]]
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), header=" ".join(header), comments="")
+
+
+def sweep_trips(step=0.0028, carry=0.0):
+    """Trip points falling by step a code, the step into code 16 larger by
+    carry."""
+    trips = 0.0448 - step * np.arange(32)
+    trips[16:] -= carry
+    return trips
+
+
+def test_sweep_steps_and_carry(tmp_path):
+    write_sweep(tmp_path / "sweep.dat", sweep_trips(carry=0.0028))
+    result = run_post(tmp_path, "sweep")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["step_15_16_mv"] == pytest.approx(5.6, abs=1e-3)
+    assert values["step_16_17_mv"] == pytest.approx(2.8, abs=1e-3)
+    assert values["step_7_8_mv"] == pytest.approx(2.8, abs=1e-3)
+    assert values["step_mean_mv"] == pytest.approx(2.8 * 32 / 31, abs=1e-3)
+    assert values["step_max_ratio"] == pytest.approx(5.6 / (2.8 * 32 / 31), abs=1e-3)
+    assert values["worst_step_code"] == 16
+    assert values["range_mv"] == pytest.approx(1.4 * 32, abs=1e-3)
+    table = (tmp_path / "sweep.csv").read_text().splitlines()
+    assert table[0] == "code,trip_mv" and len(table) == 33
+
+
+def test_sweep_reversed_trim_reads_negative(tmp_path):
+    write_sweep(tmp_path / "sweep.dat", -sweep_trips())
+    values = figures(run_post(tmp_path, "sweep").stdout)
+    assert values["step_mean_mv"] == pytest.approx(-2.8, abs=1e-3)
+    assert values["step_15_16_mv"] == pytest.approx(-2.8, abs=1e-3)
+
+
+def test_sweep_codes_out_of_order_or_missing_fail(tmp_path):
+    codes = list(range(32))
+    codes[8], codes[7] = codes[7], codes[8]
+    write_sweep(tmp_path / "sweep.dat", sweep_trips(), codes=codes)
+    result = run_post(tmp_path, "sweep")
+    assert result.returncode != 0
+    assert "out of order" in result.stderr
+    write_sweep(tmp_path / "sweep.dat", sweep_trips()[:31])
+    assert run_post(tmp_path, "sweep").returncode != 0
+    (tmp_path / "sweep.dat").write_text("time v(vdiff)\n0 x\n")
+    assert run_post(tmp_path, "sweep").returncode != 0
