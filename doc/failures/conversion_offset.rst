@@ -180,15 +180,20 @@ Trim DAC carry at ss_cold
    ss_cold. The multi-finger cells are kept, because their parasitics had
    held the step within 2.6 to 3.2 mV over the corners.
 
+   The junction capacitance turned out not to be the cause. The kit's
+   corner threshold shift follows each instance's total width, so the
+   multi-finger cells shift less than the single-finger units at ss and
+   ff. The cause, the attempts and a DAC of repeated 4-finger cells that
+   was measured but not kept are in trim_dac_carry.rst.
+
 Status
    residual_mean is met at every corner and both source positions on the
    schematic. The converter keeps the slew's +0.4 mV at ss_cold and the
    residual mean over mismatch at each corner. At ss_cold that mean is
    pulled negative by the DAC carry, because the lower balance point sends
    more comparators with a positive raw offset to code 15, and over twelve
-   samples the sigma rose from 2.55 to 3.11 mV. A trim DAC of uniform cells
-   with its step held over corners by the tail and unit sizes is still to
-   be made.
+   samples the sigma rose from 2.55 to 3.11 mV. The carry is still in the
+   schematic (trim_dac_carry.rst).
 
    The 30-sample offset bench of the .ci/run of cf803ad (schematic, 3.1 kOhm)
    gives a residual sigma of 1.49, 3.54 and 1.87 mV and a mean of +0.41,

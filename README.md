@@ -463,6 +463,6 @@ the whole .ci/run of 0ab9631 on a clean clone.
 | doc/logic_flow.rst | constraints, comparator delays and results of the routed fold_logic |
 | doc/failures/ | one note for each design failure met, with its cause and fix |
 | doc/data/sndr_table.csv | the transistor SNDR table of `make sndr-table` on commit 211084b, which doc/plots.py draws beside the model |
-| doc/failures/data/ | the trip-point curves behind doc/img/trim_curves.png, with the runs that made them |
+| doc/failures/data/ | the trip-point curves behind doc/img/trim_curves.png and the trim sweeps of doc/failures/trim_dac_carry.rst, with the runs that made them |
 | doc/results.py | writes the results tables of section 2 from a sign-off run's own spec tables |
-| corners/conversion_offset.toml | the comparator diagnostics of doc/failures/conversion_offset.rst, outside CI |
+| corners/conversion_offset.toml | the comparator diagnostics of doc/failures/conversion_offset.rst and trim_dac_carry.rst, outside CI |
