@@ -36,16 +36,16 @@ C {lab_pin.sym} 300 -180 0 1 {name=l10 lab=tapn}
 C {lab_pin.sym} 300 -120 0 1 {name=l11 lab=gate_n}
 C {lab_pin.sym} 280 -150 0 0 {name=l12 lab=vss}
 T {10k, matches R3} 330 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -100 -500 0 0 {name=R5 L=32.4 W=1.41 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -100 -500 0 0 {name=R5 L=35.5 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -530 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -100 -470 0 1 {name=l14 lab=outn}
 C {lab_pin.sym} -120 -500 0 0 {name=l15 lab=vss}
-T {7.75k, narrower end folds at ff_hot} -70 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=R6 L=32.4 W=1.41 model=res_high_po spiceprefix=X mult=1}
+T {8.5k, narrower end folds at ff_hot} -70 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=R6 L=35.5 W=1.41 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -530 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 100 -470 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 80 -500 0 0 {name=l18 lab=vss}
-T {7.75k, narrower end folds at ff_hot} 130 -510 0 0 0.2 0.2 {}
+T {8.5k, narrower end folds at ff_hot} 130 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=M1 L=0.5 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l19 lab=outn}
 C {lab_pin.sym} -120 0 0 0 {name=l20 lab=gate_p}

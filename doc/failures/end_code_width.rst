@@ -42,7 +42,7 @@ Attempts
    All 7.25 kOhm          0.356   0.491   0.523   35.20   33.99   --       --
    All 7.5 kOhm           0.357   0.494   0.405   34.97   34.03   34.15    +2.52
    All 8.0 kOhm           0.425   0.497   0.348   34.75   34.11   --       --
-   Outer 7.75 kOhm        @7K75T@   @7K75S@   0.406   34.49   --      @7K75SNDR@    @7K75GAP@
+   Outer 7.75 kOhm        0.360   0.433   0.406   34.49   --      34.01    +2.23
    Outer 8.0 kOhm         --      --      0.346   34.49   --      --       --
    Outer 8.5 kOhm         0.364   0.436   0.289   34.47   33.93   33.97    +1.94
    ===================== ======= ======= ======= ======= ======= ======== ===========
@@ -55,8 +55,9 @@ Attempts
    transition outward with the ladder's gain and left code 1 at 1.475 LSB
    at ff_hot, so the ladder cannot narrow it.
 
-   The uniform loads above 7.0 kOhm move the model further from the
-   transistors, past the specification's 2 dB at 7.5 kOhm. Higher-gain
+   The model's SNDR at tt moves by up to 0.9 dB between these designs
+   while the transistors' moves the other way, so model_agreement (2 dB
+   at tt) fails at 7.5 kOhm uniform and at 7.75 kOhm outer. Higher-gain
    outer preamplifiers sharpen folder 0's and folder 12's last folds,
    which also moves the transitions at 28 and 29 LSB outward by 0.1 to
    0.17 LSB (front-end DC bench at tt). The sine's peak lies at 29.3 LSB,
@@ -66,11 +67,13 @@ Attempts
 
 Fix
    The two outermost preamplifiers are a copy of the preamplifier with
-   7.75 kOhm loads (preamp_outer, R5 and R6 at L 32.4 um). It is the
-   lowest outer load that holds dnl_model at every corner with margin,
-   together with model_agreement, the locked rows this trade-off touches.
+   8.5 kOhm loads (preamp_outer, R5 and R6 at L 35.5 um). Of the designs
+   measured it is the one that holds both locked rows this trade-off
+   touches, dnl_model at every corner and model_agreement at tt.
 
 Status
-   dnl_model and model_agreement hold. The converter's sine at tt gives up
-   @LOSS@ dB against uniform 7.0 kOhm loads, and the front-end sine at tt is
-   under the project's 35 dB.
+   dnl_model holds with 0.06 LSB or more to spare, and model_agreement by
+   less than 0.1 dB, which depends on the model's fidelity (the model reads
+   1.1 to 2.5 dB above the transistors over these designs). The converter's
+   sine at tt gives up about 0.7 dB against uniform 7.0 kOhm loads, and the
+   front-end sine at tt is under the project's 35 dB.
