@@ -13,7 +13,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
-CELLS    := ladder preamp preamp_outer fold_core comparator coarse_comparator bias clock_buffer
+CELLS    := ladder preamp fold_core comparator coarse_comparator bias clock_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LOGIC    := build/logic/fold_logic_cosim.so build/logic/offset_harness.so \
             build/logic/trim_sweep_harness.so

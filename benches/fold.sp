@@ -8,7 +8,6 @@
 
 .include build/netlist/ladder.spice
 .include build/netlist/preamp.spice
-.include build/netlist/preamp_outer.spice
 .include build/netlist/bias.spice
 .include build/netlist/comparator.spice
 .include build/netlist/coarse_comparator.spice

@@ -13,7 +13,6 @@
 
 .include build/netlist/ladder.spice
 .include build/netlist/preamp.spice
-.include build/netlist/preamp_outer.spice
 .include build/netlist/bias.spice
 .include build/netlist/fold_core.spice
 
@@ -25,7 +24,7 @@
 xladder vrefp vrefn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14
 + tap15 vss ladder
 
-xpre0  vinp vinn tap15 tap0  a0p  a0n  nbias vdd_pre vss preamp_outer
+xpre0  vinp vinn tap15 tap0  a0p  a0n  nbias vdd_pre vss preamp
 xpre1  vinp vinn tap14 tap1  a1p  a1n  nbias vdd_pre vss preamp
 xpre2  vinp vinn tap13 tap2  a2p  a2n  nbias vdd_pre vss preamp
 xpre3  vinp vinn tap12 tap3  a3p  a3n  nbias vdd_pre vss preamp
@@ -40,7 +39,7 @@ xpre11 vinp vinn tap4  tap11 a11p a11n nbias vdd_pre vss preamp
 xpre12 vinp vinn tap3  tap12 c2p  c2n  nbias vdd_pre vss preamp
 xpre13 vinp vinn tap2  tap13 a13p a13n nbias vdd_pre vss preamp
 xpre14 vinp vinn tap1  tap14 a14p a14n nbias vdd_pre vss preamp
-xpre15 vinp vinn tap0  tap15 a15p a15n nbias vdd_pre vss preamp_outer
+xpre15 vinp vinn tap0  tap15 a15p a15n nbias vdd_pre vss preamp
 xpreend tap15 tap0 tap15 tap0 endp endn nbias vdd_pre vss preamp
 
 xcore a0p a0n a1p a1n a2p a2n a3p a3n c0p c0n a5p a5n a6p a6n a7p a7n c1p c1n a9p a9n a10p a10n a11p

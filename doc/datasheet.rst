@@ -48,7 +48,6 @@ Block              View                         Function
 =================  ===========================  ===============================================
 ladder             xschem                       16 kit poly resistor units, graded taps
 preamp             xschem                       resistive input, NMOS pair, poly loads
-preamp_outer       xschem                       preamp with 8.5 kOhm loads, levels -30 and +30
 fold_core          xschem, drawn in Magic       4 symmetric folders, interpolation by 4
 comparator         xschem                       StrongARM, buffered NOR latch, 5-bit trim DAC
 coarse_comparator  xschem                       StrongARM, buffered NOR latch

@@ -15,9 +15,7 @@ xladder vrefp vrefn tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap1
 * ----------------------------------------------------------------------
 * Preamplifiers
 * ----------------------------------------------------------------------
-* The outermost levels use a higher-gain copy. The +-31 transitions lie a
-* third of a fold width beyond them, and the fold width grows at ff_hot.
-xpre0  vinp vinn tap15 tap0  a0p  a0n  nbias vdd vss preamp_outer
+xpre0  vinp vinn tap15 tap0  a0p  a0n  nbias vdd vss preamp
 xpre1  vinp vinn tap14 tap1  a1p  a1n  nbias vdd vss preamp
 xpre2  vinp vinn tap13 tap2  a2p  a2n  nbias vdd vss preamp
 xpre3  vinp vinn tap12 tap3  a3p  a3n  nbias vdd vss preamp
@@ -32,7 +30,7 @@ xpre11 vinp vinn tap4  tap11 a11p a11n nbias vdd vss preamp
 xpre12 vinp vinn tap3  tap12 c2p  c2n  nbias vdd vss preamp
 xpre13 vinp vinn tap2  tap13 a13p a13n nbias vdd vss preamp
 xpre14 vinp vinn tap1  tap14 a14p a14n nbias vdd vss preamp
-xpre15 vinp vinn tap0  tap15 a15p a15n nbias vdd vss preamp_outer
+xpre15 vinp vinn tap0  tap15 a15p a15n nbias vdd vss preamp
 
 * The folders' fixed half pairs are signal units driven by a preamplifier
 * held in saturation across the whole ladder, so they steer exactly as a

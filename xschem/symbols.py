@@ -20,7 +20,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-CELLS = ("ladder", "preamp", "preamp_outer", "fold_core", "comparator", "coarse_comparator", "bias", "clock_buffer")
+CELLS = ("ladder", "preamp", "fold_core", "comparator", "coarse_comparator", "bias", "clock_buffer")
 SUPPLIES = ("vdd", "vss")
 MACRO_OUTPUTS = r"^code\d$|^cal_done$"
 

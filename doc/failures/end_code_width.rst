@@ -8,7 +8,7 @@ End codes at ff_hot
 Symptom
    With the folders' end pairs redrawn (fold_end_pairs.rst), the model
    bench at ff_hot read dnl_model 0.521 LSB against the specification's
-   0.5, where the sign-off runs before had read 0.41. The worst code was
+   0.5 (a stretch row), where the sign-off runs before had read 0.41. The worst code was
    code 1, with code 62 at 0.46 (model ramp of 16 samples a code, commit
    b752485, fold_core extracted).
 
@@ -65,15 +65,18 @@ Attempts
    outer load. At ss_cold the model's worst code is an inner one (code 28),
    set by the residuals of the model's own comparator draws.
 
-Fix
-   The two outermost preamplifiers are a copy of the preamplifier with
-   8.5 kOhm loads (preamp_outer, R5 and R6 at L 35.5 um). Of the designs
-   measured it is the one that holds both locked rows this trade-off
-   touches, dnl_model at every corner and model_agreement at tt.
+Decision
+   No load change is kept, and every preamplifier stays at 7.0 kOhm.
+   dnl_model is a stretch row of the specification, while each design
+   that meets it costs a binding row's margin or the converter's SNDR:
+   uniform 7.5 kOhm loads put the model 2.52 dB above the transistors at tt
+   against model_agreement's 2 dB, and outer loads of 8.5 kOhm hold
+   model_agreement by 0.06 dB and take 0.73 dB off the sine at tt. The
+   outer-load designs were built as a separate cell (preamp_outer) on
+   commits 1b63c8f to 1698fb3 and removed again.
 
 Status
-   dnl_model holds with 0.06 LSB or more to spare, and model_agreement by
-   less than 0.1 dB, which depends on the model's fidelity (the model reads
-   1.1 to 2.5 dB above the transistors over these designs). The converter's
-   sine at tt gives up about 0.7 dB against uniform 7.0 kOhm loads, and the
-   front-end sine at tt is under the project's 35 dB.
+   dnl_model reads 0.521 LSB at ff_hot on the model bench (code 1) and is
+   printed as a missed stretch row. A narrower end fold at ff_hot needs a
+   fold width that does not grow with the bias current there, for example
+   folder tails that are not on the constant-gm bias.
