@@ -119,43 +119,45 @@ table gives the transistor SNDR of the 128-sample sine at 47.66 MHz
 (61/128 of the clock, -0.5 dBFS at the source) over process, supply and
 temperature, and in parentheses the front end's mean SINAD over every
 sampling phase on the same sine, from one ``make sndr-table`` on commit
-cf803ad (no mismatch, fold_core extracted). The specification's typical
+6479a53 (no mismatch, fold_core extracted). The specification's typical
 row is 33 dB.
 
 =============================  ===============  ===============  ===============
 Process, supply                -40 C            27 C             85 C
 =============================  ===============  ===============  ===============
-tt, 1.80 V                     33.32 (33.51)    33.31 (33.85)    34.59 (34.03)
-ss, 1.62 V, res and cap high   31.89 (33.41)    33.41 (33.73)    32.63 (33.92)
-ff, 1.98 V, res and cap low    33.93 (33.82)    30.09 (34.15)    33.68 (34.09)
+tt, 1.80 V                     33.36 (35.31)    34.70 (35.37)    33.89 (35.19)
+ss, 1.62 V, res and cap high   33.27 (33.96)    33.45 (34.30)    34.16 (34.50)
+ff, 1.98 V, res and cap low    33.12 (36.06)    31.85 (36.19)    34.24 (36.16)
 =============================  ===============  ===============  ===============
 
-The front end alone stays below 35 dB at every condition, so the aims of
-35 dB at tt and 34 dB elsewhere are missed ahead of the comparators. The
-converter at ff and 27 C loses 4 dB against its front end, a fault not yet
-traced (doc/failures/dynamic_accuracy.rst). The sine's source amplitude of
+The front end alone reaches 35 dB at tt and ff at every temperature and
+stays under 34.5 dB at ss, where the interpolation midpoints lag most. The
+converter reaches 33 dB at every condition but ff at 27 C, where it loses
+4.3 dB against its front end, a fault not yet traced
+(doc/failures/dynamic_accuracy.rst). The sine's source amplitude of
 -0.5 dBFS reaches the pins at about -0.78 dBFS, because the 50 Ohm sources
 and the preamplifiers' input network lose 4% at 47.66 MHz.
 
 The real-number model (section 9) carries the pair and comparator offsets
 of fixed-seed block runs and reads, on 4096 samples at 1951/4096 of the
-clock (47.63 MHz), the SNDR of the next table in dB. The specification's
+clock (47.63 MHz), the SNDR of the next table in dB (model bench of the
+``.ci/run`` of commit 6479a53). The specification's
 model row is 33 dB at every corner and temperature.
 
 =============================  ========  ========  ========
 Corner                         -40 C     27 C      85 C
 =============================  ========  ========  ========
-tt                             33.33     33.61     33.74
-ss_cold                        32.65     33.63     33.63
-ff_hot                         33.04     33.33     33.48
+tt                             33.54     33.67     33.74
+ss_cold                        32.44     33.29     33.31
+ff_hot                         33.76     34.08     33.93
 =============================  ========  ========  ========
 
 The model misses 33 dB at ss and -40 C. On the sine bench's own 128 samples
-the nominal model reads 35.26 dB against 33.31 dB from the transistors at
-tt, within the specification's 2 dB of agreement, and 34.35 dB against
-31.89 dB at ss_cold. The largest DNL
-of the model after trim is 0.41 LSB (ff_hot), against the stretch target of
-0.5 LSB.
+the nominal model reads 35.82 dB against 34.70 dB from the transistors at
+tt, within the specification's 2 dB of agreement, and 35.62 dB against
+33.27 dB at ss_cold. The largest DNL of the model after trim is 0.52 LSB
+(ff_hot, code 1), against the stretch target of 0.5 LSB
+(doc/failures/end_code_width.rst).
 
 .. figure:: img/model_linearity.png
 
@@ -213,23 +215,25 @@ without mismatch ends on code 16 at every corner.
 7. Power
 ========
 
-Power at tt and 100 MS/s is 9.90 mW against the specification's 15 mW
-(sine bench of the sign-off run). The supply and both reference sources
-draw 9.17 mW over the sine record, and the routed fold_logic draws 0.72 mW
+Power at tt and 100 MS/s is 10.12 mW against the specification's 15 mW
+(sine bench of the ``.ci/run`` of commit 6479a53). The supply and both
+reference sources draw 9.40 mW over the sine record, and the routed
+fold_logic draws 0.72 mW
 from OpenROAD with the activity of the logic bench's sine after
 calibration. The trim search's registers stop on a gated clock once
 cal_done rises. At ff_hot (ff, 1.98 V, 85 C) the converter draws
-14.10 mW, 13.38 mW of it from the supply and references (``make
-sndr-table`` on commit cf803ad, with the routed logic's typical figure).
+14.44 mW, 13.71 mW of it from the supply and references (``make
+sndr-table`` on commit 6479a53, with the routed logic's typical figure).
 
 8. Layout
 =========
 
 fold_core is drawn by layout/fold_core.tcl with the kit's device generators
 (doc/fold_core_layout.rst). Each folder's input pairs form a common-centroid
-array with dummies at its ends, and folder j is placed as the mirror of
-folder 3 - j. The layout covers 21,714 um2 and carries 748 fF of extracted
-wiring capacitance. DRC is clean in the KLayout deck and in Magic's full
+array with dummies at its ends. The folders stand two by two under four
+interpolation rows that close the string on itself, so no fine node
+crosses the core. The layout covers 21,089 um2 and carries 713 fF of
+extracted wiring capacitance. DRC is clean in the KLayout deck and in Magic's full
 rules, and LVS matches (``signoff run signoff/fold_core.toml``).
 
 .. figure:: img/fold_core_layout.png
@@ -240,14 +244,14 @@ The fold bench drives the extracted core from the schematic preamplifiers
 and ladder and loads it with the comparators. Its triangle at the sine's
 peak slope turns 10 LSB beyond full scale, and the end fold slope ratio is
 read as each leg leaves saturation. The next table gives its figures from
-``signoff run signoff/fold_core.toml`` (in the ``.ci/run`` of commit cf803ad, extracted layout).
+``signoff run signoff/fold_core.toml`` (in the ``.ci/run`` of commit 6479a53, extracted layout).
 
 =================================================  ========  ========  ========
 Figure                                             tt        ss_cold   ff_hot
 =================================================  ========  ========  ========
-End fold slope ratio, at least 0.9                 0.994     0.994     0.995
-Largest transition error on the triangle (LSB)     2.85      2.78      2.88
-Spread of the 16 fine delays within +-28 LSB (ps)  72        81        61
+End fold slope ratio, at least 0.9                 0.997     0.997     0.998
+Largest transition error on the triangle (LSB)     2.68      2.64      2.68
+Spread of the 16 fine delays within +-28 LSB (ps)  44        52        36
 =================================================  ========  ========  ========
 
 9. Models and views
@@ -299,7 +303,7 @@ judges the drawn core (DRC, LVS, extraction, the fold bench) and
 signoff/feldspar_fold.toml the converter, with fold_core extracted in every
 converter bench. ``make test`` builds every view from source and runs both.
 The figures of this datasheet come from the sign-off run inside the
-``.ci/run`` of commit cf803ad on a clean clone with an empty HOME, except
+``.ci/run`` of commit 6479a53 on a clean clone with an empty HOME, except
 where a section names another run.
 
 The benches are listed in the next table.

@@ -61,7 +61,7 @@ reasons in signoff/pending.
 
 <!-- results: written by doc/results.py from a sign-off run, not edited by hand -->
 
-The next table gives the rows of signoff/feldspar_fold.toml from the `.ci/run` of commit cf803ad on a clean clone with an empty HOME (six cores), fold_core extracted, the other cells as schematics, where its verdict was SIGNOFF OPEN.
+The next table gives the rows of signoff/feldspar_fold.toml from the `.ci/run` of commit 6479a53 on a clean clone with an empty HOME (six cores), where its verdict was SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,14 +70,14 @@ The next table gives the rows of signoff/feldspar_fold.toml from the `.ci/run` o
 | Trim search finished after reset release, logic co-simulated (transistors) | at most 128 | 54 | cycles | tt | 54 | 54 | met on the schematic |
 | Code error of a mid-scale DC input, 50 mVpp 12.5 MHz ripple on the supply (transistors) | at most 1 | 0 | LSB | tt vdd=1.62 | 0 | 0 | met on the schematic |
 | Code error of a mid-scale DC input, 50 mVpp 12.5 MHz ripple on the ground (transistors) | at most 1 | 0 | LSB | tt vdd=1.62 | 0 | 0 | met on the schematic |
-| SNDR, 128-sample sine at 47.66 MHz (transistors) | at least 33 | 33.307 | dB | tt | 33.307 | 33.307 | met on the schematic |
-| Power at 100 MS/s, ladder and logic included (transistors) | at most 15 | 9.8974 | mW | tt | 9.8974 | 9.8974 | met on the schematic |
+| SNDR, 128-sample sine at 47.66 MHz (transistors) | at least 33 | 34.698 | dB | tt | 34.698 | 34.698 | met on the schematic |
+| Power at 100 MS/s, ladder and logic included (transistors) | at most 15 | 10.123 | mW | tt | 10.123 | 10.123 | met on the schematic |
 | Bias reference settled within 2% after the supply ramp (transistors) | at most 1000 | 178.23 | ns | ff_hot | 0 | 178.23 | met on the schematic |
 | Offset sigma after trim, at the comparator input (transistors, logic co-simulated) | at most 4 | 3.5391 | mV | ss_cold, sigma of 30 samples | 1.494 | 3.5391 | met on the schematic |
 | Offset sigma before trim, reported beside the residual (transistors) | no limit | 7.4215 | mV | tt, sigma of 30 samples | 7.4215 | 7.9166 | measured on the schematic (stretch) |
-| SNDR, 4096 samples at 1951/4096 of the clock (model from block simulations) | at least 33 | 32.651 | dB | ss_cold temp=-40 | 32.651 | 33.742 | missed on the schematic |
-| Largest DNL after trim (model from block simulations) | at most 0.5 | 0.41048 | LSB | ff_hot | 0.25526 | 0.41048 | met on the schematic (stretch) |
-| SNDR of model against transistors, 128-sample sine at 61/128 of the clock | at most 2 | 1.9497 | dB | tt | 1.9497 | 1.9497 | met on the schematic |
+| SNDR, 4096 samples at 1951/4096 of the clock (model from block simulations) | at least 33 | 32.436 | dB | ss_cold temp=-40 | 32.436 | 34.082 | missed on the schematic |
+| Largest DNL after trim (model from block simulations) | at most 0.5 | 0.5211 | LSB | ff_hot | 0.35452 | 0.5211 | missed on the schematic (stretch) |
+| SNDR of model against transistors, 128-sample sine at 61/128 of the clock | at most 2 | 1.1227 | dB | tt | 1.1227 | 1.1227 | met on the schematic |
 | Self-checking bench of the logic around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus reset test | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 1.226 | ns | tt | 1.226 | 1.226 | met |
@@ -87,23 +87,23 @@ The next table gives the rows of signoff/feldspar_fold.toml from the `.ci/run` o
 | Trim DAC reach each side of mid-code, half the code 0 to 31 span, both source impedances (transistors) | at least 40 | 40.582 | mV | ss_cold rsrc=1.6k | 40.582 | 50.051 | met on the schematic |
 | Residual offset after trim without mismatch, interpolated and folder-direct source impedance (transistors, logic co-simulated) | at least -1.5, at most 1.5 | 0.035156 | mV | ss_cold rsrc=1.6k | -0.011719 | 0.035156 | met on the schematic |
 | Mean residual offset after trim over the mismatch samples, folder-direct source impedance (transistors, logic co-simulated) | at least -1.5, at most 1.5 | 0.40859 | mV | tt, mean of 30 samples | -0.0375 | 0.40859 | met on the schematic |
-| Bias reference current during the ramp bench (transistors) | at least 10, at most 60 | 15.311 | uA | ss_cold | 15.311 | 26.45 | met on the schematic |
-| Bias reference current during the ripple bench (transistors) | at least 10, at most 60 | 15.304 | uA | ss_cold vdd=1.62 | 15.304 | 26.563 | met on the schematic |
-| Bias reference current during the sine bench (transistors) | at least 10, at most 60 | 20.296 | uA | tt | 20.296 | 20.296 | met on the schematic |
-| Fold-signed mean transition error within +-28 LSB on the ramp at the fine lines' measured slopes, positive for a one decided below the crossing (transistors, logic co-simulated) | at least -1.5, at most 1.5 | 4.6744 | mV | ff_hot | 1.2915 | 4.6744 | missed on the schematic |
-| Mean SINAD over every sampling phase of the fine decisions of ladder, preamplifiers and drawn fold_core on the 47.66 MHz sine, comparators idle as load (extracted fold_core) | at least 35 | 33.85 | dB | tt | 33.85 | 33.85 | missed on the schematic |
-| Mean SINAD over every sampling phase of the fine decisions of the front end on the 47.66 MHz sine at the slow and fast corners (extracted fold_core) | at least 34.5 | 33.408 | dB | ss_cold | 33.408 | 34.088 | missed on the schematic |
-| SNDR of the nominal model against the nominal transistor sine, same 128-sample input (model from block simulations) | at least -0.5, at most 0.5 | 1.9497 | dB | tt | 1.9497 | 1.9497 | missed on the schematic |
-| SNDR of the nominal model against the nominal transistor sine at ss_cold, same 128-sample input (model from block simulations) | at least -1, at most 1 | 2.4612 | dB | ss_cold | 2.4612 | 2.4612 | missed on the schematic |
-| SNDR, 4096 samples at 1951/4096 of the clock, tt and 27 C (model from block simulations) | at least 33 | 33.609 | dB | tt | 33.609 | 33.609 | met on the schematic |
+| Bias reference current during the ramp bench (transistors) | at least 10, at most 60 | 15.309 | uA | ss_cold | 15.309 | 26.451 | met on the schematic |
+| Bias reference current during the ripple bench (transistors) | at least 10, at most 60 | 15.305 | uA | ss_cold vdd=1.62 | 15.305 | 26.558 | met on the schematic |
+| Bias reference current during the sine bench (transistors) | at least 10, at most 60 | 20.295 | uA | tt | 20.295 | 20.295 | met on the schematic |
+| Fold-signed mean transition error within +-28 LSB on the ramp at the fine lines' measured slopes, positive for a one decided below the crossing (transistors, logic co-simulated) | at least -1.5, at most 1.5 | -0.96768 | mV | tt | -0.96768 | -0.54582 | met on the schematic |
+| Mean SINAD over every sampling phase of the fine decisions of ladder, preamplifiers and drawn fold_core on the 47.66 MHz sine, comparators idle as load (extracted fold_core) | at least 35 | 35.369 | dB | tt | 35.369 | 35.369 | met on the schematic |
+| Mean SINAD over every sampling phase of the fine decisions of the front end on the 47.66 MHz sine at the slow and fast corners (extracted fold_core) | at least 34.5 | 33.958 | dB | ss_cold | 33.958 | 36.159 | missed on the schematic |
+| SNDR of the nominal model against the nominal transistor sine, same 128-sample input (model from block simulations) | at least -0.5, at most 0.5 | 1.1227 | dB | tt | 1.1227 | 1.1227 | missed on the schematic |
+| SNDR of the nominal model against the nominal transistor sine at ss_cold, same 128-sample input (model from block simulations) | at least -1, at most 1 | 2.3507 | dB | ss_cold | 2.3507 | 2.3507 | missed on the schematic |
+| SNDR, 4096 samples at 1951/4096 of the clock, tt and 27 C (model from block simulations) | at least 33 | 33.673 | dB | tt | 33.673 | 33.673 | met on the schematic |
 
-The next table gives the rows of signoff/fold_core.toml from the `.ci/run` of commit cf803ad on a clean clone with an empty HOME (six cores), fold_core extracted, the other cells as schematics, where its verdict was SIGNOFF OPEN.
+The next table gives the rows of signoff/fold_core.toml from the `.ci/run` of commit 6479a53 on a clean clone with an empty HOME (six cores), where its verdict was SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Smaller over larger fine-signal slope at the first and last transitions (x = -31 and +31 LSB), drawn and extracted fold_core driven by the preamplifiers, on a triangle input at the 47.66 MHz sine's peak slope that turns 10 LSB beyond full scale, -31 read on the rising leg and +31 on the falling leg | at least 0.9 | 0.99355 |  | ss_cold | 0.99355 | 0.99517 | met |
-| Worst transition on the triangle against the mean crossing delay, drawn and extracted fold_core | no limit | 2.8479 | LSB | tt | 2.7786 | 2.8759 | measured (stretch) |
-| Largest less smallest mean crossing delay of the 16 fine signals on the triangle, transitions within +-28 LSB, drawn and extracted fold_core | at most 40 | 80.761 | ps | ss_cold | 61.286 | 80.761 | missed |
+| Smaller over larger fine-signal slope at the first and last transitions (x = -31 and +31 LSB), drawn and extracted fold_core driven by the preamplifiers, on a triangle input at the 47.66 MHz sine's peak slope that turns 10 LSB beyond full scale, -31 read on the rising leg and +31 on the falling leg | at least 0.9 | 0.99655 |  | ss_cold | 0.99655 | 0.99758 | met |
+| Worst transition on the triangle against the mean crossing delay, drawn and extracted fold_core | no limit | 2.6825 | LSB | tt | 2.6397 | 2.6825 | measured (stretch) |
+| Largest less smallest mean crossing delay of the 16 fine signals on the triangle, transitions within +-28 LSB, drawn and extracted fold_core | at most 40 | 51.963 | ps | ss_cold | 35.721 | 51.963 | missed |
 
 <!-- end of results -->
 
@@ -120,7 +120,13 @@ conversion: the mean transition error over the transitions within
 line's slope measured in the same run, positive when a one is decided
 below the true crossing. The trim search now lands half a step above the
 comparator's balance point without mismatch at every corner
-(doc/failures/conversion_offset.rst).
+(doc/failures/conversion_offset.rst). The offset that remained lay in the
+fine lines themselves: the folders' fixed half pairs, with their gates on
+the ladder ends, steered harder than a saturated signal pair. They are now
+signal units driven by a saturated end preamplifier, which also removed the
+largest error of the front-end sine (doc/failures/fold_end_pairs.rst).
+benches/fold_offset.py splits a ramp's common offset between the fine lines
+and the comparators.
 
 The logic bench (benches/logic_bench.sv) runs fold_logic in Icarus behind
 the real-number model's front end without mismatch (model/fold_model.sv with
@@ -149,8 +155,9 @@ rising-edge copy of the falling-edge capture, so the latency stays two
 cycles. The routed block has 878 cells on 21,559 um2.
 
 fold_core is drawn by layout/fold_core.tcl (doc/fold_core_layout.rst). Its
-layout covers 21,714 um2 and carries 748 fF of extracted wiring
-capacitance. DRC shows no marker in the KLayout deck or in Magic's full
+folders stand two by two under four interpolation rows that close the
+string on itself, so no fine node crosses the core. The layout covers
+21,089 um2 and carries 713 fF of extracted wiring capacitance. DRC shows no marker in the KLayout deck or in Magic's full
 rules, LVS matches, and the fold bench gives the end fold slope ratio
 (`signoff run signoff/fold_core.toml`, extracted layout, in the tables
 above). The triangle's largest transition errors are the first
@@ -164,7 +171,7 @@ early. The sine never reaches saturation.
 ![Transistor and model spectra on the same input](doc/img/model_spectra.png)
 
 The plots are written by doc/plots.py from the typical-corner sine and ramp
-runs of the `.ci/run` of commit cf803ad (fold_core extracted). doc/datasheet.rst shows
+runs of the `.ci/run` of commit 6479a53 (fold_core extracted). doc/datasheet.rst shows
 the rest: the ripple record, the offset histograms, the model's DNL and INL
 and the SNDR over corner and temperature.
 
@@ -174,18 +181,22 @@ and the SNDR over corner and temperature.
 process and supply at -40, 27 and 85 C from corners/converter.toml, at its
 three corners with the temperature swept (no mismatch, fold_core
 extracted). doc/sndr_table.py writes its figures into
-doc/data/sndr_table.csv. The table of one run on commit cf803ad (eighteen
-runs, four at a time, 69.6 CPU minutes in all) is in the datasheet,
-section 5, with the power at ff_hot. No cell reaches the 35 dB aimed at for
-tt and 27 C, the front end alone reaches neither aim at any condition, and
-the converter at ff and 27 C falls well below its front end for a cause not
-yet traced (doc/failures/dynamic_accuracy.rst, listed under sndr_conditions
-in signoff/pending).
+doc/data/sndr_table.csv. The table of one run on commit 6479a53 (eighteen
+runs, four at a time, 79.1 CPU minutes in all) is in the datasheet,
+section 5, with the power at ff_hot. Three of the nine conditions reach
+34 dB (tt at 27 C, ss and ff at 85 C), none reaches the 35 dB aimed at for
+tt and 27 C, and the converter at ff and 27 C falls 4.3 dB
+below its front end for a cause not yet traced
+(doc/failures/dynamic_accuracy.rst, listed under sndr_conditions in
+signoff/pending).
 
 Three fixed-seed mismatch draws of the whole converter after trim
 (`signoff sim corners/mismatch.toml sine --corner tt,ss_cold --samples 3`
-on commit cf803ad, 44.5 CPU minutes) read 33.00, 31.98 and 32.59 dB at tt
-and 31.53, 30.14 and 30.43 dB at ss_cold, against the 33 dB aimed at. The
+on commit 6479a53, 51.2 CPU minutes) read 32.06, 33.83 and 32.30 dB at tt
+and 30.59, 31.43 and 30.29 dB at ss_cold, against the 33 dB aimed at. The
+nominal sine rose by 1.4 dB at tt and ss_cold with this stage's front end,
+and the draws moved by -0.9 to +1.9 dB, so mismatch now costs 0.9 to 2.6 dB
+at tt and 1.8 to 3.0 dB at ss_cold. The
 model's SNDR with its own fixed-seed draws is in section 2 and the
 datasheet, section 5. The draws are not of the same devices, because the
 model's come from its block runs.
@@ -295,23 +306,23 @@ the decision. The kit poly resistors carry 29% (folder-direct) and 23%
 (interpolated) of its power at tt.
 
 The next table gives the model's figures at tt from the model bench's run
-at tt and 27 C in the `.ci/run` of commit d0bc1fe (schematic cells,
+at tt and 27 C in the `.ci/run` of commit 6479a53 (schematic cells,
 fold_core extracted), where its parameter file is printed.
 
 | Figure | tt, 27 C |
 |---|---|
-| SNDR, 4096 samples (model) | 33.54 dB |
-| Largest DNL (model) | 0.26 LSB |
-| Raw offset sigma of the sixteen comparators | 7.49 mV |
+| SNDR, 4096 samples (model) | 33.67 dB |
+| Largest DNL (model) | 0.35 LSB |
+| Raw offset sigma of the sixteen comparators | 7.41 mV |
 | Trim step, folder-direct and interpolated (lower half of the DAC) | 2.90 and 2.51 mV |
 | Residual of a nominal comparator after the search, both positions | -0.31 mV (code 16) |
 | Path offset, folder-direct and interpolated | 1.14 and 0.94 mV |
 | Comparator noise estimate, both positions | 0.65 mV rms |
 | Comparator input network | 2.97 kOhm, 22.2 fF |
-| Preamplifier pole, folder pole | 747 ps, 505 ps |
+| Preamplifier pole, folder poles | 739 ps, 431 to 466 ps |
 
 The model's SNDR over the corners and temperatures of the sndr_model row,
-from the `.ci/run` of commit cf803ad, is tabled in the datasheet, section 5.
+from the `.ci/run` of commit 6479a53, is tabled in the datasheet, section 5.
 
 The model misses the 33 dB of sndr_model only at ss_cold and -40 C, and
 its gap to the transistor sine misses the project's 0.5 dB at tt and 1 dB
