@@ -425,25 +425,24 @@ extracted fold_core, at tmax 0.2 ns, KLU and ngspice's usual trtol of 7
 comparator at reltol 1e-4 and trtol 1. CPU time is the rusage of the
 process and all it waited for (`/usr/bin/time -v`, user plus system).
 
-The whole `.ci/run` was measured twice on commit cf803ad, each in a clean
+The whole `.ci/run` was measured twice on commit 6479a53, each in a clean
 clone with an empty HOME and a bare environment, started together on this
 eight-core machine, each under `/usr/bin/time -v`. Both exited 0 with
-SIGNOFF OPEN on both configurations. The next table gives both runs.
+SIGNOFF OPEN on both configurations, every planted fault caught, and every
+row with the same value in both. The next table gives both runs.
 
 | Run | Cores | Wall time | User + system CPU | Budget |
 |---|---|---|---|---|
-| `taskset -c 6,7 bash .ci/run` | 2 | 73.8 minutes | 134.8 core-minutes | 120 minutes on two cores |
-| `taskset -c 0-5 bash .ci/run` | 6 | 34.5 minutes | 146.9 core-minutes | 200 core-minutes |
+| `taskset -c 6,7 bash .ci/run` | 2 | 87.0 minutes | 157.4 core-minutes | 120 minutes on two cores |
+| `taskset -c 0-5 bash .ci/run` | 6 | 39.0 minutes | 159.4 core-minutes | 200 core-minutes |
 
-The two-core run shared the machine with the six-core run for its first 35
-minutes and with the runs of `make sndr-table` and of the mismatch draws
-for another 22, so its wall time is that of a loaded machine.
-A third run, on commit 9ab307c (the same circuits and benches, with later
-documents, generators and their tests), unpinned on eight cores and alone
-on the machine, took 26.7 minutes and 133.7 core-minutes and gave every
-row the same value. A fourth, on commit 805a1e4 after the converter post
-script's names were written once, took 25.8 minutes and 125.7 core-minutes
-beside one `make`, again with every row the same.
+The two-core run shared the machine with the six-core run for its first 39
+minutes and then with `make sndr-table` and the mismatch draws on the
+other six cores, so its wall time is that of a loaded machine. The runs of
+commit cf803ad took 73.8 and 34.5 minutes and 134.8 and 146.9
+core-minutes. The rise was not broken down by bench. Since then `make
+views` also builds the trim sweep's co-simulation harness, and the model's
+front-end block runs use the sparse solver.
 
 The next table gives the CPU time of single benches, each run alone by
 `/usr/bin/time -v signoff sim signoff/feldspar_fold.toml BENCH` while
