@@ -345,8 +345,10 @@ findings, numbered on from the tables above.
        2.2 mV from 16 to 17 (offset bench with a planted offset, schematic), so a comparator whose search ends below 16
        keeps a residual of several mV.
      - minor
-     - None yet. DAC cells of single fingers remove the carry but lose the
-       step's tracking over corners.
+     - None yet. The kit's model scales each device's corner threshold
+       shift with its total width, so cells of 1 to 16 fingers shift
+       differently. Four DAC designs were measured and not kept
+       (trim_dac_carry.rst).
      - residual_offset at ss_cold; trim_dac_carry in signoff/pending
    * - 37
      - A folder at half the load and twice the current fits a faster pole
@@ -380,3 +382,13 @@ findings, numbered on from the tables above.
        at tt, ss_cold and ff_hot (from 33.85, 33.41, 34.09).
      - frontend_sinad and frontend_sinad_extremes on the front-end sine
        bench
+   * - 40
+     - With the fold-signed offset removed, the model's DNL at ff_hot reads
+       0.52 LSB on code 1 (stretch limit 0.5). The -31 and +31
+       transitions lie a third of a fold width beyond -30 and +30, and the
+       fold width grows with the bias current at ff_hot.
+     - minor
+     - Not fixed. Preamplifier loads that narrow the end folds cost
+       model_agreement's margin or 0.7 dB of the sine at tt
+       (end_code_width.rst).
+     - dnl_model (stretch); dnl_model_ff_hot in signoff/pending

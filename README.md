@@ -440,7 +440,11 @@ The two-core run shared the machine with the six-core run for its first 39
 minutes and then with `make sndr-table` and the mismatch draws on the
 other six cores, so its wall time is that of a loaded machine. The runs of
 commit cf803ad took 73.8 and 34.5 minutes and 134.8 and 146.9
-core-minutes. The rise was not broken down by bench. Since then `make
+core-minutes. A third run, on commit d950c04 (the same circuits and
+benches, with this file's later text), unpinned on eight cores and alone on
+the machine, took 32.4 minutes and 170.9 core-minutes, exited 0 with the
+same verdicts and gave every row the same value. The rise against
+cf803ad was not broken down by bench. Since then `make
 views` also builds the trim sweep's co-simulation harness, and the model's
 front-end block runs use the sparse solver.
 
