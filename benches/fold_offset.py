@@ -21,23 +21,6 @@ import fold_measure as fm  # noqa: E402
 RAMP_WINDOW = (800e-9, 3680e-9)
 
 
-def line_errors(x_lsb, signals, transitions, span=1.5):
-    """Zero crossing of each transition's fine line against the transition,
-    in LSB, from a straight line fitted over span LSB each side of it."""
-    x_lsb = np.asarray(x_lsb, dtype=float)
-    errors = []
-    for transition in transitions:
-        index = fm.fine_signal(transition)
-        near = np.abs(x_lsb - transition) <= span
-        if np.count_nonzero(near) < 8:
-            raise fm.MeasureError(f"too few points of fine signal {index} near {transition:+d} LSB")
-        slope, offset = np.polyfit(x_lsb[near] - transition, np.asarray(signals[index])[near], 1)
-        if abs(offset / slope) > span:
-            raise fm.MeasureError(f"fine signal {index} misses {transition:+d} LSB by {-offset / slope:+.2f} LSB")
-        errors.append(-offset / slope)
-    return np.array(errors)
-
-
 def crossing_parts(levels, rates, residuals):
     """Rms over the levels of the part of the crossing residual that is the
     same in both directions (a level error) and of the part that changes
@@ -71,8 +54,7 @@ def ramp(directory):
     keep = (time >= RAMP_WINDOW[0]) & (time <= RAMP_WINDOW[1])
     x_line = fm.input_lsb(*(columns[name][keep] for name in ("vinp", "vinn", "vrefp", "vrefn")))
     signals = {index: columns[p][keep] - columns[n][keep] for index, (p, n) in enumerate(post.FINE_PAIRS)}
-    slopes = fm.transition_slopes(x_line, signals, inner)
-    lines = line_errors(x_line, signals, inner)
+    slopes, lines = fm.transition_fits(x_line, signals, inner)
     return {
         "decisions_offset_mv": fm.common_offset_mv(decided, slopes),
         "fine_line_offset_mv": fm.common_offset_mv(lines, slopes),

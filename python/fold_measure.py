@@ -304,12 +304,13 @@ def ramp_transitions(x_lsb, codes, transitions, window=2.0):
     return np.array(positions)
 
 
-def transition_slopes(x_lsb, signals, transitions, span=1.5):
-    """Signed slope in mV/LSB of each transition's fine signal, fitted over
+def transition_fits(x_lsb, signals, transitions, span=1.5):
+    """Signed slope in mV/LSB of each transition's fine signal and its zero
+    crossing in LSB from the transition, from a straight line fitted over
     span LSB each side of it so that kickback at the clock averages out. A
     slope against the plan or a line that misses the transition is an error."""
     x_lsb = np.asarray(x_lsb, dtype=float)
-    slopes = []
+    slopes, crossings = [], []
     for transition in transitions:
         index = fine_signal(transition)
         if index not in signals:
@@ -323,7 +324,12 @@ def transition_slopes(x_lsb, signals, transitions, span=1.5):
         if abs(offset / slope) > span:
             raise MeasureError(f"fine signal {index} misses {transition:+d} LSB by {-offset / slope:+.2f} LSB")
         slopes.append(1e3 * slope)
-    return np.array(slopes)
+        crossings.append(-offset / slope)
+    return np.array(slopes), np.array(crossings)
+
+
+def transition_slopes(x_lsb, signals, transitions, span=1.5):
+    return transition_fits(x_lsb, signals, transitions, span)[0]
 
 
 def common_offset_mv(errors_lsb, slopes_mv):

@@ -33,8 +33,7 @@ def fine_lines(offset):
 def test_known_offset_in_both_signs(offset):
     signals = fine_lines(offset)
     inner = fm.INNER_TRANSITIONS
-    errors = fold_offset.line_errors(X, signals, inner)
-    slopes = fm.transition_slopes(X, signals, inner)
+    slopes, errors = fm.transition_fits(X, signals, inner)
     assert fm.common_offset_mv(errors, slopes) == pytest.approx(1e3 * offset, rel=1e-3)
 
 
@@ -42,7 +41,7 @@ def test_line_that_misses_its_transition_fails():
     signals = fine_lines(0.0)
     signals[3] = signals[3] + 0.2
     with pytest.raises(fm.MeasureError):
-        fold_offset.line_errors(X, signals, fm.INNER_TRANSITIONS)
+        fm.transition_fits(X, signals, fm.INNER_TRANSITIONS)
 
 
 def test_crossing_parts_split_level_from_delay():
