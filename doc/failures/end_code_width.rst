@@ -32,7 +32,10 @@ Attempts
    (preamp_outer, levels -30 and +30). Each row is one design, fold_core
    extracted, nominal. DNL is from the model bench, SINAD from the
    front-end sine bench (mean over every sampling phase) and SNDR from the
-   converter's sine bench, all at tt unless a corner is named.
+   converter's sine bench, all at tt unless a corner is named. The uniform
+   loads were run on the circuits of b752485 with only R5 and R6 changed,
+   the 7.0 kOhm row is b752485 itself, and the outer loads are the separate
+   cell described under Decision.
 
    ===================== ======= ======= ======= ======= ======= ======== ===========
    Preamplifier load      DNL tt  DNL ss  DNL ff  SINAD   SINAD   SNDR tt  Model gap
